@@ -1,0 +1,68 @@
+# Hybrid SAR/single-slope ADC
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/adc.toml
+
+.PHONY: all rtl gmid netlists mismatch-check ripple-coupling sizing test convert bench signoff pending clean
+
+all: rtl netlists
+
+# Compile the control for d_cosim
+rtl: build/rtl/adc_ctrl.vvp
+
+build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# Sweep the kit's devices into gm/ID tables
+gmid:
+	$(PYTHON) python/gmid_tables.py --corner $(CORNER)
+
+# Type out the C-DAC netlist again and check it against the committed one
+netlists:
+	$(PYTHON) python/cdac_netlist.py
+	git diff --exit-code spice/cdac.spice
+
+# Show that every MIM unit draws its own mismatch
+mismatch-check:
+	$(PYTHON) python/cdac_netlist.py --check-mismatch
+
+# Print the block sizes from the gm/ID tables
+sizing: gmid
+	$(PYTHON) python/size_preamp.py
+	$(PYTHON) python/size_latch.py
+	$(PYTHON) python/size_sampler.py
+	$(PYTHON) python/size_cdac.py
+	$(PYTHON) python/size_cdac_drv.py
+
+# Unit tests: measurement code and the control's Icarus bench
+test:
+	$(PYTHON) -m pytest -v tests
+
+# One whole-ADC conversion bench at one corner
+convert: rtl
+	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
+
+# Any bench at one corner, e.g. make bench BENCH=comparator CORNER=ss_cold
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Whole sign-off, every bench at every corner
+signoff: rtl netlists
+	signoff run $(CONFIG)
+
+# One-off: the ripple bench on a copy with 50 fF from dvdd to top_p must fail
+ripple-coupling:
+	rm -rf build/ripple_coupling
+	mkdir -p build/ripple_coupling
+	rsync -a --exclude build --exclude .git ./ build/ripple_coupling/
+	cd build/ripple_coupling && patch -p1 < tests/faults/dvdd_to_top_coupling.patch
+	$(MAKE) -C build/ripple_coupling rtl
+	cd build/ripple_coupling && signoff sim $(CONFIG) ripple --corner tt --at vdd=1.65
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,36 @@
+* Whole-ADC testbench harness
+
+* Clock, reset and references
+* Rising clk edges fall on whole microseconds, so conversion k samples from
+* 3 + 26 k us and its code loads at 29 + 26 k us.
+vclk clk_src 0 pulse(0 {vlogic} 0 2n 2n 498n 1u)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 1.3u 0 1.302u {vlogic})
+rrst rst_src rst_n 1k
+vvrefp vrefp_src 0 1.2
+rvrefp vrefp_src vrefp 10
+vvrefn vrefn_src 0 0
+rvrefn vrefn_src vrefn 10
+
+* Supplies and input source impedance
+ravdd avdd_src avdd 1
+rdvdd dvdd_src dvdd 1
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+
+* Output loads
+cout9 dout9 0 20f
+cout8 dout8 0 20f
+cout7 dout7 0 20f
+cout6 dout6 0 20f
+cout5 dout5 0 20f
+cout4 dout4 0 20f
+cout3 dout3 0 20f
+cout2 dout2 0 20f
+cout1 dout1 0 20f
+cout0 dout0 0 20f
+cdone done 0 20f
+
+xdut vinp vinn vrefp vrefn clk rst_n
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
++ avdd 0 dvdd 0 adc_top vlogic={vlogic}

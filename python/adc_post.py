@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Bench post-processing"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import adc_measure  # noqa: E402
+
+MODES = ("convert", "static", "ripple")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INPUT = re.compile(r"^input_(\d+)$")
+
+
+class PostError(Exception):
+    pass
+
+
+def read_log(path):
+    if not path.is_file():
+        raise PostError(f"{path}: no such log")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if match:
+            name, text = match.groups()
+            values.setdefault(name, []).append(float(text))
+    return values
+
+
+def required(values, name):
+    if name not in values:
+        raise PostError(f"run.log has no line '{name} = number'")
+    printed = set(values[name])
+    if len(printed) > 1:
+        raise PostError(f"{name} printed with different values: {sorted(printed)}")
+    value = values[name][0]
+    if not math.isfinite(value):
+        raise PostError(f"{name} is not finite")
+    return value
+
+
+def read_inputs(values):
+    numbers = sorted(int(INPUT.match(name).group(1)) for name in values if INPUT.match(name))
+    if not numbers:
+        raise PostError("run.log has no line 'input_1 = number'")
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise PostError(f"inputs are not numbered 1 to {len(numbers)}: {numbers}")
+    return [required(values, f"input_{number}") for number in numbers]
+
+
+def read_warmup(values):
+    warmup = required(values, "warmup")
+    if warmup < 0 or warmup != int(warmup):
+        raise PostError(f"warmup = {warmup:g} is not a count of conversions")
+    return int(warmup)
+
+
+def measured_codes(folder, values):
+    dvdd = required(values, "dvdd")
+    if dvdd <= 0:
+        raise PostError(f"dvdd = {dvdd:g} is not positive")
+    warmup = read_warmup(values)
+    codes = adc_measure.decode_codes(adc_measure.read_wrdata(folder / "codes.txt"), dvdd)
+    print(f"decoded {len(codes)} conversions, {warmup} of them warm-up", file=sys.stderr)
+    return [int(code) for code in codes[warmup:]]
+
+
+def take(codes, count):
+    if len(codes) < count:
+        raise PostError(f"{len(codes)} conversions after the warm-up, {count} inputs")
+    return codes[:count]
+
+
+def figures(mode, folder):
+    values = read_log(folder / "run.log")
+    codes = measured_codes(folder, values)
+    results = []
+
+    if mode == "ripple":
+        if len(codes) < 2:
+            raise PostError(f"{len(codes)} conversions after the warm-up, ripple needs the quiet one and more")
+        spread, shift = adc_measure.ripple_figures(codes)
+        results += [("spread_lsb", spread), ("shift_lsb", shift)]
+        results += [(f"code_{index}", code) for index, code in enumerate(codes)]
+        return results
+
+    inputs = read_inputs(values)
+    lsb = required(values, "lsb_v")
+    codes = take(codes, len(inputs))
+    error, offset, gain = adc_measure.static_error(inputs, lsb, codes)
+    results.append(("abs_err_lsb", error))
+    if mode == "static":
+        results += [("offset_lsb", offset), ("gain_err_pct", gain)]
+    results += [(f"code_{index}", code) for index, code in enumerate(codes, start=1)]
+    return results
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        print(f"usage: adc_post.py {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    mode = arguments[0]
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("adc_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    # Compute every figure before printing any
+    try:
+        results = figures(mode, Path(folder))
+    except (PostError, adc_measure.MeasurementError, OSError) as error:
+        print(f"adc_post {mode}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        if not math.isfinite(value):
+            print(f"adc_post {mode}: {name} is not finite", file=sys.stderr)
+            return 1
+
+    for name, value in results:
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""C-DAC driver sizing"""
+
+import csv
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from size_cdac import ROOT, cdac_sizes  # noqa: E402
+
+TABLE_DIR = os.path.join(ROOT, "build", "gmid")
+CORNER = "ss_cold"
+DVDD_MIN = 1.62
+VREFP = 1.2
+LSB_V = 2 * VREFP / 1024
+SETTLE_S = 50e-9
+BUFFER_S = 10e-9
+SETTLE_MARGIN = 2.0
+RATE_HZ = 38.4e3
+POWER_LIMIT_W = 0.5e-6
+
+PFET = ("pfet_01v8_lvt", 0.35)
+NFET = ("nfet_01v8", 0.15)
+WIDTHS = [0.42, 0.6, 0.84, 1.0, 1.5, 2.0, 3.0, 4.0]
+DIFFUSION_UM = 0.29
+
+
+def table(device):
+    path = os.path.join(TABLE_DIR, f"{device}_{CORNER}.csv")
+    if not os.path.exists(path):
+        print(f"making {path}", flush=True)
+        subprocess.run([sys.executable, os.path.join(ROOT, "python", "gmid_tables.py"),
+                        "--corner", CORNER, "--device", device, "--out", TABLE_DIR],
+                       check=True, cwd=ROOT)
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"empty table {path}")
+    return rows
+
+
+def triode_ohm_um(rows, length, vgs):
+    """Resistance of a 1 um wide device at the table's smallest VDS."""
+    candidates = [r for r in rows if abs(float(r["l_um"]) - length) < 1e-6]
+    if not candidates:
+        sys.exit(f"no rows at L = {length}")
+    vds = min(float(r["vds"]) for r in candidates)
+    candidates = [r for r in candidates if float(r["vds"]) == vds]
+    row = min(candidates, key=lambda r: abs(float(r["vgs"]) - vgs))
+    if abs(float(row["vgs"]) - vgs) > 0.011:
+        sys.exit(f"table has no VGS near {vgs}")
+    return vds / float(row["id_per_um"]), vds
+
+
+def bit_loads(sizes):
+    """Bottom-plate load of each bit, with the top node floating."""
+    unit = sizes["unit_ff"]
+    top_total = sizes["array_ff"] + sizes["top_parasitic_ff"]
+    lsb_total = 16 * sizes["bridge_ff"]
+    loads = {}
+    for bit, units in zip(range(9, 3, -1), sizes["msb_units"]):
+        switched = units * unit
+        loads[bit] = switched * (top_total - switched) / top_total + sizes["bottom_ff"][bit]
+    for bit, units in zip(range(3, -1, -1), sizes["lsb_units"]):
+        switched = units * unit
+        loads[bit] = switched * (lsb_total - switched) / lsb_total + sizes["bottom_ff"][bit]
+    return loads
+
+
+def main():
+    print("reading C-DAC loads", flush=True)
+    sizes = cdac_sizes(verbose=False)
+    loads = bit_loads(sizes)
+
+    # read the on-resistance of both devices at the slow corner
+    print(f"reading gm/ID tables at {CORNER}", flush=True)
+    pfet_ohm_um, vds = triode_ohm_um(table(PFET[0]), PFET[1], VREFP)
+    nfet_ohm_um, _ = triode_ohm_um(table(NFET[0]), NFET[1], DVDD_MIN)
+    print(f"{PFET[0]} L={PFET[1]}: {pfet_ohm_um / 1e3:.2f} kohm um at VSG = {VREFP} V, VDS = {vds} V")
+    print(f"{NFET[0]} L={NFET[1]}: {nfet_ohm_um / 1e3:.2f} kohm um at VGS = {DVDD_MIN} V, VDS = {vds} V")
+
+    # find the settling allowance
+    taus = math.log(VREFP / (LSB_V / 4))
+    allowed = (SETTLE_S - BUFFER_S) / SETTLE_MARGIN
+    print(f"settling to 1/4 LSB takes {taus:.2f} time constants; "
+          f"{allowed * 1e9:.0f} ns allowed after {BUFFER_S * 1e9:.0f} ns for the buffer and a margin of "
+          f"{SETTLE_MARGIN:g}")
+
+    # pick the narrowest device for each bit
+    print(f"{'bit':>3} {'load':>8} {'pfet W':>7} {'t_p':>7} {'nfet W':>7} {'t_n':>7}")
+    chosen = {}
+    for bit, load in loads.items():
+        picks = []
+        for ohm_um in (pfet_ohm_um, nfet_ohm_um):
+            width = next((w for w in WIDTHS if taus * ohm_um / w * load * 1e-15 <= allowed), None)
+            if width is None:
+                sys.exit(f"bit {bit}: no width settles in time")
+            picks.append((width, taus * ohm_um / width * load * 1e-15))
+        chosen[bit] = picks
+        print(f"{bit:3d} {load:6.1f} f {picks[0][0]:7.2f} {picks[0][1] * 1e9:5.1f} n "
+              f"{picks[1][0]:7.2f} {picks[1][1] * 1e9:5.1f} n")
+
+    print("note that this estimate holds the other plates still; the cdac testbench times the whole array")
+
+    # use one size when the MSB already needs no more than the minimum
+    pfet_w = chosen[9][0][0]
+    nfet_w = chosen[9][1][0]
+    if pfet_w == WIDTHS[0] and nfet_w == WIDTHS[0]:
+        print("the MSB settles at minimum width, so every bit gets the same inverter")
+    else:
+        print("the MSB needs more than minimum width; the sizes above are per bit")
+
+    # estimate reference power from a full swing of every plate each conversion
+    energy = sum(loads.values()) * 2 * 1e-15 * VREFP ** 2
+    power = energy * RATE_HZ
+    print(f"reference charge at most {power * 1e9:.0f} nW for both halves at {RATE_HZ / 1e3:.1f} kS/s "
+          f"(limit {POWER_LIMIT_W * 1e9:.0f} nW with crowbar)")
+    if power > POWER_LIMIT_W:
+        sys.exit("reference power over budget")
+
+    for bit in loads:
+        (pw, _), (nw, _) = chosen[bit]
+        area_p, area_n = pw * DIFFUSION_UM, nw * DIFFUSION_UM
+        print(f"bit {bit}: {PFET[0]} W={pw} L={PFET[1]} ad={area_p:.4f} pd={2 * (pw + DIFFUSION_UM):.2f}, "
+              f"{NFET[0]} W={nw} L={NFET[1]} ad={area_n:.4f} pd={2 * (nw + DIFFUSION_UM):.2f}")
+    print("driver sizing done", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,267 @@
+// Conversion control testbench
+`timescale 1ns/1ps
+
+module tb_adc_ctrl;
+
+  localparam real PERIOD            = 1000.0;
+  localparam int  CONVERSION_CLOCKS = 26;
+  localparam int  SAMPLE_CLOCKS     = 4;
+  localparam int  RELEASE_CLOCKS    = 2;
+  localparam int  WAIT_LIMIT        = 40;
+  localparam logic [9:0] RESET_CODE = 10'b10_0000_0000;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       comp = 1'b0;
+  logic       smp;
+  logic [9:0] dp;
+  logic [9:0] dn;
+  logic [9:0] dout;
+  logic       done;
+
+  real u = 0.0;
+
+  int passed         = 0;
+  int failed         = 0;
+  int reset_unknowns = 0;
+  int timing_errors  = 0;
+  int conversions    = 0;
+
+  adc_ctrl dut (
+    .clk  (clk),
+    .rst_n(rst_n),
+    .comp (comp),
+    .smp  (smp),
+    .dp   (dp),
+    .dn   (dn),
+    .dout (dout),
+    .done (done)
+  );
+
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  // Ideal comparator
+  // The decision changes only in the low phase, as the latch and SR latch do,
+  // and holds through the high phase into the rising edge.
+  always @(negedge clk) begin
+    #(PERIOD / 10.0);
+    comp = (u >= real'(16 * dp[9:4] + dp[3:0]));
+  end
+
+  // Watch the protocol
+  int   clocks     = 0;
+  int   smp_clocks = 0;
+  bit   armed      = 1'b0;
+  logic done_last  = 1'b0;
+  logic [9:0] dout_last = '0;
+
+  task automatic timing_error(input string what);
+    timing_errors++;
+    if (timing_errors <= 10) $display("  timing error at %0.0f ns: %s", $realtime, what);
+  endtask
+
+  always @(posedge clk) begin
+    #1;
+    if (rst_n !== 1'b1) begin
+      armed      = 1'b0;
+      clocks     = 0;
+      smp_clocks = 0;
+      done_last  = done;
+      dout_last  = dout;
+    end else begin
+      if ($isunknown({smp, dp, dn, dout, done})) timing_error("unknown output");
+      if (dn !== ~dp) timing_error("dn is not the complement of dp");
+      if (smp === 1'b1 && dp !== RESET_CODE) timing_error("dp is not the reset code while sampling");
+
+      clocks++;
+      if (done === 1'b1 && done_last !== 1'b1) begin
+        if (armed) begin
+          conversions++;
+          if (clocks != CONVERSION_CLOCKS)
+            timing_error($sformatf("conversion took %0d clocks", clocks));
+          if (smp_clocks != SAMPLE_CLOCKS)
+            timing_error($sformatf("sampled for %0d clocks", smp_clocks));
+        end
+        armed      = 1'b1;
+        clocks     = 0;
+        smp_clocks = smp;
+      end else begin
+        smp_clocks += smp;
+        if (dout !== dout_last) timing_error("dout changed without done");
+      end
+      if (done === 1'b1 && done_last === 1'b1) timing_error("done high for more than one clock");
+
+      done_last = done;
+      dout_last = dout;
+    end
+  end
+
+  // Record results
+  task automatic report(input bit ok, input string text);
+    if (ok) begin
+      passed++;
+      $display("PASS %s", text);
+    end else begin
+      failed++;
+      $display("FAIL %s", text);
+    end
+  endtask
+
+  function automatic int expected_code(input real level);
+    real whole;
+    whole = $floor(level);
+    if (whole < 0.0) return 0;
+    if (whole > 1023.0) return 1023;
+    return int'(whole);
+  endfunction
+
+  function automatic int count_unknowns();
+    logic [31:0] outputs;
+    int n;
+    outputs = {smp, dp, dn, dout, done};
+    n = 0;
+    for (int i = 0; i < 32; i++)
+      if ($isunknown(outputs[i])) n++;
+    return n;
+  endfunction
+
+  function automatic bit at_reset_values();
+    return smp === 1'b1 && dp === RESET_CODE && dn === ~RESET_CODE &&
+           dout === 10'd0 && done === 1'b0;
+  endfunction
+
+  // Count rising edges up to the next done
+  task automatic wait_done(output int edges);
+    edges = 0;
+    do begin
+      @(posedge clk);
+      #1;
+      edges++;
+    end while (done !== 1'b1 && edges < WAIT_LIMIT);
+  endtask
+
+  // Convert one level from the start of a sample phase
+  task automatic convert(input real level, output int code, output int edges);
+    u = level;
+    wait_done(edges);
+    code = (done === 1'b1 && !$isunknown(dout)) ? int'(dout) : -1;
+  endtask
+
+  task automatic run_case(input string name, input real level);
+    int code;
+    int edges;
+    int expected;
+    expected = expected_code(level);
+    convert(level, code, edges);
+    report(code == expected && edges == CONVERSION_CLOCKS,
+           $sformatf("%s: u = %0.2f LSB, code %0d, expected %0d, %0d clocks",
+                     name, level, code, expected, edges));
+  endtask
+
+  // Check reset and the first conversion after it
+  task automatic check_reset(input string name, input real level);
+    int code;
+    int edges;
+    int unknowns;
+    bit values_ok;
+
+    #(PERIOD * 0.37);
+    rst_n = 1'b0;
+    #5;
+    unknowns  = count_unknowns();
+    values_ok = at_reset_values();
+
+    repeat (3) begin
+      @(posedge clk);
+      #1;
+      unknowns += count_unknowns();
+      values_ok &= at_reset_values();
+    end
+
+    #(PERIOD * 0.21);
+    rst_n = 1'b1;
+    u = level;
+    edges = 0;
+    do begin
+      @(posedge clk);
+      #1;
+      edges++;
+      unknowns += count_unknowns();
+      if (edges <= RELEASE_CLOCKS) values_ok &= at_reset_values();
+    end while (done !== 1'b1 && edges < WAIT_LIMIT + RELEASE_CLOCKS);
+    code = (done === 1'b1 && !$isunknown(dout)) ? int'(dout) : -1;
+
+    reset_unknowns += unknowns;
+    report(unknowns == 0 && values_ok, $sformatf("%s: outputs at reset values, %0d unknown bits", name, unknowns));
+    report(code == expected_code(level) && edges == RELEASE_CLOCKS + CONVERSION_CLOCKS,
+           $sformatf("%s: first conversion code %0d, expected %0d, done %0d clocks after release, expected %0d",
+                     name, code, expected_code(level), edges, RELEASE_CLOCKS + CONVERSION_CLOCKS));
+  endtask
+
+  // Sweep every code centre
+  task automatic sweep();
+    int code;
+    int edges;
+    int misses;
+    misses = 0;
+    for (int k = 0; k < 1024; k++) begin
+      convert(real'(k) + 0.5, code, edges);
+      if (code != k || edges != CONVERSION_CLOCKS) begin
+        misses++;
+        if (misses <= 5) $display("  code centre %0d.5 read %0d in %0d clocks", k, code, edges);
+      end
+    end
+    report(misses == 0, $sformatf("sweep of 1024 code centres: %0d wrong", misses));
+  endtask
+
+  real residues[4] = '{13.5, 14.5, 15.5, -0.5};
+  int  words[3]    = '{0, 32, 63};
+
+  initial begin
+    // Start with a power-on reset
+    rst_n = 1'b1;
+    #10;
+    $display("reset at power-on");
+    check_reset("power-on reset", 600.5);
+
+    // Convert the ramp-edge cases
+    foreach (words[w]) begin
+      foreach (residues[r]) begin
+        run_case($sformatf("B = %0d, residue %0.1f", words[w], residues[r]),
+                 16.0 * words[w] + residues[r]);
+      end
+    end
+
+    // Convert beyond full scale
+    run_case("below zero", -3.0);
+    run_case("above full scale", 1030.0);
+    run_case("midscale transition", 512.0);
+
+    sweep();
+
+    // Reset in the middle of a ramp
+    repeat (12) @(posedge clk);
+    $display("reset during a conversion");
+    check_reset("reset during ramp", 300.5);
+
+    run_case("after reset", 700.25);
+
+    report(timing_errors == 0 && conversions > 1000,
+           $sformatf("timing: %0d conversions of 26 clocks, done one clock wide, dout loads only with done, %0d errors",
+                     conversions, timing_errors));
+
+    $display("failures = %0d", failed);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
+  end
+
+  // Stop a hung run
+  initial begin
+    #(PERIOD * 40000.0);
+    $display("FAIL time-out");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,57 @@
+# ocarina-slope: 10-bit hybrid SAR/single-slope ADC for SKY130
+
+ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY130 wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock with about 4 uW of analog power. A transmission-gate switch samples the input onto the top plates of a split C-DAC. A 6-bit SAR resolves the MSBs on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The comparator therefore sees a digital ramp that starts at the SAR residue, and the count is captured on the clock where its decision inverts. A conversion takes 26 clocks (4 sample, 6 SAR, 16 ramp). The technique follows Kang and Yoon, "A reconfigurable hybrid SAR/single-slope ADC for bio-signal processing", Journal of Semiconductor Technology and Science, vol. 23, no. 3 (2023), section II (proposed architecture).
+
+```
+ vinp ──┐                      top_p  ┌────────┐ pre_p ┌──────────┐ q   ┌─────────┐
+        ├─ sampler (TG x2) ──┬───────►│ preamp │──────►│  latch   │────►│ kit buf │──► comp
+ vinn ──┘      ▲ smp, smp_b  │ top_n  │ R-load │──────►│StrongARM │     │ (dvdd)  │     │
+               │             │        └───▲────┘ pre_n │+SR latch │     └─────────┘     │
+               │   ┌─────────┴──────┐     │ vrefp      └────▲─────┘                     │
+               │   │ cdac  P and N  │   bias              │ clkc                      │
+               │   │ 32..1 | Cb | 8..1                    │                           │
+               │   └─────────▲──────┘                     │                           │
+               │             │ bot_p[9:0], bot_n[9:0]     │                           │
+               │   ┌─────────┴──────┐ vrefp, vrefn        │                           │
+               │   │ cdac_drv (x20) │                     │                           │
+               │   └─────────▲──────┘                     │                           │
+               │             │ dp[9:0], dn[9:0]           │                           │
+          kit buffers on dvdd (sky130_fd_sc_hd, transistor level)                     │
+               │             │                            │                           │
+        ┌──────┴─────────────┴────────────────────────────┴───────────────────────────┴─┐
+ clk ──►│ adc_ctrl (SystemVerilog): phase counter, SAR register, ramp counter, capture   │──► dout[9:0], done
+ rst_n ►│                                                                                │
+        └────────────────────────────────────────────────────────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from simulation of the schematics with estimated wire loads. No block is drawn yet, so none comes from an extracted layout, and the model figures (SNDR, DNL and agreement) wait for the real-number model. Rows that are not met or not built stand in `signoff/pending` with their reasons, and CI prints that list.
+
+## Running it
+
+You need the tools of this machine on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), python3 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a run of `signoff run signoff/adc.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+Run the main job, one whole-ADC conversion bench (four DC inputs) at the typical corner:
+
+    make convert
+
+Run the tests (the measurement code's known-answer cases and the control's Icarus bench):
+
+    make test
+
+Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off run that shows the ripple bench failing with 50 fF from dvdd to top_p. `.ci/run` installs what it needs, builds, runs `make test` and then the whole sign-off.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `python/cdac_netlist.py`, and the top level |
+| rtl/ | the conversion control, `adc_ctrl.sv` |
+| benches/ | ngspice decks of the whole converter and of each block |
+| python/ | gm/ID tables, sizing scripts, the C-DAC generator and the measurement code |
+| tests/ | pytest cases, the control's Icarus bench, test inputs in tests/cases and planted faults in tests/faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review table and design notes |
