@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl gmid netlists mismatch-check ripple-coupling sizing test convert bench signoff pending clean
+.PHONY: all rtl gmid netlists mismatch-check ripple-coupling plots sizing test convert bench signoff pending clean
 
 all: rtl netlists
 
@@ -60,6 +60,10 @@ ripple-coupling:
 	cd build/ripple_coupling && patch -p1 < tests/faults/dvdd_to_top_coupling.patch
 	$(MAKE) -C build/ripple_coupling rtl
 	cd build/ripple_coupling && signoff sim $(CONFIG) ripple --corner tt --at vdd=1.65
+
+# Datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) python/plot_datasheet.py --runs build/signoff/adc/spec --out doc/img
 
 pending:
 	cat signoff/pending

@@ -42,6 +42,6 @@ print lsb_v
 echo "warmup = 1"
 print input_1 input_2 input_3 input_4
 wrdata codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-rusage totaltime
+rusage everything
 quit
 .endc

@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - DR-6
      - One conversion is exactly 13 periods of the 500 kHz dvdd square, so every conversion sees the same phase and a constant shift reads as zero spread.
      - the ripple row cannot fail on dvdd
-     - The ripple bench converts once on quiet supplies first and counts that code in the spread, places the dvdd edges on falling clk edges, and prints the shift.
+     - The ripple bench converts once on quiet supplies first and counts that code in the spread, places the dvdd edges on falling clk edges, and prints the shift. The square also slips by half a period after two rippled conversions, so an error that alternates from clock to clock shows with both signs.
      - ripple bench at every corner and both supplies; the one-off run with 50 fF from dvdd to top_p is listed under Runs below
    * - DR-7
      - Agreement between two single quantized conversions reads over 1 LSB for two ideal converters with 0.2% different gain.
@@ -96,5 +96,5 @@ Findings covered by one-off runs outside CI are recorded here with their result.
      - Run
      - Result
    * - DR-6
-     - Ripple bench at tt on a copy with 50 fF from dvdd to top_p
-     - not run yet
+     - ``make ripple-coupling``: the ripple bench at tt and 1.65 V on a copy with 50 fF from dvdd to top_p (tests/faults/dvdd_to_top_coupling.patch), schematic
+     - Without the phase slip the nominal spread read 0 LSB, because the coupling alternates by about 1 LSB each clock and the two decisions around the mid-ramp crossing cancel. With the slip the nominal spread is 1 LSB (codes 520, 521, 521, 520, 520) and ripple_spread_mismatch fails at 3 LSB in two of three samples. The locked ripple row alone (nominal devices) does not fail on 50 fF.

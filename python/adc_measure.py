@@ -135,6 +135,12 @@ def static_error(inputs, lsb, codes):
     in LSB at x = 0, gain error in percent).  Inputs at least two LSB apart
     must give rising codes.
     """
+    corrected, offset, gain = corrected_errors(inputs, lsb, codes)
+    return worst_abs(corrected), offset, gain
+
+
+def corrected_errors(inputs, lsb, codes):
+    """Return the error at each input after the endpoint line is removed, the offset and the gain error."""
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if inputs.ndim != 1 or inputs.shape != codes.shape:
@@ -167,7 +173,7 @@ def static_error(inputs, lsb, codes):
     slope = (error[high] - error[low]) / span
     line = error[low] + slope * (position - position[low])
     offset = error[low] - slope * position[low]
-    return worst_abs(error - line), float(offset), float(100.0 * slope)
+    return error - line, float(offset), float(100.0 * slope)
 
 
 # Ripple bench

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import adc_measure  # noqa: E402
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def figures(path):
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
+def numbered(values, stem):
+    count = 0
+    while f"{stem}_{count + 1}" in values:
+        count += 1
+    return [values[f"{stem}_{index}"] for index in range(1, count + 1)]
+
+
+def static_plot(runs, output):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    for corner in CORNERS:
+        folder = runs / "static" / corner
+        log, post = figures(folder / "run.log"), figures(folder / "post.log")
+        inputs, codes = numbered(log, "input"), numbered(post, "code")
+        if not inputs or len(inputs) != len(codes):
+            sys.exit(f"{folder}: inputs and codes are missing or unequal")
+        lsb = log["lsb_v"]
+        corrected, offset, gain = adc_measure.corrected_errors(inputs, lsb, codes)
+        worst = float(np.max(np.abs(corrected)))
+        axis.plot(inputs, corrected, marker="o", label=f"{corner} (worst {worst:.2f} LSB)")
+        print(f"static {corner}: worst {worst:.3f} LSB, gain error {gain:.2f}%", flush=True)
+
+    axis.axhline(1.5, color="grey", linestyle="--", linewidth=0.8)
+    axis.axhline(-1.5, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("differential input (V)")
+    axis.set_ylabel("endpoint-corrected error (LSB)")
+    axis.set_title("Static error, whole ADC, schematic")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}", flush=True)
+
+
+def ripple_plot(runs, output):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    for corner in CORNERS:
+        for vdd in ("1.65", "1.95"):
+            folder = runs / "ripple" / f"{corner}_vdd_{vdd}"
+            post = figures(folder / "post.log")
+            codes = [post[f"code_{index}"] for index in range(5) if f"code_{index}" in post]
+            if len(codes) != 5:
+                sys.exit(f"{folder}: expected the quiet code and four rippled ones")
+            axis.plot(range(5), codes, marker="o", label=f"{corner}, {vdd} V")
+    axis.set_xticks(range(5), ["quiet", "1", "2", "3", "4"])
+    axis.set_xlabel("conversion")
+    axis.set_ylabel("code")
+    axis.set_title("Midscale code under supply ripple, schematic")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="plot the datasheet curves from a sign-off run")
+    parser.add_argument("--runs", default="build/signoff/adc/spec", help="the run's spec folder")
+    parser.add_argument("--out", default="doc/img")
+    args = parser.parse_args()
+    runs, out = Path(args.runs), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    static_plot(runs, out / "static_error.png")
+    ripple_plot(runs, out / "ripple_codes.png")
+
+
+if __name__ == "__main__":
+    main()
