@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl gmid netlists mismatch-check ripple-coupling plots sizing test convert bench signoff pending clean
+.PHONY: all rtl gmid generated mismatch-check ripple-coupling plots sizing test convert bench signoff pending clean
 
-all: rtl netlists
+all: rtl generated
 
 # Compile the control for d_cosim
 rtl: build/rtl/adc_ctrl.vvp
@@ -19,10 +19,15 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 gmid:
 	$(PYTHON) python/gmid_tables.py --corner $(CORNER)
 
-# Type out the C-DAC netlist again and check it against the committed one
-netlists:
+# Type out the generated files again and check them against the committed ones
+GENERATED := spice/cdac.spice benches/sampler.sp benches/cdac.sp tests/cases
+
+generated:
 	$(PYTHON) python/cdac_netlist.py
-	git diff --exit-code spice/cdac.spice
+	$(PYTHON) python/sampler_bench.py
+	$(PYTHON) python/cdac_bench_code.py
+	$(PYTHON) tests/cases/make_cases.py
+	git diff --exit-code $(GENERATED)
 
 # Show that every MIM unit draws its own mismatch
 mismatch-check:
@@ -49,7 +54,7 @@ bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Whole sign-off, every bench at every corner
-signoff: rtl netlists
+signoff: rtl generated
 	signoff run $(CONFIG)
 
 # One-off: the ripple bench on a copy with 50 fF from dvdd to top_p must fail

@@ -31,6 +31,7 @@ xbsmp smp_in 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_1
 xbsmpb smpb_in 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__buf_1
 
 * DAC code, one toggle per bit, then two full ramps
+* Typed out by python/cdac_bench_code.py: edit the script and rerun it.
 vdp9 dp9_src 0 pwl(
 + 0 {dvdd} 4.5000u {dvdd} 4.5010u 0 4.7500u 0 4.7510u {dvdd} 15.0000u {dvdd} 15.0010u 0
 + 19.5000u 0 19.5010u {dvdd})

@@ -6,6 +6,8 @@ Sampler settling and droop
 .include ../spice/cdac_drv.spice
 .param vdd=1.8 dvdd=1.8
 
+* Typed out by python/sampler_bench.py: edit the script and rerun it.
+
 * supplies and reference rails
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Sampler bench writer"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "benches" / "sampler.sp"
+INPUTS = [0.0, 0.9, 1.1, 1.2]
+NAMES = {0.0: "0v0", 0.9: "0v9", 1.1: "1v1", 1.2: "1v2"}
+
+
+def wrap(name, points):
+    lines, line = [f"{name} pwl("], "+"
+    for point in points:
+        if len(line) + len(point) > 90:
+            lines.append(line)
+            line = "+"
+        line += " " + point
+    lines.append(line + ")")
+    return "\n".join(lines)
+
+
+class Wave:
+    """A piecewise-linear source with 1 ns steps."""
+
+    def __init__(self, start):
+        self.points = [(0.0, start)]
+        self.value = start
+
+    def set(self, time, value):
+        if value == self.value:
+            return
+        self.points.append((time, self.value))
+        self.points.append((time + 0.001, value))
+        self.value = value
+
+    def text(self, form):
+        return [f"{time:.4f}u {form(value)}" if time > 0 else f"0 {form(value)}" for time, value in self.points]
+
+
+def deck():
+    vinp, vinn, smp = Wave(0.6), Wave(0.6), Wave(0)
+    dp9, lsb = Wave(1), Wave(0)
+    measures = []
+
+    # precede each measured sample by one at the far rail
+    for index, level in enumerate(INPUTS):
+        start = 6.0 * index
+        before_p = 0.0 if level >= 0.6 else 1.2
+        before_n = 0.0 if (1.2 - level) >= 0.6 else 1.2
+        vinp.set(start + 0.01, before_p)
+        vinn.set(start + 0.01, before_n)
+        smp.set(start + 0.1, 1)
+        smp.set(start + 1.5, 0)
+        vinp.set(start + 1.6, level)
+        vinn.set(start + 1.6, round(1.2 - level, 3))
+        smp.set(start + 1.7, 1)
+        smp.set(start + 5.7, 0)
+        measures.append((level, start + 5.69))
+
+    # hold a full-scale sample with the DAC at the end of a ramp
+    start = 24.0
+    vinp.set(start + 0.01, 0.0)
+    vinn.set(start + 0.01, 1.2)
+    smp.set(start + 0.1, 1)
+    smp.set(start + 4.1, 0)
+    opened = start + 4.1
+    dp9.set(opened + 0.5, 0)
+    lsb.set(opened + 0.5, 1)
+    held, released, hold_start, hold_end = opened - 0.01, opened + 0.4, opened + 1.0, opened + 23.0
+    end = opened + 23.1
+
+    high = lambda value: "{dvdd}" if value else "0"
+    low = lambda value: "0" if value else "{dvdd}"
+    plain = lambda value: f"{value:g}"
+
+    sources = [wrap("vdp9 dp9_src 0", dp9.text(high)), wrap("vdn9 dn9_src 0", dp9.text(low))]
+    for bit in range(8, 3, -1):
+        sources.append(f"vdp{bit} dp{bit}_src 0 0")
+        sources.append(f"vdn{bit} dn{bit}_src 0 {{dvdd}}")
+    sources.append(wrap("vlsbp lsbp_src 0", lsb.text(high)))
+    sources.append(wrap("vlsbn lsbn_src 0", lsb.text(low)))
+
+    buffers = []
+    for side in "pn":
+        for bit in range(9, -1, -1):
+            source = f"d{side}{bit}_src" if bit >= 4 else f"lsb{side}_src"
+            buffers.append(f"rd{side}{bit} {source} d{side}{bit}_in 1k")
+            buffers.append(f"xbd{side}{bit} d{side}{bit}_in 0 0 dvdd dvdd d{side}{bit} sky130_fd_sc_hd__buf_1")
+
+    text = f"""Sampler settling and droop
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/sampler.spice
+.include ../spice/cdac.spice
+.include ../spice/cdac_drv.spice
+.param vdd=1.8 dvdd=1.8
+
+* Typed out by python/sampler_bench.py: edit the script and rerun it.
+
+* supplies and reference rails
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+vrefp vrefp 0 1.2
+vrefn vrefn 0 0
+
+* inputs through 1 kohm, each measured sample preceded by one at the far rail
+{wrap("vinp vinp_src 0", vinp.text(plain))}
+{wrap("vinn vinn_src 0", vinn.text(plain))}
+rinp vinp_src vinp 1k
+rinn vinn_src vinn 1k
+
+* sampling clock through kit buffers
+{wrap("vsmp smp_src 0", smp.text(high))}
+{wrap("vsmpb smpb_src 0", smp.text(low))}
+rsmp smp_src smp_in 1k
+rsmpb smpb_src smpb_in 1k
+xbsmp smp_in 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_1
+xbsmpb smpb_in 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__buf_1
+
+* DAC code, reset while sampling, then bit 9 cleared and the ramp at 15 for the hold
+""" + "\n".join(sources) + """
+
+* code buffers
+""" + "\n".join(buffers) + """
+
+* blocks under test
+xs vinp vinn top_p top_n lsb_p lsb_n vrefp vrefn smp smp_b avdd 0 sampler
+xdac top_p top_n lsb_p lsb_n bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
++ bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 0 cdac
+xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
++ bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vrefp vrefn cdac_drv
+
+* preamp input, estimated as 10 fF a side for the lvt pair gates and their wiring
+cpre_p top_p 0 10f
+cpre_n top_n 0 10f
+
+.control
+set num_threads=1
+save v(top_p) v(top_n) v(vinp) v(vinn) v(vrefp)
+echo running four sample phases and one hold
+tran 2n """ + f"{end:.1f}u" + """ 0 20n
+let diff = v(top_p) - v(top_n)
+let input = v(vinp) - v(vinn)
+let error = diff - input
+let lsb = 2 * v(vrefp)[0] / 1024
+
+* measure the error at the end of each 4 us sample
+"""
+    control = []
+    for level, time in measures:
+        name = NAMES[level]
+        control.append(f"meas tran error_{name} find error at={time:.3f}u")
+        control.append(f"let settle_err_{name} = abs(error_{name}) / lsb")
+    control.append("let settle_err_lsb = settle_err_0v0")
+    for level, _ in measures[1:]:
+        name = NAMES[level]
+        control += [f"if settle_err_{name} > settle_err_lsb", f"  let settle_err_lsb = settle_err_{name}", "end"]
+    control.append("print " + " ".join(f"settle_err_{NAMES[level]}" for level, _ in measures) + " settle_err_lsb")
+    control += ["", "* measure injection at the sampling edge and droop over the 22 us hold",
+                f"meas tran held find diff at={held:.3f}u",
+                f"meas tran released find diff at={released:.3f}u",
+                f"meas tran hold_start find diff at={hold_start:.3f}u",
+                f"meas tran hold_end find diff at={hold_end:.3f}u",
+                "let injection_lsb = (released - held) / lsb",
+                "let droop_lsb = abs(hold_end - hold_start) / lsb",
+                "print injection_lsb droop_lsb"]
+    return text + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write benches/sampler.sp")
+    parser.add_argument("--check", action="store_true", help="compare with the committed deck instead of writing it")
+    args = parser.parse_args()
+    text = deck()
+    if args.check:
+        if OUTPUT.read_text() != text:
+            sys.exit(f"{OUTPUT} differs from what python/sampler_bench.py writes")
+        print(f"{OUTPUT} is as the script writes it")
+        return
+    OUTPUT.write_text(text)
+    print(f"wrote {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()

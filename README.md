@@ -42,7 +42,7 @@ Run the tests (the measurement code's known-answer cases and the control's Icaru
 
     make test
 
-Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off run that shows the ripple bench failing with 50 fF from dvdd to top_p. `.ci/run` installs what it needs, builds, runs `make test` and then the whole sign-off.
+Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off run that shows the ripple bench failing with 50 fF from dvdd to top_p. `make generated` types out every generated file again and fails if it differs from the committed one. `.ci/run` installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off.
 
 ## Layout of the repository
 
@@ -50,8 +50,8 @@ Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at 
 |---|---|
 | spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `python/cdac_netlist.py`, and the top level |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
-| benches/ | ngspice decks of the whole converter and of each block |
+| benches/ | ngspice decks of the whole converter and of each block; sampler.sp and the code sources of cdac.sp are typed out by `python/sampler_bench.py` and `python/cdac_bench_code.py` |
 | python/ | gm/ID tables, sizing scripts, the C-DAC generator and the measurement code |
-| tests/ | pytest cases, the control's Icarus bench, test inputs in tests/cases and planted faults in tests/faults |
+| tests/ | pytest cases, the control's Icarus bench, test inputs in tests/cases (typed out by `tests/cases/make_cases.py`) and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table and design notes |
