@@ -5,6 +5,10 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from pwl_text import wrap  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "cdac.sp"
 START = "* DAC code, one toggle per bit, then two full ramps"
@@ -48,17 +52,6 @@ def source(bit, invert, schedule):
             state = changes[bit]
             points.append(f"{time + 0.001:.4f}u {level(state)}")
     return points
-
-
-def wrap(name, points):
-    lines, line = [f"{name} pwl("], "+"
-    for point in points:
-        if len(line) + len(point) > 90:
-            lines.append(line)
-            line = "+"
-        line += " " + point
-    lines.append(line + ")")
-    return lines
 
 
 def block():

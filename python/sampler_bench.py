@@ -5,6 +5,11 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from pwl_text import wrap as wrap_lines  # noqa: E402
+
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "sampler.sp"
 INPUTS = [0.0, 0.9, 1.1, 1.2]
@@ -12,14 +17,7 @@ NAMES = {0.0: "0v0", 0.9: "0v9", 1.1: "1v1", 1.2: "1v2"}
 
 
 def wrap(name, points):
-    lines, line = [f"{name} pwl("], "+"
-    for point in points:
-        if len(line) + len(point) > 90:
-            lines.append(line)
-            line = "+"
-        line += " " + point
-    lines.append(line + ")")
-    return "\n".join(lines)
+    return "\n".join(wrap_lines(name, points))
 
 
 class Wave:
