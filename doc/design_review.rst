@@ -80,8 +80,8 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - SR-3
      - The ripple bench had matched halves and an input at L = 0, so ripple cancels and mid-ramp errors stay hidden.
      - the ripple row cannot fail on a mismatched pair
-     - The ripple input sits at the centre of code 520 (L = 8), and a project row repeats the bench with fixed-seed mismatch in every block.
-     - project row ripple_spread_mismatch (three seeds at tt, both supplies)
+     - The ripple input sits at the centre of code 520 (L = 8), a project row repeats the bench with fixed-seed mismatch in every block, and the dvdd square slips by half a period after two rippled conversions (DR-6). The input is placed at the ideal centre, not after each sample's offset, so the raw offset (-10 to +8 LSB) moves some samples to the ends of the ramp (codes 510, 524, 525 and 528 in the last run).
+     - project row ripple_spread_mismatch (three samples at tt, both supplies); placing the input after the offset is on the pending list
 
 Runs
 ----

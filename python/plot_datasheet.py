@@ -67,20 +67,24 @@ def static_plot(runs, output):
 
 
 def ripple_plot(runs, output):
-    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    for corner in CORNERS:
-        for vdd in ("1.65", "1.95"):
-            folder = runs / "ripple" / f"{corner}_vdd_{vdd}"
-            post = figures(folder / "post.log")
-            codes = [post[f"code_{index}"] for index in range(5) if f"code_{index}" in post]
-            if len(codes) != 5:
-                sys.exit(f"{folder}: expected the quiet code and four rippled ones")
-            axis.plot(range(5), codes, marker="o", label=f"{corner}, {vdd} V")
+    figure, axis = plt.subplots(figsize=(7.0, 3.4), dpi=110)
+    # plot every corner with nominal devices, then the mismatch samples at tt
+    folders = [(f"{corner}_vdd_{vdd}", f"{corner}, {vdd} V", "-") for corner in CORNERS for vdd in ("1.65", "1.95")]
+    folders += [(path.name, path.name.replace("_vdd_", ", ").replace("_sample_", " V, sample "), "--")
+                for path in sorted((runs / "ripple").glob("tt_vdd_*_sample_*"))]
+    for name, label, style in folders:
+        folder = runs / "ripple" / name
+        post = figures(folder / "post.log")
+        codes = [post[f"code_{index}"] for index in range(5) if f"code_{index}" in post]
+        if len(codes) != 5:
+            sys.exit(f"{folder}: expected the quiet code and four rippled ones")
+        axis.plot(range(5), codes, marker="o", linestyle=style, markersize=4, label=label)
     axis.set_xticks(range(5), ["quiet", "1", "2", "3", "4"])
     axis.set_xlabel("conversion")
     axis.set_ylabel("code")
-    axis.set_title("Midscale code under supply ripple, schematic")
-    axis.legend(fontsize=7, ncol=2)
+    axis.yaxis.get_major_locator().set_params(integer=True)
+    axis.set_title("Code of a 520.5 LSB input under supply ripple, schematic")
+    axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

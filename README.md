@@ -26,9 +26,23 @@ ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (`signoff run signoff/adc.toml`, signoff 1.6c), on schematics. Worst is over the corners tt, ss_cold and ff_hot unless a corner is named.
 
-Every figure above comes from simulation of the schematics with estimated wire loads. No block is drawn yet, so none comes from an extracted layout, and the model figures (SNDR, DNL and agreement) wait for the real-number model. Rows that are not met or not built stand in `signoff/pending` with their reasons, and CI prints that list.
+| row | figure | limit | result | where |
+|---|---|---|---|---|
+| function_typical | convert.abs_err_lsb, five mismatch samples | at most 1.5 LSB | 1.0 LSB | tt |
+| function_corners | convert.abs_err_lsb | at most 1.5 LSB | 0.67 LSB | ff_hot |
+| static_error | static.abs_err_lsb | at most 1.5 LSB | 0.88 LSB | ff_hot |
+| ripple_spread | ripple.spread_lsb at 1.65 and 1.95 V | at most 2 LSB | 0 LSB | every corner |
+| analog_power | power.analog_uw | at most 25 uW (stretch 12) | 3.79 uW | tt |
+| comparator_decision | comparator.t_decision_ns | at most 400 ns | 0.95 ns | ss_cold |
+| preamp_noise | preamp.noise_mv, a .noise estimate | at most 0.6 mV rms | 0.36 mV | ff_hot |
+| model_agreement, sndr, dnl | model figures | | not built yet | |
+| logic_bench, logic_reset, flow rows | logic and flow figures | | not built yet | |
+
+The project's own rows (ripple with mismatch, bridge-node range, MSB settling, sampler settling and droop, preamp tail headroom) are all met in the same run, and the planted fault (preamp inputs swapped, tests/faults) fails the comparator row as it must. The datasheet (doc/datasheet.md) has every figure.
+
+Every figure above comes from simulation of the schematics with junction areas and estimated wire loads. No block is drawn yet, so none comes from an extracted layout, and the model figures (SNDR, DNL and agreement) wait for the real-number model. Rows that are not met or not built stand in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Running it
 
@@ -42,7 +56,7 @@ Run the tests (the measurement code's known-answer cases and the control's Icaru
 
     make test
 
-Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off run that shows the ripple bench failing with 50 fF from dvdd to top_p. `make generated` types out every generated file again and fails if it differs from the committed one. `.ci/run` installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off.
+Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off ripple run on a copy with 50 fF from dvdd to top_p (the design review table records its result). `make generated` types out every generated file again and fails if it differs from the committed one. `.ci/run` installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off.
 
 ## Layout of the repository
 

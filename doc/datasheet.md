@@ -31,7 +31,37 @@ dout loads on the edge that ends clock 25, and the next sample starts on that ed
 
 ## Performance
 
-PERFORMANCE_TABLE
+The figures are from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (`signoff run signoff/adc.toml`, signoff 1.6c), on schematics.
+
+| figure | condition | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| endpoint-corrected error, four inputs (LSB) | -0.90, -0.30, +0.30, +0.90 V | 0.33 | 0.33 | 0.67 | at most 1.5 |
+| the same, five mismatch samples (LSB) | tt | 0.33 to 1.0 | | | at most 1.5 |
+| endpoint-corrected error, eight inputs (LSB) | code centres 51 to 972 | 0.59 | 0.87 | 0.88 | at most 1.5 |
+| gain error (%) | eight inputs | 2.61 | 2.06 | 3.58 | reported |
+| raw offset (LSB) | eight inputs, nominal devices | 0 | 0.5 | 0.5 | reported |
+| raw offset (LSB) | five mismatch samples at tt, from the convert codes | -10 to +8 | | | reported |
+| code spread under ripple (LSB) | 1.65 and 1.95 V, input 520.5 LSB | 0 | 0 | 0 | at most 2 |
+| the same, three mismatch samples (LSB) | tt | 0 to 1 | | | at most 2 (project row) |
+| comparator decision (ns) | 2.3 mV after an opposite full-scale decision | 0.54 | 0.95 | 0.38 | at most 400 |
+| preamp settling (ns) | to 0.6 mV at the input after the full-scale step | 63 | 74 | 49 | |
+| preamp input noise (mV rms) | .noise, 1 Hz to 1 GHz | 0.29 | 0.24 | 0.36 | at most 0.6 |
+| preamp gain (dB) | DC, differential | 14.1 | 14.2 | 13.3 | |
+| MSB bottom-plate settling (ns) | to 1/4 LSB after the buffer input edge | 21.7 | 30.3 | 16.0 | at most 50 (project row) |
+| top-plate settling error (LSB) | end of the 4 us sample, 0 to 1.2 V | 0.022 | 0.018 | 0.040 | at most 0.25 (project row) |
+| droop over 22 us (LSB) | held full-scale sample | 0.001 | 0.004 | 0.123 | at most 0.25 (project row) |
+| bridge-node range (V) | end of a full ramp, P low and N high | 0.001, 1.194 | -0.023, 1.190 | -0.004, 1.193 | above -0.2, below 1.4 (project rows) |
+| LSB-group span (MSB units) | seen at the top node, ideal 0.9375 | 0.9374 | 0.9381 | 0.9365 | |
+
+The decision time is measured from the falling clk at the latch to the SR output crossing half supply, for the worse polarity and at 0.55, 0.6 and 0.65 V input common mode. It is short because the preamp has settled the 2.3 mV step well before the latch fires. The time that the clock budget protects is the preamp settling, 49 to 74 ns to 0.6 mV at the input against the 450 ns before the falling edge.
+
+![Static error](img/static_error.png)
+
+![Code under ripple](img/ripple_codes.png)
+
+Both plots are drawn by `python/plot_datasheet.py` (`make plots`) from the same run's folders.
+
+The ngspice CPU time of the convert bench at tt (`make convert`, one warm-up and four conversions, 134.5 us) is 95 s, or 19 s a conversion.
 
 ## Blocks
 
@@ -66,4 +96,11 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 Analog power is avdd times its current plus vrefp times its current, averaged over three whole conversions after a warm-up. dvdd power covers the kit buffers only, because the control is simulated in Icarus.
 
-POWER_TABLE
+| supply | tt (uW) |
+|---|---|
+| avdd | 3.14 |
+| vrefp (reference charge, drivers and preamp bias) | 0.64 |
+| analog total | 3.79 |
+| dvdd (kit buffers) | 0.07 |
+
+These are from the power bench of the same sign-off run (tt, 1.8 V, input at the centre of code 640).
