@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that went in. Figures are from schematic simulations at tt unless a corner is named.
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in. Figures are from `signoff sim signoff/adc.toml BENCH` runs of the bench named, on schematics, at tt unless a corner is named.
 
 ## Circuits
 
@@ -11,7 +11,7 @@ The minimum top-plate gate leaked 15.2 pA at ff_hot, above the 13.6 pA that keep
 The first preamp pair (pfet_01v8_lvt W 8 L 0.75) made the convert bench miss the function row at ff_hot, with 1.67 LSB of endpoint-corrected error (limit 1.5 LSB), while tt and ss_cold read 0.67 LSB. The inner two inputs (±0.3 V) erred in opposite directions, which points at an odd-order bend rather than a gain or offset. During sampling one top plate sits near 0 V and the other near 1.2 V, so one input device is fully on and the other nearly off, and their gate charge is sampled with the input. When the SAR returns both plates to the common mode that charge comes back nonlinearly. A scratch deck outside the project set the DAC to the ideal code after sampling and read the top-plate residual at ff_hot. It showed 0.9 LSB of bend at ±0.3 V with the preamp connected and under 0.01 LSB with a linear 15 fF load in its place. The pair was shrunk to W 4 L 0.5 (Cgg 5 fF), which brought the bend to 0.3 LSB and the convert bench to 0.67 LSB at ff_hot. The price is a higher raw offset (about 11 mV sigma, estimated from the kit's threshold mismatch) and a gain of 4.6 to 5.1, slightly under the planned 5 at ff_hot.
 
 ### Bridge node sampled at the input
-With the LSB-side node of the bridge sampled at the input, as first planned, the ramp pulls it 75 mV a count away from the sampled value (down on P, up on N). For an input near the bottom of the range the P node would reach about -0.7 V at C = 15 and turn on its own sampling nfet, which stalls the ramp. The LSB-side gates now tie the nodes to vrefp (P) and vrefn (N) during sampling. Only the change of the node's charge enters the transfer, so the codes are unchanged, and the node keeps a DC path for the operating point. The cdac bench shows the P node at 0.001 V and the N node at 1.194 V at the end of a full ramp.
+With the LSB-side node of the bridge sampled at the input, as first planned, the ramp pulls it 75 mV a count away from the sampled value (down on P, up on N). For an input near the bottom of the range the P node would reach about -0.7 V at C = 15 and turn on its own sampling nfet, which stalls the ramp. The LSB-side gates now tie the nodes to vrefp (P) and vrefn (N) during sampling. Only the change of the node's charge enters the transfer, so the codes are unchanged, and the node keeps a DC path for the operating point. The cdac bench shows the P node at 0.001 V and the N node at 1.194 V at the end of a full ramp at tt, and -0.023 V and 1.190 V at ss_cold.
 
 ### Driver settling estimate
 The sizing script first held the other bottom plates still and predicted 18 ns for the MSB plate. The bench measures 22 ns at tt and 30 ns at ss_cold, because the plates couple through the top node and the minimum drivers of the small bits restore them slowly. It is inside the 50 ns budget, and the script now says how it was checked.
