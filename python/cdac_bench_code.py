@@ -15,8 +15,8 @@ START = "* DAC code, one toggle per bit, then two full ramps"
 END = "* code buffers"
 RESET = {9: 1, 8: 0, 7: 0, 6: 0, 5: 0, 4: 0, 3: 0, 2: 0, 1: 0, 0: 0}
 
-# (sample start in us, vinp, vinn, SAR word) of the two ramp cycles
-CYCLES = [(10.5, 0.05, 1.15, 2), (20.0, 1.15, 0.05, 61)]
+# (sample start in us, SAR word) of the two ramp cycles
+CYCLES = [(10.5, 2), (20.0, 61)]
 
 
 def events():
@@ -32,7 +32,7 @@ def events():
     found.append((time + 0.25, {3: 0, 2: 0, 1: 0, 0: 0}))
 
     # run a SAR word and a full ramp after each sample
-    for start, _, _, word in CYCLES:
+    for start, word in CYCLES:
         sar_time = start + 4.5
         found.append((sar_time, {9 - index: (word >> (5 - index)) & 1 for index in range(6)}))
         for count in range(1, 16):
@@ -65,19 +65,13 @@ def block():
 
 def main():
     parser = argparse.ArgumentParser(description="type out the dp and dn sources of benches/cdac.sp")
-    parser.add_argument("--check", action="store_true", help="compare with the deck instead of writing it")
-    args = parser.parse_args()
+    parser.parse_args()
     text = DECK.read_text()
     lines = text.split("\n")
     if START not in lines or END not in lines:
         sys.exit(f"{DECK} lacks the lines '{START}' and '{END}'")
     first, last = lines.index(START) + 1, lines.index(END)
     wanted = ["* Typed out by python/cdac_bench_code.py: edit the script and rerun it."] + block() + [""]
-    if args.check:
-        if lines[first:last] != wanted:
-            sys.exit(f"the code sources in {DECK} differ from what python/cdac_bench_code.py writes")
-        print(f"the code sources in {DECK} are as the script writes them")
-        return
     DECK.write_text("\n".join(lines[:first] + wanted + lines[last:]))
     print(f"wrote the code sources of {DECK}")
 

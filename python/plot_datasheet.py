@@ -2,55 +2,38 @@
 """Datasheet plots"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import adc_measure  # noqa: E402
+import adc_post  # noqa: E402
 
 import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def figures(path):
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                continue
-    return found
-
-
-def numbered(values, stem):
-    count = 0
-    while f"{stem}_{count + 1}" in values:
-        count += 1
-    return [values[f"{stem}_{index}"] for index in range(1, count + 1)]
+    return {name: values[-1] for name, values in adc_post.read_log(path).items()}
 
 
 def static_plot(runs, output):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     for corner in CORNERS:
         folder = runs / "static" / corner
-        log, post = figures(folder / "run.log"), figures(folder / "post.log")
-        inputs, codes = numbered(log, "input"), numbered(post, "code")
-        if not inputs or len(inputs) != len(codes):
-            sys.exit(f"{folder}: inputs and codes are missing or unequal")
-        lsb = log["lsb_v"]
+        log, post = adc_post.read_log(folder / "run.log"), figures(folder / "post.log")
+        inputs = adc_post.read_inputs(log)
+        codes = [post.get(f"code_{index}") for index in range(1, len(inputs) + 1)]
+        if None in codes:
+            sys.exit(f"{folder}: post.log lacks a code for every input")
+        lsb = adc_post.required(log, "lsb_v")
         corrected, offset, gain = adc_measure.corrected_errors(inputs, lsb, codes)
-        worst = float(np.max(np.abs(corrected)))
+        worst = adc_measure.worst_abs(corrected)
         axis.plot(inputs, corrected, marker="o", label=f"{corner} (worst {worst:.2f} LSB)")
         print(f"static {corner}: worst {worst:.3f} LSB, gain error {gain:.2f}%", flush=True)
 

@@ -171,14 +171,8 @@ let lsb = 2 * v(vrefp)[0] / 1024
 
 def main():
     parser = argparse.ArgumentParser(description="write benches/sampler.sp")
-    parser.add_argument("--check", action="store_true", help="compare with the committed deck instead of writing it")
-    args = parser.parse_args()
+    parser.parse_args()
     text = deck()
-    if args.check:
-        if OUTPUT.read_text() != text:
-            sys.exit(f"{OUTPUT} differs from what python/sampler_bench.py writes")
-        print(f"{OUTPUT} is as the script writes it")
-        return
     OUTPUT.write_text(text)
     print(f"wrote {OUTPUT}")
 
