@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11) and of a second reading of the plan (SR-1 to SR-3) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``).
+The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11) and of a second reading of the plan (SR-1 to SR-3) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-23, on schematics.
 
 .. list-table::
    :header-rows: 1
