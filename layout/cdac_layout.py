@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""C-DAC array layout"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "spice", "cdac.spice")
+OUTPUT = os.path.join(ROOT, "build", "gds", "cdac.gds")
+
+# sky130 GDS layers
+MET2, VIA2, MET3, VIA3, MET4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+GRID = 0.005
+
+# Unit pitch. Neighbouring bottom plates of different nets need 1.34 um from a MIM to
+# unrelated met3 (Magic) and 1.2 um between grown plates (KLayout capm.2b), and the x gap
+# also holds the 0.45 um via tab of the next plate.
+PITCH_X = 4.925
+PITCH_Y = 4.125
+PLATE_MARGIN = 0.14
+TAB = 0.45
+VIA = 0.2
+VIA3_PITCH = 0.4
+TOP_PATCH = 0.76
+STRAP = 0.3
+SHIELD = 0.3
+SHIELD_SPACE = 0.85
+TRACK = 0.28
+TRACK_Y = [0.05, 0.47, 0.89, 1.31, 1.73, 2.15, 2.57]
+TRUNK = 0.4
+TRUNK_PITCH = 0.7
+TRUNK_START = -1.4
+
+# P half from row 7 (top) to row 0: MSB bits 9 to 4 common-centroid about the half's
+# centre, LSB bits 3 to 0 and the bridge (B) in the 4 x 4 group at the centre, and one
+# dummy (D) as the point image of the single bit-4 unit. The N half is its mirror image.
+PLAN = [
+    "9 9 9 9 9 9 9 9 9 9",
+    "9 9 9 8 8 8 8 9 9 9",
+    "8 7 6 3 3 3 3 6 7 8",
+    "8 7 5 0 2 1 2 4 7 8",
+    "8 7 D 2 1 2 B 5 7 8",
+    "8 7 6 3 3 3 3 6 7 8",
+    "9 9 9 8 8 8 8 9 9 9",
+    "9 9 9 9 9 9 9 9 9 9",
+]
+ROWS, COLUMNS = len(PLAN), len(PLAN[0].split())
+BLOCK_ROWS, BLOCK_COLUMNS = range(2, 6), range(3, 7)
+CHANNEL_COLUMN = 4
+
+
+def snap(value):
+    return math.floor(value / GRID + 0.5) * GRID
+
+
+def read_sizes(path):
+    """Unit and bridge W and L from the schematic, and the unit count of every bit."""
+    unit = bridge = None
+    counts = {}
+    pattern = re.compile(r"^XC([PN])(\d)_\d+ \S+ \S+ sky130_fd_pr__cap_mim_m3_1 W=([\d.]+) L=([\d.]+)")
+    with open(path) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match and match.group(1) == "P":
+                bit = int(match.group(2))
+                counts[bit] = counts.get(bit, 0) + 1
+                unit = (float(match.group(3)), float(match.group(4)))
+            match = re.match(r"^XCBP \S+ \S+ sky130_fd_pr__cap_mim_m3_1 W=([\d.]+) L=([\d.]+)", line)
+            if match:
+                bridge = (float(match.group(1)), float(match.group(2)))
+    if unit is None or bridge is None:
+        sys.exit(f"no unit or bridge MIM in {path}")
+    return unit, bridge, counts
+
+
+def check_plan(counts):
+    cells = [[entry for entry in row.split()] for row in PLAN]
+    found = {}
+    for row in cells:
+        for entry in row:
+            found[entry] = found.get(entry, 0) + 1
+    for bit, count in counts.items():
+        if found.get(str(bit), 0) != count:
+            sys.exit(f"plan has {found.get(str(bit), 0)} units of bit {bit}, the schematic {count}")
+    if found.get("B") != 1:
+        sys.exit("plan needs exactly one bridge")
+
+    # check point symmetry of every bit with two or more units
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            entry = cell_entry(row, column)
+            image = cell_entry(ROWS - 1 - row, COLUMNS - 1 - column)
+            if entry in "BD0" or counts.get(int(entry), 0) < 2:
+                continue
+            if image != entry:
+                sys.exit(f"bit {entry} at row {row} column {column} has no point image")
+
+
+def cell_entry(row, column):
+    return PLAN[ROWS - 1 - row].split()[column]
+
+
+class Half:
+    """Shapes of the P half; the N half is drawn as their mirror image."""
+
+    def __init__(self, unit, bridge):
+        self.unit_w, self.unit_l = unit
+        self.bridge_w = bridge[0]
+        self.shapes = []
+        self.labels = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.shapes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def label(self, layer, x, y, text, box):
+        self.labels.append((layer, snap(x), snap(y), text))
+        self.rect(PIN[layer], *box)
+
+    def origin(self, grid_row, grid_column):
+        return grid_column * PITCH_X, grid_row * PITCH_Y
+
+    def centre(self, grid_row, grid_column, width=None):
+        x, y = self.origin(grid_row, grid_column)
+        return snap(x + (width or self.unit_w) / 2), snap(y + self.unit_l / 2)
+
+    def mim(self, grid_row, grid_column, width=None, tab="left"):
+        """One MIM: capm, its met3 bottom plate with a via tab, its met4 top plate."""
+        width = width or self.unit_w
+        x, y = self.origin(grid_row, grid_column)
+        self.rect(CAPM, x, y, x + width, y + self.unit_l)
+        left = x - PLATE_MARGIN - (TAB if tab == "left" else 0)
+        right = x + width + PLATE_MARGIN + (TAB if tab == "right" else 0)
+        self.rect(MET3, left, y - PLATE_MARGIN, right, y + self.unit_l + PLATE_MARGIN)
+
+        # Keep the met4 patch over the MIM small: Magic counts met4 over capm as coupling
+        # to the bottom plate, which the MIM's own top plate would screen in silicon.
+        centre_x, centre_y = self.centre(grid_row, grid_column, width)
+        half_patch = TOP_PATCH / 2
+        self.rect(MET4, centre_x - half_patch, centre_y - half_patch, centre_x + half_patch, centre_y + half_patch)
+        for dx in (-VIA3_PITCH / 2, VIA3_PITCH / 2):
+            for dy in (-VIA3_PITCH / 2, VIA3_PITCH / 2):
+                self.rect(VIA3, centre_x + dx - VIA / 2, centre_y + dy - VIA / 2,
+                          centre_x + dx + VIA / 2, centre_y + dy + VIA / 2)
+
+    def tie_dummy(self, grid_row, grid_column):
+        """Short a dummy's top plate to its bottom plate through a via3 on the tab."""
+        x, _ = self.origin(grid_row, grid_column)
+        centre_x, centre_y = self.centre(grid_row, grid_column)
+        self.rect(VIA3, x - 0.37, centre_y - VIA / 2, x - 0.17, centre_y + VIA / 2)
+        self.rect(MET4, x - 0.45, centre_y - 0.165, centre_x, centre_y + 0.165)
+
+    def tab_via(self, grid_row, grid_column, track):
+        x, y = self.origin(grid_row, grid_column)
+        centre_x, centre_y = x - PLATE_MARGIN - TAB / 2, y + TRACK_Y[track]
+        self.rect(VIA2, centre_x - VIA / 2, centre_y - VIA / 2, centre_x + VIA / 2, centre_y + VIA / 2)
+        return centre_x
+
+    def strap(self, grid_row, grid_column, direction, net_width=STRAP):
+        """met4 strap from a top plate to the next one right or up."""
+        centre_x, centre_y = self.centre(grid_row, grid_column)
+        if direction == "right":
+            self.rect(MET4, centre_x, centre_y - net_width / 2, centre_x + PITCH_X, centre_y + net_width / 2)
+        else:
+            self.rect(MET4, centre_x - net_width / 2, centre_y, centre_x + net_width / 2, centre_y + PITCH_Y)
+
+
+def bottom_net(row, column):
+    """Bottom-plate net of a plan cell, or None for the bridge."""
+    entry = cell_entry(row, column)
+    if entry == "B":
+        return None
+    if entry == "D":
+        return "avss"
+    return f"bot_p{entry}"
+
+
+def top_net(row, column):
+    entry = cell_entry(row, column)
+    if entry == "D":
+        return "avss"
+    if row in BLOCK_ROWS and column in BLOCK_COLUMNS:
+        return "lsb_p"
+    return "top_p"
+
+
+def draw_half(unit, bridge):
+    half = Half(unit, bridge)
+    grid_rows = ROWS + 2
+    top_edge = (grid_rows - 1) * PITCH_Y + half.unit_l + PLATE_MARGIN + 0.3
+    bottom_edge = -PLATE_MARGIN - 0.3
+    gap_x = PITCH_X - half.unit_w
+    gap_y = PITCH_Y - half.unit_l
+
+    # draw the dummy ring: left column and the P half of the bottom and top rows
+    ring = [(grid_row, 0) for grid_row in range(grid_rows)]
+    ring += [(grid_row, grid_column) for grid_row in (0, grid_rows - 1) for grid_column in range(1, COLUMNS + 1)]
+    for grid_row, grid_column in ring:
+        half.mim(grid_row, grid_column)
+        half.tie_dummy(grid_row, grid_column)
+
+    # join the ring's bottom plates into one met3 ring
+    for grid_row in range(grid_rows - 1):
+        x, y = half.origin(grid_row, 0)
+        half.rect(MET3, x - PLATE_MARGIN - TAB, y + half.unit_l, x + half.unit_w + PLATE_MARGIN, y + PITCH_Y)
+    for grid_row in (0, grid_rows - 1):
+        for grid_column in range(COLUMNS):
+            x, y = half.origin(grid_row, grid_column)
+            half.rect(MET3, x + half.unit_w, y - PLATE_MARGIN, x + PITCH_X, y + half.unit_l + PLATE_MARGIN)
+
+    # draw the array cells
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            entry = cell_entry(row, column)
+            if entry == "B":
+                half.mim(row + 1, column + 1, width=bridge[0], tab="right")
+            else:
+                half.mim(row + 1, column + 1)
+            if entry == "D":
+                half.tie_dummy(row + 1, column + 1)
+
+    # connect the top plates of the MSB units
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if top_net(row, column) != "top_p":
+                continue
+            in_channel = column == CHANNEL_COLUMN and row > max(BLOCK_ROWS)
+            outer_row = row < min(BLOCK_ROWS) or row > max(BLOCK_ROWS)
+            if column + 1 < COLUMNS and top_net(row, column + 1) == "top_p" and outer_row and not in_channel:
+                half.strap(row + 1, column + 1, "right")
+            if row + 1 < ROWS and top_net(row + 1, column) == "top_p":
+                half.strap(row + 1, column + 1, "up")
+
+    # connect the LSB group's top plates, the bridge only from its left
+    for row in BLOCK_ROWS:
+        for column in BLOCK_COLUMNS:
+            if column + 1 in BLOCK_COLUMNS:
+                half.strap(row + 1, column + 1, "right")
+            if row + 1 in BLOCK_ROWS and "B" not in (cell_entry(row, column), cell_entry(row + 1, column)):
+                half.strap(row + 1, column + 1, "up")
+
+    # tie the bridge's bottom plate to the nearest MSB top plate
+    bridge_row, bridge_column = next((row, column) for row in BLOCK_ROWS for column in BLOCK_COLUMNS
+                                     if cell_entry(row, column) == "B")
+    x, y = half.origin(bridge_row + 1, bridge_column + 1)
+    middle = snap(y + half.unit_l / 2)
+    via_x = x + bridge[0] + 0.25
+    half.rect(VIA3, via_x, middle - VIA / 2, via_x + VIA, middle + VIA / 2)
+    half.rect(MET4, via_x - 0.08, middle - 0.165, x + PITCH_X + half.unit_w / 2, middle + 0.165)
+
+    # shield the LSB group with an avss ring on met4, open for the bridge tie and the channel
+    ring_left = (min(BLOCK_COLUMNS) + 1) * PITCH_X - gap_x / 2
+    ring_right = (max(BLOCK_COLUMNS) + 1) * PITCH_X + half.unit_w + gap_x / 2
+    ring_bottom = (min(BLOCK_ROWS) + 1) * PITCH_Y - gap_y / 2
+    ring_top = (max(BLOCK_ROWS) + 1) * PITCH_Y + half.unit_l + gap_y / 2
+    channel = (CHANNEL_COLUMN + 1) * PITCH_X + half.unit_w + gap_x / 2
+    inner = SHIELD / 2 + SHIELD_SPACE
+    outer = inner + SHIELD
+    w = SHIELD / 2
+    half.rect(MET4, ring_left - w, ring_bottom - w, ring_right + w, ring_bottom + w)
+    half.rect(MET4, ring_left - w, ring_bottom - w, ring_left + w, ring_top + w)
+    half.rect(MET4, ring_right - w, ring_bottom - w, ring_right + w, middle - STRAP / 2 - 0.5)
+    half.rect(MET4, ring_right - w, middle + STRAP / 2 + 0.5, ring_right + w, ring_top + w)
+    half.rect(MET4, ring_left - w, ring_top - w, channel - inner, ring_top + w)
+    half.rect(MET4, channel + inner, ring_top - w, ring_right + w, ring_top + w)
+
+    # run the LSB-side node out between two avss shields
+    lsb_y = (max(BLOCK_ROWS) + 1) * PITCH_Y + half.unit_l / 2 - STRAP / 2
+    half.rect(MET4, channel - SHIELD / 2, lsb_y, channel + SHIELD / 2, top_edge)
+    half.rect(MET4, channel - outer, ring_top - w, channel - inner, top_edge)
+    half.rect(MET4, channel + inner, ring_top - w, channel + outer, top_edge)
+    half.label(MET4, channel, top_edge - 0.2, "lsb_p",
+               (channel - SHIELD / 2, top_edge - 0.4, channel + SHIELD / 2, top_edge))
+
+    # tie the shields to the top row of dummies
+    x, y = half.origin(grid_rows - 1, CHANNEL_COLUMN + 1)
+    low, high = y + half.unit_l / 2 - 0.2, y + half.unit_l / 2 + 0.2
+    half.rect(MET4, x + half.unit_w / 2, low, channel - inner, high)
+    half.rect(MET4, channel + inner, low, x + PITCH_X + half.unit_w / 2, high)
+
+    # run the top node out at the bottom
+    x, y = half.origin(1, CHANNEL_COLUMN + 1)
+    half.rect(MET4, channel - STRAP / 2, bottom_edge, channel + STRAP / 2, y + half.unit_l / 2 + STRAP / 2)
+    half.label(MET4, channel, bottom_edge + 0.2, "top_p",
+               (channel - STRAP / 2, bottom_edge, channel + STRAP / 2, bottom_edge + 0.4))
+
+    # route the bottom plates: a met2 track per net and row, a met3 trunk per net
+    trunks = {f"bot_p{bit}": TRUNK_START - TRUNK / 2 - TRUNK_PITCH * index
+              for index, bit in enumerate(range(9, -1, -1))}
+    trunk_low = {}
+    for row in range(ROWS):
+        nets = []
+        for column in range(COLUMNS):
+            net = bottom_net(row, column)
+            if net and net not in nets:
+                nets.append(net)
+        nets.sort(key=lambda net: (net != "avss", -int(net[-1]) if net != "avss" else 0))
+        slots = [3, 0, 1, 2, 4, 5, 6] if len(nets) == len(TRACK_Y) else [0, 1, 2, 4, 5, 6]
+        if len(nets) > len(slots):
+            sys.exit(f"row {row} has {len(nets)} bottom-plate nets, more than {len(slots)} tracks")
+        for net, track in zip(nets, slots):
+            ends = [half.tab_via(row + 1, column + 1, track) for column in range(COLUMNS)
+                    if bottom_net(row, column) == net]
+            _, y = half.origin(row + 1, 0)
+            track_y = y + TRACK_Y[track]
+            if net == "avss":
+                start = half.tab_via(row + 1, 0, track)
+            else:
+                start = trunks[net]
+                half.rect(VIA2, start - VIA / 2, track_y - VIA / 2, start + VIA / 2, track_y + VIA / 2)
+                trunk_low[net] = min(trunk_low.get(net, track_y), track_y)
+            half.rect(MET2, start - 0.2, track_y - TRACK / 2, max(ends) + 0.2, track_y + TRACK / 2)
+    for net, centre in trunks.items():
+        half.rect(MET3, centre - TRUNK / 2, trunk_low[net] - 0.2, centre + TRUNK / 2, top_edge)
+        half.label(MET3, centre, top_edge - 0.2, net,
+                   (centre - TRUNK / 2, top_edge - 0.4, centre + TRUNK / 2, top_edge))
+
+    # label the dummy ring
+    half.label(MET3, -PLATE_MARGIN - TAB / 2, half.unit_l / 2, "avss",
+               (-PLATE_MARGIN - TAB, half.unit_l / 2 - 0.2, -PLATE_MARGIN, half.unit_l / 2 + 0.2))
+    return half
+
+
+def build(unit, bridge):
+    half = draw_half(unit, bridge)
+    axis2 = snap((2 * COLUMNS + 1) * PITCH_X + unit[0])
+    cell = gdstk.Cell("cdac")
+
+    # draw the P half and its mirror image as the N half
+    for layer, x0, y0, x1, y1 in half.shapes:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        cell.add(gdstk.rectangle((snap(axis2 - x1), y0), (snap(axis2 - x0), y1), layer=layer[0], datatype=layer[1]))
+    for layer, x, y, text in half.labels:
+        mirrored = text.replace("_p", "_n")
+        cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+        if mirrored != text:
+            cell.add(gdstk.Label(mirrored, (snap(axis2 - x), y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    # join the two halves' ring rows across the axis
+    for grid_row in (0, ROWS + 1):
+        y = grid_row * PITCH_Y
+        cell.add(gdstk.rectangle((snap(COLUMNS * PITCH_X + unit[0]), snap(y - PLATE_MARGIN)),
+                                 (snap(axis2 - COLUMNS * PITCH_X - unit[0]), snap(y + unit[1] + PLATE_MARGIN)),
+                                 layer=MET3[0], datatype=MET3[1]))
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the C-DAC array as build/gds/cdac.gds")
+    parser.add_argument("--output", default=OUTPUT)
+    args = parser.parse_args()
+
+    unit, bridge, counts = read_sizes(SCHEMATIC)
+    print(f"unit {unit[0]} x {unit[1]} um, bridge {bridge[0]} x {bridge[1]} um", flush=True)
+    check_plan(counts)
+    cell = build(unit, bridge)
+    library = gdstk.Library("cdac", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+    library.write_gds(args.output)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {args.output}: {x1 - x0:.2f} x {y1 - y0:.2f} um", flush=True)
+
+
+if __name__ == "__main__":
+    main()
