@@ -29,9 +29,10 @@ TAB = 0.45
 VIA = 0.2
 VIA3_PITCH = 0.4
 TOP_PATCH = 0.76
+DUMMY_DROP = 0.8
 STRAP = 0.3
 SHIELD = 0.3
-SHIELD_SPACE = 0.85
+SHIELD_SPACE = 1.2
 TRACK = 0.28
 TRACK_Y = [0.05, 0.47, 0.89, 1.31, 1.73, 2.15, 2.57]
 TRUNK = 0.4
@@ -39,14 +40,16 @@ TRUNK_PITCH = 0.7
 TRUNK_START = -1.4
 
 # P half from row 7 (top) to row 0: MSB bits 9 to 4 common-centroid about the half's
-# centre, LSB bits 3 to 0 and the bridge (B) in the 4 x 4 group at the centre, and one
-# dummy (D) as the point image of the single bit-4 unit. The N half is its mirror image.
+# centre, LSB bits 3 to 0 in the 4 x 4 group at the centre, and the bridge (B) beside it.
+# A dummy (D) keeps the bridge's bottom plate, which is the top node, away from every LSB
+# bottom plate, because their sidewall coupling adds straight to the LSB weights.
+# The N half is the mirror image.
 PLAN = [
     "9 9 9 9 9 9 9 9 9 9",
     "9 9 9 8 8 8 8 9 9 9",
     "8 7 6 3 3 3 3 6 7 8",
-    "8 7 5 0 2 1 2 4 7 8",
-    "8 7 D 2 1 2 B 5 7 8",
+    "8 7 4 0 2 1 2 5 7 8",
+    "8 7 5 2 1 2 D B 7 8",
     "8 7 6 3 3 3 3 6 7 8",
     "9 9 9 8 8 8 8 9 9 9",
     "9 9 9 9 9 9 9 9 9 9",
@@ -97,7 +100,7 @@ def check_plan(counts):
         for column in range(COLUMNS):
             entry = cell_entry(row, column)
             image = cell_entry(ROWS - 1 - row, COLUMNS - 1 - column)
-            if entry in "BD0" or counts.get(int(entry), 0) < 2:
+            if entry in "BD" or counts.get(int(entry), 0) < 2:
                 continue
             if image != entry:
                 sys.exit(f"bit {entry} at row {row} column {column} has no point image")
@@ -130,7 +133,7 @@ class Half:
         x, y = self.origin(grid_row, grid_column)
         return snap(x + (width or self.unit_w) / 2), snap(y + self.unit_l / 2)
 
-    def mim(self, grid_row, grid_column, width=None, tab="left"):
+    def mim(self, grid_row, grid_column, width=None, tab="left", dummy=False):
         """One MIM: capm, its met3 bottom plate with a via tab, its met4 top plate."""
         width = width or self.unit_w
         x, y = self.origin(grid_row, grid_column)
@@ -138,6 +141,10 @@ class Half:
         left = x - PLATE_MARGIN - (TAB if tab == "left" else 0)
         right = x + width + PLATE_MARGIN + (TAB if tab == "right" else 0)
         self.rect(MET3, left, y - PLATE_MARGIN, right, y + self.unit_l + PLATE_MARGIN)
+
+        if dummy:
+            self.tie_dummy(grid_row, grid_column)
+            return
 
         # Keep the met4 patch over the MIM small: Magic counts met4 over capm as coupling
         # to the bottom plate, which the MIM's own top plate would screen in silicon.
@@ -150,11 +157,16 @@ class Half:
                           centre_x + dx + VIA / 2, centre_y + dy + VIA / 2)
 
     def tie_dummy(self, grid_row, grid_column):
-        """Short a dummy's top plate to its bottom plate through a via3 on the tab."""
+        """Short a dummy's top plate to its bottom plate through a via3 on the tab.
+
+        The via into the top plate sits low, clear of a strap across the dummy's middle.
+        """
         x, _ = self.origin(grid_row, grid_column)
         centre_x, centre_y = self.centre(grid_row, grid_column)
-        self.rect(VIA3, x - 0.37, centre_y - VIA / 2, x - 0.17, centre_y + VIA / 2)
-        self.rect(MET4, x - 0.45, centre_y - 0.165, centre_x, centre_y + 0.165)
+        low = centre_y - DUMMY_DROP
+        self.rect(VIA3, centre_x - VIA / 2, low - VIA / 2, centre_x + VIA / 2, low + VIA / 2)
+        self.rect(VIA3, x - 0.37, low - VIA / 2, x - 0.17, low + VIA / 2)
+        self.rect(MET4, x - 0.45, low - 0.165, centre_x + 0.165, low + 0.165)
 
     def tab_via(self, grid_row, grid_column, track):
         x, y = self.origin(grid_row, grid_column)
@@ -185,9 +197,14 @@ def top_net(row, column):
     entry = cell_entry(row, column)
     if entry == "D":
         return "avss"
-    if row in BLOCK_ROWS and column in BLOCK_COLUMNS:
+    if entry == "B" or (row in BLOCK_ROWS and column in BLOCK_COLUMNS):
         return "lsb_p"
     return "top_p"
+
+
+def find(entry):
+    return next((row, column) for row in range(ROWS) for column in range(COLUMNS)
+                if cell_entry(row, column) == entry)
 
 
 def draw_half(unit, bridge):
@@ -202,8 +219,7 @@ def draw_half(unit, bridge):
     ring = [(grid_row, 0) for grid_row in range(grid_rows)]
     ring += [(grid_row, grid_column) for grid_row in (0, grid_rows - 1) for grid_column in range(1, COLUMNS + 1)]
     for grid_row, grid_column in ring:
-        half.mim(grid_row, grid_column)
-        half.tie_dummy(grid_row, grid_column)
+        half.mim(grid_row, grid_column, dummy=True)
 
     # join the ring's bottom plates into one met3 ring
     for grid_row in range(grid_rows - 1):
@@ -221,9 +237,7 @@ def draw_half(unit, bridge):
             if entry == "B":
                 half.mim(row + 1, column + 1, width=bridge[0], tab="right")
             else:
-                half.mim(row + 1, column + 1)
-            if entry == "D":
-                half.tie_dummy(row + 1, column + 1)
+                half.mim(row + 1, column + 1, dummy=entry == "D")
 
     # connect the top plates of the MSB units
     for row in range(ROWS):
@@ -237,38 +251,53 @@ def draw_half(unit, bridge):
             if row + 1 < ROWS and top_net(row + 1, column) == "top_p":
                 half.strap(row + 1, column + 1, "up")
 
-    # connect the LSB group's top plates, the bridge only from its left
+    # connect the LSB group's top plates
     for row in BLOCK_ROWS:
         for column in BLOCK_COLUMNS:
-            if column + 1 in BLOCK_COLUMNS:
+            if top_net(row, column) != "lsb_p":
+                continue
+            if column + 1 in BLOCK_COLUMNS and top_net(row, column + 1) == "lsb_p":
                 half.strap(row + 1, column + 1, "right")
-            if row + 1 in BLOCK_ROWS and "B" not in (cell_entry(row, column), cell_entry(row + 1, column)):
+            if row + 1 in BLOCK_ROWS and top_net(row + 1, column) == "lsb_p":
                 half.strap(row + 1, column + 1, "up")
 
-    # tie the bridge's bottom plate to the nearest MSB top plate
-    bridge_row, bridge_column = next((row, column) for row in BLOCK_ROWS for column in BLOCK_COLUMNS
-                                     if cell_entry(row, column) == "B")
+    # join the bridge's top plate to the group across the dummy
+    bridge_row, bridge_column = find("B")
     x, y = half.origin(bridge_row + 1, bridge_column + 1)
     middle = snap(y + half.unit_l / 2)
+    half.rect(MET4, x - 2 * PITCH_X + half.unit_w / 2, middle - STRAP / 2, x + bridge[0] / 2, middle + STRAP / 2)
+
+    # tie the bridge's bottom plate to the next MSB top plate
     via_x = x + bridge[0] + 0.25
     half.rect(VIA3, via_x, middle - VIA / 2, via_x + VIA, middle + VIA / 2)
     half.rect(MET4, via_x - 0.08, middle - 0.165, x + PITCH_X + half.unit_w / 2, middle + 0.165)
 
-    # shield the LSB group with an avss ring on met4, open for the bridge tie and the channel
-    ring_left = (min(BLOCK_COLUMNS) + 1) * PITCH_X - gap_x / 2
-    ring_right = (max(BLOCK_COLUMNS) + 1) * PITCH_X + half.unit_w + gap_x / 2
-    ring_bottom = (min(BLOCK_ROWS) + 1) * PITCH_Y - gap_y / 2
-    ring_top = (max(BLOCK_ROWS) + 1) * PITCH_Y + half.unit_l + gap_y / 2
-    channel = (CHANNEL_COLUMN + 1) * PITCH_X + half.unit_w + gap_x / 2
+    # shield the LSB group and the bridge with an avss ring on met4, open for the bridge tie
+    # and the channel
+    def gap_right(column):
+        return (column + 1) * PITCH_X + half.unit_w + gap_x / 2
+
+    def gap_above(row):
+        return (row + 1) * PITCH_Y + half.unit_l + gap_y / 2
+
+    left, right = gap_right(min(BLOCK_COLUMNS) - 1), gap_right(max(BLOCK_COLUMNS))
+    bottom, top = gap_above(min(BLOCK_ROWS) - 1), gap_above(max(BLOCK_ROWS))
+    bulge_right, bulge_bottom, bulge_top = gap_right(bridge_column), gap_above(bridge_row - 1), gap_above(bridge_row)
+    channel = gap_right(CHANNEL_COLUMN)
     inner = SHIELD / 2 + SHIELD_SPACE
     outer = inner + SHIELD
     w = SHIELD / 2
-    half.rect(MET4, ring_left - w, ring_bottom - w, ring_right + w, ring_bottom + w)
-    half.rect(MET4, ring_left - w, ring_bottom - w, ring_left + w, ring_top + w)
-    half.rect(MET4, ring_right - w, ring_bottom - w, ring_right + w, middle - STRAP / 2 - 0.5)
-    half.rect(MET4, ring_right - w, middle + STRAP / 2 + 0.5, ring_right + w, ring_top + w)
-    half.rect(MET4, ring_left - w, ring_top - w, channel - inner, ring_top + w)
-    half.rect(MET4, channel + inner, ring_top - w, ring_right + w, ring_top + w)
+    half.rect(MET4, left - w, bottom - w, right + w, bottom + w)
+    half.rect(MET4, left - w, bottom - w, left + w, top + w)
+    half.rect(MET4, right - w, bottom - w, right + w, bulge_bottom + w)
+    half.rect(MET4, right - w, bulge_bottom - w, bulge_right + w, bulge_bottom + w)
+    half.rect(MET4, bulge_right - w, bulge_bottom - w, bulge_right + w, middle - 0.165 - 0.5)
+    half.rect(MET4, bulge_right - w, middle + 0.165 + 0.5, bulge_right + w, bulge_top + w)
+    half.rect(MET4, right - w, bulge_top - w, bulge_right + w, bulge_top + w)
+    half.rect(MET4, right - w, bulge_top - w, right + w, top + w)
+    half.rect(MET4, left - w, top - w, channel - inner, top + w)
+    half.rect(MET4, channel + inner, top - w, right + w, top + w)
+    ring_top = top
 
     # run the LSB-side node out between two avss shields
     lsb_y = (max(BLOCK_ROWS) + 1) * PITCH_Y + half.unit_l / 2 - STRAP / 2
@@ -280,7 +309,7 @@ def draw_half(unit, bridge):
 
     # tie the shields to the top row of dummies
     x, y = half.origin(grid_rows - 1, CHANNEL_COLUMN + 1)
-    low, high = y + half.unit_l / 2 - 0.2, y + half.unit_l / 2 + 0.2
+    low, high = y + half.unit_l / 2 - DUMMY_DROP - 0.2, y + half.unit_l / 2 - DUMMY_DROP + 0.2
     half.rect(MET4, x + half.unit_w / 2, low, channel - inner, high)
     half.rect(MET4, channel + inner, low, x + PITCH_X + half.unit_w / 2, high)
 

@@ -43,15 +43,6 @@ def half_lines(side, sizes):
             lines.append(f"XC{label}{bit}_{index:02d} {lsb} bot_{side}{bit} {MIM} {unit}")
     lines.append("")
 
-    # add the wire estimates
-    lines.append(f"* {label} half, wire estimates")
-    lines.append(f"CW{label}TOP {top} avss {sizes['top_wire_ff']:.2f}f")
-    lines.append(f"CW{label}BRIDGE {top} avss {size_cdac.PLATE_FF:.2f}f")
-    lines.append(f"CW{label}LSB {lsb} avss {sizes['lsb_wire_ff']:.2f}f")
-    lines.append(f"CW{label}CROSS {lsb} {top} {sizes['coupling_ff']:.2f}f")
-    for bit in BITS:
-        lines.append(f"CW{label}BOT{bit} bot_{side}{bit} avss {sizes['bottom_ff'][bit]:.2f}f")
-    lines.append("")
     return lines
 
 
