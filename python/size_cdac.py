@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """C-DAC sizing"""
 
+import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -23,14 +25,33 @@ MSB_UNITS = [32, 16, 8, 4, 2, 1]
 LSB_UNITS = [8, 4, 2, 1]
 PREAMP_INPUT_FF = 10.0
 
-# wire estimates for one half
-TOP_ROUTE_UM = 300.0
-LSB_ROUTE_UM = 25.0
+# wire outside the array, estimated until the level above is drawn (spice/adc_top.spice)
+TOP_ROUTE_UM = 40.0
 MET4_FF_PER_UM = 0.06
-COUPLING_FF = 0.02
-PLATE_FF = 0.45
 BOTTOM_ROUTE_FF = 3.0
 
+# Drawn array, P half, from Magic's capacitance extraction of build/gds/cdac.gds with the
+# bridge below (the N half is its mirror image and extracts the same):
+#   make layout && signoff extract signoff/cdac.toml cdac
+#   python3 python/size_cdac.py --extracted build/extracted/cdac.spice
+EXTRACTED = {
+    "lsb_ff": 6.813,
+    "coupling_ff": 0.361,
+    "lsb_fringe_ff": 0.663,
+    "bit4_fringe_ff": 0.500,
+    "direct_ff": 0.149,
+    "top_ff": 14.621,
+    "bottom_ff": {9: 46.78, 8: 75.06, 7: 56.52, 6: 29.86, 5: 22.79, 4: 11.14,
+                  3: 26.07, 2: 28.77, 1: 22.70, 0: 9.80},
+}
+EXTRACTED_KEYS = {
+    "lsb_ff": "LSB-side node to avss, substrate and the MSB bottom plates (Cp)",
+    "coupling_ff": "LSB-side node to the top node besides the bridge MIM (Cc)",
+    "lsb_fringe_ff": "LSB unit, top to its own bottom plate besides the MIM, mean",
+    "bit4_fringe_ff": "the bit-4 unit, top to its own bottom plate besides the MIM",
+    "direct_ff": "LSB bottom plates straight to the top node",
+    "top_ff": "top node to avss, substrate, the LSB bottom plates and the other half",
+}
 
 def snap_up(value):
     return math.ceil(value / GRID_UM - 1e-9) * GRID_UM
@@ -80,6 +101,77 @@ def sampler_loads():
     return values["ctop"], values["clsb"]
 
 
+SUFFIXES = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+
+
+def spice_value(text):
+    """A SPICE number such as 3.5e-16, 0.35f or 0.35fF, in farads."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fapn]?)f?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a capacitance: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def array_parasitics(path, side="p"):
+    """Parasitic capacitances of one half of the extracted array, in fF.
+
+    Every capacitor between two nets is read; MIM subcircuits are not parasitics.
+    """
+    pairs = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or not fields[0].upper().startswith("C"):
+                continue
+            if len(fields) < 4:
+                raise ValueError(f"{path}:{number}: short capacitor line")
+            key = frozenset(fields[1:3])
+            pairs[key] = pairs.get(key, 0.0) + spice_value(fields[3]) * 1e15
+
+    top, lsb = f"top_{side}", f"lsb_{side}"
+    own_lsb = {f"bot_{side}{bit}" for bit in range(4)}
+    if not any(lsb in key for key in pairs) or not any(top in key for key in pairs):
+        raise ValueError(f"{path}: no capacitance on {lsb} or {top}")
+
+    def between(first, second):
+        return pairs.get(frozenset((first, second)), 0.0)
+
+    def on(net, skip):
+        return sum(value for key, value in pairs.items() if net in key and not key & skip and len(key) == 2)
+
+    bottom_ff = {}
+    for bit in range(10):
+        net = f"bot_{side}{bit}"
+        bottom_ff[bit] = on(net, {lsb if bit < 4 else top})
+    return {
+        "lsb_ff": on(lsb, own_lsb | {top}),
+        "coupling_ff": between(lsb, top),
+        "lsb_fringe_ff": sum(between(lsb, net) for net in own_lsb) / sum(LSB_UNITS),
+        "bit4_fringe_ff": between(top, f"bot_{side}4") / MSB_UNITS[-1],
+        "direct_ff": sum(between(top, net) for net in own_lsb),
+        "top_ff": on(top, {lsb} | {f"bot_{side}{bit}" for bit in range(4, 10)}),
+        "bottom_ff": bottom_ff,
+    }
+
+
+def bridge_for(unit_ff, cp_ff, cc_ff, lsb_fringe_ff=0.0, bit4_fringe_ff=0.0, direct_ff=0.0):
+    """Bridge MIM that makes the LSB group worth 15/16 of the bit-4 unit at the top node.
+
+    With no fringe and no direct coupling this is Cu + (Cp - 15 Cc) / 15.
+    """
+    lsb_unit = unit_ff + lsb_fringe_ff
+    target = 15 / 16 * (unit_ff + bit4_fringe_ff) - direct_ff
+    coupling_total = target * (15 * lsb_unit + cp_ff) / (15 * lsb_unit - target)
+    return coupling_total - cc_ff
+
+
+def lsb_span_units(unit_ff, bridge_ff, cp_ff, cc_ff, lsb_fringe_ff=0.0, bit4_fringe_ff=0.0, direct_ff=0.0):
+    """Span of the LSB group at the top node in bit-4 units."""
+    lsb = 15 * (unit_ff + lsb_fringe_ff)
+    coupling = bridge_ff + cc_ff
+    return (lsb * coupling / (lsb + coupling + cp_ff) + direct_ff) / (unit_ff + bit4_fringe_ff)
+
+
 def cdac_sizes(verbose=True):
     say = print if verbose else (lambda *args, **kwargs: None)
 
@@ -97,59 +189,82 @@ def cdac_sizes(verbose=True):
     sampler_top_ff, sampler_lsb_ff = sampler_loads()
     say(f"sampler: {sampler_top_ff:.2f} fF on the top plate, {sampler_lsb_ff:.2f} fF on the LSB-side node")
 
-    # add up the bridge-node parasitics
-    lsb_wire_ff = LSB_ROUTE_UM * MET4_FF_PER_UM
-    bridge_parasitic_ff = lsb_wire_ff + sampler_lsb_ff
-    residual_ff = bridge_parasitic_ff - 15 * COUPLING_FF
+    # add up the bridge-node parasitics of the drawn array
+    cp_ff = EXTRACTED["lsb_ff"] + sampler_lsb_ff
+    cc_ff = EXTRACTED["coupling_ff"]
+    residual_ff = cp_ff - 15 * cc_ff
     budget_ff = 0.16 * unit_ff
-    say(f"bridge node: Cp = {lsb_wire_ff:.2f} wire + {sampler_lsb_ff:.2f} sampler = "
-        f"{bridge_parasitic_ff:.2f} fF, Cc = {COUPLING_FF:.2f} fF")
+    say(f"bridge node: Cp = {EXTRACTED['lsb_ff']:.2f} extracted + {sampler_lsb_ff:.2f} sampler = "
+        f"{cp_ff:.2f} fF, Cc = {cc_ff:.3f} fF")
     say(f"bridge node: |Cp - 15 Cc| = {abs(residual_ff):.2f} fF against 0.16 Cu = {budget_ff:.2f} fF "
         f"({'within' if abs(residual_ff) <= budget_ff else 'OVER'} budget)")
     if abs(residual_ff) > budget_ff:
         sys.exit("bridge-node parasitic over budget")
 
-    # size the bridge so that (15 Cu + Cb + Cc + Cp) = 16 (Cb + Cc)
-    bridge_target_ff = unit_ff + residual_ff / 15
+    # size the bridge against the extracted units and bit 4
+    fringes = {key: EXTRACTED[key] for key in ("lsb_fringe_ff", "bit4_fringe_ff", "direct_ff")}
+    plain_ff = bridge_for(unit_ff, cp_ff, cc_ff)
+    bridge_target_ff = bridge_for(unit_ff, cp_ff, cc_ff, **fringes)
     bridge_w = snap(bridge_target_ff / (MIM_FF_PER_UM2 * (unit_w + MIM_GROW_UM)) - MIM_GROW_UM)
     bridge_ff = mim_ff(bridge_w, unit_w)
-    lsb_total_ff = 15 * unit_ff + bridge_ff + COUPLING_FF + bridge_parasitic_ff
-    ratio = lsb_total_ff / (bridge_ff + COUPLING_FF)
-    say(f"bridge: Cb = Cu + (Cp - 15 Cc) / 15 = {bridge_target_ff:.3f} fF, "
-        f"drawn W = {bridge_w:.3f} um, L = {unit_w:.3f} um, C = {bridge_ff:.3f} fF")
-    say(f"bridge: ratio (15 Cu + Cb + Cc + Cp) / (Cb + Cc) = {ratio:.4f} (ideal 16)")
+    lsb_unit_ff = unit_ff + EXTRACTED["lsb_fringe_ff"]
+    lsb_total_ff = 15 * lsb_unit_ff + bridge_ff + cc_ff + cp_ff
+    ratio = lsb_total_ff / (bridge_ff + cc_ff)
+    span = lsb_span_units(unit_ff, bridge_ff, cp_ff, cc_ff, **fringes)
+    say(f"bridge: Cu + (Cp - 15 Cc) / 15 = {plain_ff:.3f} fF for bare units")
+    say(f"bridge: {bridge_target_ff:.3f} fF with the extracted fringe of {EXTRACTED['lsb_fringe_ff']:.3f} fF "
+        f"an LSB unit, {EXTRACTED['bit4_fringe_ff']:.3f} fF on bit 4 and {EXTRACTED['direct_ff']:.3f} fF direct")
+    say(f"bridge: drawn W = {bridge_w:.3f} um, L = {unit_w:.3f} um, C = {bridge_ff:.3f} fF, "
+        f"ratio {ratio:.4f}, LSB span {span:.5f} bit-4 units (15/16 = 0.93750)")
 
     # check the top-plate parasitic share
     top_wire_ff = TOP_ROUTE_UM * MET4_FF_PER_UM
-    array_ff = sum(MSB_UNITS) * unit_ff + 15 * unit_ff * (bridge_ff + COUPLING_FF) / lsb_total_ff
-    top_parasitic_ff = top_wire_ff + PLATE_FF + sampler_top_ff + PREAMP_INPUT_FF
+    array_ff = sum(MSB_UNITS) * unit_ff + span * unit_ff
+    top_parasitic_ff = EXTRACTED["top_ff"] + top_wire_ff + sampler_top_ff + PREAMP_INPUT_FF
     share = top_parasitic_ff / array_ff
-    say(f"top plate: {top_wire_ff:.1f} wire + {PLATE_FF:.2f} bridge plate + {sampler_top_ff:.2f} sampler "
-        f"+ {PREAMP_INPUT_FF:.1f} preamp estimate = {top_parasitic_ff:.1f} fF")
+    say(f"top plate: {EXTRACTED['top_ff']:.1f} extracted + {top_wire_ff:.1f} wire + {sampler_top_ff:.2f} "
+        f"sampler + {PREAMP_INPUT_FF:.1f} preamp estimate = {top_parasitic_ff:.1f} fF")
     say(f"top plate: {100 * share:.2f}% of the {array_ff:.0f} fF array (limit 5%), "
         f"full scale {2.4 / (1 + share):.3f} Vppd")
     if share >= 0.05:
         sys.exit("top-plate parasitic over 5% of the array")
 
     # list the bottom-plate loads
-    bottom_ff = {}
-    for bit, units in zip(range(9, -1, -1), MSB_UNITS + LSB_UNITS):
-        bottom_ff[bit] = units * PLATE_FF + BOTTOM_ROUTE_FF
+    bottom_ff = {bit: EXTRACTED["bottom_ff"][bit] + BOTTOM_ROUTE_FF for bit in range(9, -1, -1)}
     say("bottom plates: " + ", ".join(f"b{bit} {value:.2f} fF" for bit, value in bottom_ff.items()))
 
     return {
         "unit_w": unit_w, "unit_ff": unit_ff, "sigma_pct": sigma,
-        "bridge_w": bridge_w, "bridge_ff": bridge_ff, "ratio": ratio,
-        "bridge_parasitic_ff": bridge_parasitic_ff, "lsb_wire_ff": lsb_wire_ff,
-        "sampler_lsb_ff": sampler_lsb_ff, "sampler_top_ff": sampler_top_ff,
-        "coupling_ff": COUPLING_FF, "residual_ff": residual_ff, "budget_ff": budget_ff,
+        "bridge_w": bridge_w, "bridge_ff": bridge_ff, "bridge_target_ff": bridge_target_ff,
+        "plain_bridge_ff": plain_ff, "ratio": ratio, "span_units": span,
+        "bridge_parasitic_ff": cp_ff, "sampler_lsb_ff": sampler_lsb_ff, "sampler_top_ff": sampler_top_ff,
+        "coupling_ff": cc_ff, "residual_ff": residual_ff, "budget_ff": budget_ff,
         "top_wire_ff": top_wire_ff, "top_parasitic_ff": top_parasitic_ff,
         "array_ff": array_ff, "share": share, "bottom_ff": bottom_ff,
         "msb_units": MSB_UNITS, "lsb_units": LSB_UNITS,
     }
 
 
+def print_extracted(path):
+    """Print the figures of both halves in the form of EXTRACTED."""
+    for side in ("p", "n"):
+        print(f"reading the {side.upper()} half of {path}", flush=True)
+        figures = array_parasitics(path, side)
+        for key, about in EXTRACTED_KEYS.items():
+            print(f"  {key:15s} {figures[key]:8.3f}  {about}")
+        print("  bottom_ff       " + ", ".join(f"{bit}: {value:.2f}" for bit, value in
+                                              sorted(figures["bottom_ff"].items(), reverse=True)))
+
+
 def main():
+    parser = argparse.ArgumentParser(description="size the C-DAC, or read an extracted array")
+    parser.add_argument("--extracted", help="print the parasitics of an extracted array and stop")
+    args = parser.parse_args()
+    if args.extracted:
+        if not os.path.exists(args.extracted):
+            sys.exit(f"missing {args.extracted}")
+        print_extracted(args.extracted)
+        return
     print("sizing the C-DAC", flush=True)
     cdac_sizes()
     print("C-DAC sizing done", flush=True)
