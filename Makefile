@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl gmid generated mismatch-check ripple-coupling plots sizing test convert bench signoff pending clean
+.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling plots sizing test convert bench signoff pending clean
 
-all: rtl generated
+all: rtl generated layout
 
 # Compile the control for d_cosim
 rtl: build/rtl/adc_ctrl.vvp
@@ -14,6 +14,14 @@ rtl: build/rtl/adc_ctrl.vvp
 build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# Draw the C-DAC array as build/gds/cdac.gds
+layout:
+	$(PYTHON) layout/cdac_layout.py
+
+# Picture of the drawn array for the docs
+layout-plot: layout
+	$(PYTHON) python/plot_layout.py build/gds/cdac.gds doc/img/cdac_layout.png
 
 # Sweep the kit's devices into gm/ID tables
 gmid:
