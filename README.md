@@ -42,7 +42,7 @@ All figures below are from the sign-off run that `.ci/run` made on a clean clone
 
 The project's own rows (ripple with mismatch, bridge-node range, MSB settling, sampler settling and droop, preamp tail headroom) are all met in the same run, and the planted fault (preamp inputs swapped, tests/faults) fails the comparator row as it must. The datasheet (doc/datasheet.md) has every figure.
 
-Every figure above comes from simulation of the schematics with junction areas and estimated wire loads. No block is drawn yet, so none comes from an extracted layout, and the model figures (SNDR, DNL and agreement) wait for the real-number model. Rows that are not met or not built stand in `signoff/pending` with their reasons, and CI prints that list.
+Every figure above comes from simulation of the schematics with junction areas and estimated wire loads, and the model figures (SNDR, DNL and agreement) wait for the real-number model. The C-DAC array has since been drawn (`layout/cdac_layout.py`, picture in doc/img/cdac_layout.png), and every bench now simulates its extraction, so the table above predates it. Its own configuration, `signoff/cdac.toml`, holds it to zero DRC errors, an LVS match and the span of the LSB group. Rows that are not met or not built stand in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Running it
 
@@ -56,13 +56,14 @@ Run the tests (the measurement code's known-answer cases and the control's Icaru
 
     make test
 
-Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off ripple run on a copy with 50 fF from dvdd to top_p (the design review table records its result). `make generated` types out every generated file again and fails if it differs from the committed one. `.ci/run` installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off.
+Other targets are `make layout` to draw the C-DAC array as build/gds/cdac.gds (`make all` includes it), `make layout-plot` for its picture, `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off ripple run on a copy with 50 fF from dvdd to top_p (the design review table records its result). `make generated` types out every generated file again and fails if it differs from the committed one. `.ci/run` installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off of both configurations.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `python/cdac_netlist.py`, and the top level |
+| layout/ | the gdstk script that draws the C-DAC array |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
 | benches/ | ngspice decks of the whole converter and of each block; sampler.sp and the code sources of cdac.sp are typed out by `python/sampler_bench.py` and `python/cdac_bench_code.py` |
 | python/ | gm/ID tables, sizing scripts, the C-DAC generator and the measurement code |

@@ -41,3 +41,22 @@ A capture one clock late moves every code by at most one LSB, which endpoint cor
 
 ### Mismatch seed in a deck
 `setseed` in `.control` had no effect on the kit's mismatch draws, which are made while the deck is read. Seeds are set with `.option seed=N`, as signoff does for each sample.
+
+## Drawn C-DAC
+
+Figures in this part come from Magic's capacitance extraction of the drawn array (`signoff extract signoff/cdac.toml cdac`, read by `python3 python/size_cdac.py --extracted build/extracted/cdac.spice`) and, where a span is quoted, from `signoff sim signoff/cdac.toml cdac --corner CORNER` on the extracted array.
+
+### Ideal wire loads refused by LVS
+The first LVS run refused the schematic because it still held the wire estimates as ideal capacitors (CWPTOP and 27 more). The generator now types out the MIMs alone, and the estimates of the wiring outside the array moved to spice/adc_top.spice.
+
+### DRC of the first drawing
+The met4 tie of each dummy stepped 0.1 um past its top-plate patch (m4.1, 124 markers), the tie of the shield to a top-row dummy closed a 0.19 um² hole (m4.7), and Python's round-half-to-even snapping left a via3 with 0.06 um of met4 on one side (m4.3). The ties now sit inside the patch outline, the shield tie covers the whole dummy tie, and every coordinate is snapped half up.
+
+### Magic couples met4 over a MIM to its bottom plate
+With a met4 top plate of 1.6 um square over each unit, Magic added 0.7 to 0.9 fF between the plates of every unit besides the MIM itself, which is 5% of a unit. It counts met4 over capm as met4 over met3, although the MIM's own top plate screens it in silicon. Each top plate is now a 0.76 um met4 patch over four via3s, with 0.3 um straps, which brings the extra to 0.50 to 0.85 fF a unit. The rest comes from the straps, so the bridge is sized against the extracted units and not against the bare MIM (next note).
+
+### Bridge bottom plate among the LSB bottom plates
+With the bridge inside the 4 x 4 LSB group, its met3 bottom plate (the top node) faced three LSB bottom plates across 1.2 um, and the extraction gave 0.49 fF straight from the bit-2 and bit-3 bottom plates to the top node. That is half an LSB added to two LSB bits, which no bridge size can take back. The bridge now sits beside the group, with MSB units on three sides and a dummy between it and the group, and the direct coupling is 0.15 fF.
+
+### The plain bridge formula misses the span
+Cu + (Cp - 15 Cc)/15 gives 15.42 fF with the extracted Cp (7.30 fF with the sampler's junction) and Cc (0.36 fF). It assumes bare units, while Magic puts 0.66 fF more on an average LSB unit and 0.50 fF more on the bit-4 unit. The span formula of python/size_cdac.py gives 0.921 bit-4 units for that bridge, below the 0.92813 of the row, so the bridge is solved from that formula instead (15.73 fF, W 2.695 um). This figure is computed, not simulated. The cdac bench on the extracted array gives 0.9379 at tt, 0.9407 at ss_cold and 0.9342 at ff_hot.
