@@ -24,6 +24,7 @@ GRID = 0.005
 # also holds the 0.45 um via tab of the next plate.
 PITCH_X = 4.925
 PITCH_Y = 4.125
+CHANNEL_WIDENING = 2.6
 PLATE_MARGIN = 0.14
 TAB = 0.45
 VIA = 0.2
@@ -31,6 +32,7 @@ VIA3_PITCH = 0.4
 TOP_PATCH = 0.76
 DUMMY_DROP = 0.8
 STRAP = 0.3
+STUB_END = 0.2
 SHIELD = 0.3
 SHIELD_SPACE = 1.2
 TRACK = 0.28
@@ -57,6 +59,11 @@ PLAN = [
 ROWS, COLUMNS = len(PLAN), len(PLAN[0].split())
 BLOCK_ROWS, BLOCK_COLUMNS = range(2, 6), range(3, 7)
 CHANNEL_COLUMN = 4
+
+
+def column_x(grid_column):
+    """Left edge of a column's MIMs; the gap that holds the LSB-side channel is wider."""
+    return grid_column * PITCH_X + (CHANNEL_WIDENING if grid_column > CHANNEL_COLUMN + 1 else 0.0)
 
 
 def snap(value):
@@ -127,13 +134,13 @@ class Half:
         self.rect(PIN[layer], *box)
 
     def origin(self, grid_row, grid_column):
-        return grid_column * PITCH_X, grid_row * PITCH_Y
+        return column_x(grid_column), grid_row * PITCH_Y
 
     def centre(self, grid_row, grid_column, width=None):
         x, y = self.origin(grid_row, grid_column)
         return snap(x + (width or self.unit_w) / 2), snap(y + self.unit_l / 2)
 
-    def mim(self, grid_row, grid_column, width=None, tab="left", dummy=False):
+    def mim(self, grid_row, grid_column, width=None, tab="left", dummy=False, stubs=True):
         """One MIM: capm, its met3 bottom plate with a via tab, its met4 top plate."""
         width = width or self.unit_w
         x, y = self.origin(grid_row, grid_column)
@@ -156,6 +163,18 @@ class Half:
                 self.rect(VIA3, centre_x + dx - VIA / 2, centre_y + dy - VIA / 2,
                           centre_x + dx + VIA / 2, centre_y + dy + VIA / 2)
 
+        # Give every unit the same four met4 stubs over its own plates, whether or not a
+        # strap goes on, so that Magic adds the same coupling to every unit. The left stub
+        # covers the via tab. Straps between stubs cross only the gaps.
+        w = STRAP / 2
+        if not stubs:
+            return
+        if tab == "left":
+            self.rect(MET4, left, centre_y - w, x + width + STUB_END, centre_y + w)
+            self.rect(MET4, centre_x - w, y - STUB_END, centre_x + w, y + self.unit_l + STUB_END)
+        else:
+            self.rect(MET4, x - STUB_END, centre_y - w, centre_x, centre_y + w)
+
     def tie_dummy(self, grid_row, grid_column):
         """Short a dummy's top plate to its bottom plate through a via3 on the tab.
 
@@ -174,13 +193,21 @@ class Half:
         self.rect(VIA2, centre_x - VIA / 2, centre_y - VIA / 2, centre_x + VIA / 2, centre_y + VIA / 2)
         return centre_x
 
-    def strap(self, grid_row, grid_column, direction, net_width=STRAP):
-        """met4 strap from a top plate to the next one right or up."""
+    def strap(self, grid_row, grid_column, direction, net_width=STRAP, stubs=True):
+        """met4 strap across the gap from one unit's stub to the next one's, right or up."""
+        x, y = self.origin(grid_row, grid_column)
         centre_x, centre_y = self.centre(grid_row, grid_column)
-        if direction == "right":
-            self.rect(MET4, centre_x, centre_y - net_width / 2, centre_x + PITCH_X, centre_y + net_width / 2)
+        if not stubs:
+            next_x, next_y = self.centre(grid_row + (direction == "up"), grid_column + (direction == "right"))
+            self.rect(MET4, centre_x - net_width / 2, centre_y - net_width / 2,
+                      next_x + net_width / 2, next_y + net_width / 2)
+        elif direction == "right":
+            next_x, _ = self.origin(grid_row, grid_column + 1)
+            self.rect(MET4, x + self.unit_w + STUB_END, centre_y - net_width / 2,
+                      next_x - PLATE_MARGIN - TAB, centre_y + net_width / 2)
         else:
-            self.rect(MET4, centre_x - net_width / 2, centre_y, centre_x + net_width / 2, centre_y + PITCH_Y)
+            self.rect(MET4, centre_x - net_width / 2, y + self.unit_l + STUB_END,
+                      centre_x + net_width / 2, y + PITCH_Y - STUB_END)
 
 
 def bottom_net(row, column):
@@ -212,7 +239,6 @@ def draw_half(unit, bridge):
     grid_rows = ROWS + 2
     top_edge = (grid_rows - 1) * PITCH_Y + half.unit_l + PLATE_MARGIN + 0.3
     bottom_edge = -PLATE_MARGIN - 0.3
-    gap_x = PITCH_X - half.unit_w
     gap_y = PITCH_Y - half.unit_l
 
     # draw the dummy ring: left column and the P half of the bottom and top rows
@@ -228,7 +254,8 @@ def draw_half(unit, bridge):
     for grid_row in (0, grid_rows - 1):
         for grid_column in range(COLUMNS):
             x, y = half.origin(grid_row, grid_column)
-            half.rect(MET3, x + half.unit_w, y - PLATE_MARGIN, x + PITCH_X, y + half.unit_l + PLATE_MARGIN)
+            next_x, _ = half.origin(grid_row, grid_column + 1)
+            half.rect(MET3, x + half.unit_w, y - PLATE_MARGIN, next_x, y + half.unit_l + PLATE_MARGIN)
 
     # draw the array cells
     for row in range(ROWS):
@@ -237,7 +264,7 @@ def draw_half(unit, bridge):
             if entry == "B":
                 half.mim(row + 1, column + 1, width=bridge[0], tab="right")
             else:
-                half.mim(row + 1, column + 1, dummy=entry == "D")
+                half.mim(row + 1, column + 1, dummy=entry == "D", stubs=top_net(row, column) == "top_p")
 
     # connect the top plates of the MSB units
     for row in range(ROWS):
@@ -257,25 +284,27 @@ def draw_half(unit, bridge):
             if top_net(row, column) != "lsb_p":
                 continue
             if column + 1 in BLOCK_COLUMNS and top_net(row, column + 1) == "lsb_p":
-                half.strap(row + 1, column + 1, "right")
+                half.strap(row + 1, column + 1, "right", stubs=False)
             if row + 1 in BLOCK_ROWS and top_net(row + 1, column) == "lsb_p":
-                half.strap(row + 1, column + 1, "up")
+                half.strap(row + 1, column + 1, "up", stubs=False)
 
     # join the bridge's top plate to the group across the dummy
     bridge_row, bridge_column = find("B")
     x, y = half.origin(bridge_row + 1, bridge_column + 1)
     middle = snap(y + half.unit_l / 2)
-    half.rect(MET4, x - 2 * PITCH_X + half.unit_w / 2, middle - STRAP / 2, x + bridge[0] / 2, middle + STRAP / 2)
+    group_x, _ = half.origin(bridge_row + 1, bridge_column - 1)
+    half.rect(MET4, group_x + half.unit_w / 2, middle - STRAP / 2, x + bridge[0] / 2, middle + STRAP / 2)
 
     # tie the bridge's bottom plate to the next MSB top plate
     via_x = x + bridge[0] + 0.25
     half.rect(VIA3, via_x, middle - VIA / 2, via_x + VIA, middle + VIA / 2)
-    half.rect(MET4, via_x - 0.08, middle - 0.165, x + PITCH_X + half.unit_w / 2, middle + 0.165)
+    next_x, _ = half.origin(bridge_row + 1, bridge_column + 2)
+    half.rect(MET4, via_x - 0.08, middle - 0.165, next_x - PLATE_MARGIN - TAB, middle + 0.165)
 
     # shield the LSB group and the bridge with an avss ring on met4, open for the bridge tie
     # and the channel
     def gap_right(column):
-        return (column + 1) * PITCH_X + half.unit_w + gap_x / 2
+        return (column_x(column + 1) + half.unit_w + STUB_END + column_x(column + 2) - PLATE_MARGIN - TAB) / 2
 
     def gap_above(row):
         return (row + 1) * PITCH_Y + half.unit_l + gap_y / 2
@@ -311,7 +340,7 @@ def draw_half(unit, bridge):
     x, y = half.origin(grid_rows - 1, CHANNEL_COLUMN + 1)
     low, high = y + half.unit_l / 2 - DUMMY_DROP - 0.2, y + half.unit_l / 2 - DUMMY_DROP + 0.2
     half.rect(MET4, x + half.unit_w / 2, low, channel - inner, high)
-    half.rect(MET4, channel + inner, low, x + PITCH_X + half.unit_w / 2, high)
+    half.rect(MET4, channel + inner, low, column_x(CHANNEL_COLUMN + 2) + half.unit_w / 2, high)
 
     # run the top node out at the bottom
     x, y = half.origin(1, CHANNEL_COLUMN + 1)
@@ -358,7 +387,7 @@ def draw_half(unit, bridge):
 
 def build(unit, bridge):
     half = draw_half(unit, bridge)
-    axis2 = snap((2 * COLUMNS + 1) * PITCH_X + unit[0])
+    axis2 = snap(2 * column_x(COLUMNS) + PITCH_X + unit[0])
     cell = gdstk.Cell("cdac")
 
     # draw the P half and its mirror image as the N half
@@ -374,8 +403,8 @@ def build(unit, bridge):
     # join the two halves' ring rows across the axis
     for grid_row in (0, ROWS + 1):
         y = grid_row * PITCH_Y
-        cell.add(gdstk.rectangle((snap(COLUMNS * PITCH_X + unit[0]), snap(y - PLATE_MARGIN)),
-                                 (snap(axis2 - COLUMNS * PITCH_X - unit[0]), snap(y + unit[1] + PLATE_MARGIN)),
+        cell.add(gdstk.rectangle((snap(column_x(COLUMNS) + unit[0]), snap(y - PLATE_MARGIN)),
+                                 (snap(axis2 - column_x(COLUMNS) - unit[0]), snap(y + unit[1] + PLATE_MARGIN)),
                                  layer=MET3[0], datatype=MET3[1]))
     return cell
 

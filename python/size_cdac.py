@@ -35,14 +35,14 @@ BOTTOM_ROUTE_FF = 3.0
 #   make layout && signoff extract signoff/cdac.toml cdac
 #   python3 python/size_cdac.py --extracted build/extracted/cdac.spice
 EXTRACTED = {
-    "lsb_ff": 6.813,
-    "coupling_ff": 0.361,
-    "lsb_fringe_ff": 0.663,
-    "bit4_fringe_ff": 0.500,
-    "direct_ff": 0.149,
-    "top_ff": 14.621,
-    "bottom_ff": {9: 46.78, 8: 75.06, 7: 56.52, 6: 29.86, 5: 22.79, 4: 11.14,
-                  3: 26.07, 2: 28.77, 1: 22.70, 0: 9.80},
+    "lsb_ff": 7.312,
+    "coupling_ff": 0.362,
+    "lsb_fringe_ff": 0.664,
+    "bit4_fringe_ff": 0.816,
+    "direct_ff": 0.154,
+    "top_ff": 16.311,
+    "bottom_ff": {9: 47.55, 8: 77.36, 7: 58.65, 6: 30.78, 5: 23.23, 4: 11.15,
+                  3: 26.74, 2: 29.55, 1: 23.05, 0: 9.77},
 }
 EXTRACTED_KEYS = {
     "lsb_ff": "LSB-side node to avss, substrate and the MSB bottom plates (Cp)",
