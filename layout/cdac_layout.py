@@ -14,7 +14,7 @@ SCHEMATIC = os.path.join(ROOT, "spice", "cdac.spice")
 OUTPUT = os.path.join(ROOT, "build", "gds", "cdac.gds")
 
 # sky130 GDS layers
-MET2, VIA2, MET3, VIA3, MET4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 GRID = 0.005
@@ -32,12 +32,18 @@ VIA3_PITCH = 0.4
 TOP_PATCH = 0.76
 DUMMY_DROP = 0.8
 STRAP = 0.3
+BUS_RISE = 0.3
 STUB_END = 0.2
 SHIELD = 0.3
-SHIELD_SPACE = 1.2
+SHIELD_SPACE = 2.0
 TRACK = 0.28
 TRACK_Y = [0.05, 0.47, 0.89, 1.31, 1.73, 2.15, 2.57]
+QUIET_TRACKS = [1, 5, 2, 4, 3, 0, 6]
 TRUNK = 0.4
+VIA1_SIZE = 0.15
+DIVE_TRACK = 0.26
+DIVE_PAD = 0.16
+DIVE_MARGIN = 0.6
 TRUNK_PITCH = 0.7
 TRUNK_START = -1.4
 
@@ -49,10 +55,10 @@ TRUNK_START = -1.4
 PLAN = [
     "9 9 9 9 9 9 9 9 9 9",
     "9 9 9 8 8 8 8 9 9 9",
-    "8 7 6 3 3 3 3 6 7 8",
-    "8 7 4 0 2 1 2 5 7 8",
-    "8 7 5 2 1 2 D B 7 8",
-    "8 7 6 3 3 3 3 6 7 8",
+    "6 7 8 3 3 3 3 8 7 6",
+    "8 7 4 0 2 1 2 8 7 5",
+    "5 7 8 2 1 2 D B 7 8",
+    "6 7 8 3 3 3 3 8 7 6",
     "9 9 9 8 8 8 8 9 9 9",
     "9 9 9 9 9 9 9 9 9 9",
 ]
@@ -140,17 +146,20 @@ class Half:
         x, y = self.origin(grid_row, grid_column)
         return snap(x + (width or self.unit_w) / 2), snap(y + self.unit_l / 2)
 
-    def mim(self, grid_row, grid_column, width=None, tab="left", dummy=False, stubs=True):
+    def mim(self, grid_row, grid_column, width=None, tab="left", dummy=False, stubs=True, drop=DUMMY_DROP):
         """One MIM: capm, its met3 bottom plate with a via tab, its met4 top plate."""
         width = width or self.unit_w
         x, y = self.origin(grid_row, grid_column)
         self.rect(CAPM, x, y, x + width, y + self.unit_l)
         left = x - PLATE_MARGIN - (TAB if tab == "left" else 0)
-        right = x + width + PLATE_MARGIN + (TAB if tab == "right" else 0)
+        right = x + width + PLATE_MARGIN
         self.rect(MET3, left, y - PLATE_MARGIN, right, y + self.unit_l + PLATE_MARGIN)
+        if tab == "corner":
+            self.rect(MET3, right - PLATE_MARGIN, y + self.unit_l + PLATE_MARGIN - TAB, right + TAB,
+                      y + self.unit_l + PLATE_MARGIN)
 
         if dummy:
-            self.tie_dummy(grid_row, grid_column)
+            self.tie_dummy(grid_row, grid_column, drop)
             return
 
         # Keep the met4 patch over the MIM small: Magic counts met4 over capm as coupling
@@ -163,26 +172,21 @@ class Half:
                 self.rect(VIA3, centre_x + dx - VIA / 2, centre_y + dy - VIA / 2,
                           centre_x + dx + VIA / 2, centre_y + dy + VIA / 2)
 
-        # Give every unit the same four met4 stubs over its own plates, whether or not a
-        # strap goes on, so that Magic adds the same coupling to every unit. The left stub
-        # covers the via tab. Straps between stubs cross only the gaps.
+        # Give every MSB unit the same vertical met4 stub across its plates, whether or not
+        # a strap goes on, so that Magic adds the same coupling to every unit. Straps run
+        # only up and down, across the row gaps, where no bottom-plate track lies.
         w = STRAP / 2
-        if not stubs:
-            return
-        if tab == "left":
-            self.rect(MET4, left, centre_y - w, x + width + STUB_END, centre_y + w)
+        if stubs and tab == "left":
             self.rect(MET4, centre_x - w, y - STUB_END, centre_x + w, y + self.unit_l + STUB_END)
-        else:
-            self.rect(MET4, x - STUB_END, centre_y - w, centre_x, centre_y + w)
 
-    def tie_dummy(self, grid_row, grid_column):
+    def tie_dummy(self, grid_row, grid_column, drop):
         """Short a dummy's top plate to its bottom plate through a via3 on the tab.
 
-        The via into the top plate sits low, clear of a strap across the dummy's middle.
+        The via into the top plate sits off the middle, clear of a strap or bus across it.
         """
         x, _ = self.origin(grid_row, grid_column)
         centre_x, centre_y = self.centre(grid_row, grid_column)
-        low = centre_y - DUMMY_DROP
+        low = centre_y - drop
         self.rect(VIA3, centre_x - VIA / 2, low - VIA / 2, centre_x + VIA / 2, low + VIA / 2)
         self.rect(VIA3, x - 0.37, low - VIA / 2, x - 0.17, low + VIA / 2)
         self.rect(MET4, x - 0.45, low - 0.165, centre_x + 0.165, low + 0.165)
@@ -245,7 +249,7 @@ def draw_half(unit, bridge):
     ring = [(grid_row, 0) for grid_row in range(grid_rows)]
     ring += [(grid_row, grid_column) for grid_row in (0, grid_rows - 1) for grid_column in range(1, COLUMNS + 1)]
     for grid_row, grid_column in ring:
-        half.mim(grid_row, grid_column, dummy=True)
+        half.mim(grid_row, grid_column, dummy=True, drop=-DUMMY_DROP if grid_row == grid_rows - 1 else DUMMY_DROP)
 
     # join the ring's bottom plates into one met3 ring
     for grid_row in range(grid_rows - 1):
@@ -262,31 +266,44 @@ def draw_half(unit, bridge):
         for column in range(COLUMNS):
             entry = cell_entry(row, column)
             if entry == "B":
-                half.mim(row + 1, column + 1, width=bridge[0], tab="right")
+                half.mim(row + 1, column + 1, width=bridge[0], tab="corner")
             else:
                 half.mim(row + 1, column + 1, dummy=entry == "D", stubs=top_net(row, column) == "top_p")
 
-    # connect the top plates of the MSB units
+    # Connect the MSB top plates up and down each column, and join the columns by a bus
+    # over each dummy row, clear of every bottom-plate track.
+    axis = (column_x(COLUMNS) + half.unit_w + column_x(COLUMNS) + PITCH_X) / 2
+    w = STRAP / 2
     for row in range(ROWS):
         for column in range(COLUMNS):
             if top_net(row, column) != "top_p":
                 continue
-            in_channel = column == CHANNEL_COLUMN and row > max(BLOCK_ROWS)
-            outer_row = row < min(BLOCK_ROWS) or row > max(BLOCK_ROWS)
-            if column + 1 < COLUMNS and top_net(row, column + 1) == "top_p" and outer_row and not in_channel:
-                half.strap(row + 1, column + 1, "right")
+            centre_x, centre_y = half.centre(row + 1, column + 1)
             if row + 1 < ROWS and top_net(row + 1, column) == "top_p":
                 half.strap(row + 1, column + 1, "up")
+            if row == 0:
+                half.rect(MET4, centre_x - w, BUS_RISE + half.unit_l / 2, centre_x + w, centre_y)
+            if row == ROWS - 1:
+                half.rect(MET4, centre_x - w, centre_y, centre_x + w,
+                          (ROWS + 1) * PITCH_Y + half.unit_l / 2 - BUS_RISE)
+    first_x, _ = half.centre(1, 1)
+    bottom_bus = snap(half.unit_l / 2 + BUS_RISE)
+    top_bus = snap((ROWS + 1) * PITCH_Y + half.unit_l / 2 - BUS_RISE)
+    half.rect(MET4, first_x - w, bottom_bus - w, axis - SHIELD / 2, bottom_bus + w)
 
-    # connect the LSB group's top plates
+    # Connect the LSB group's top plates as a comb, up each column and along the top row
+    # where the channel starts, with no more strap than that because every strap adds to the
+    # LSB-side node's parasitic. A column broken by the dummy joins along its bottom row.
     for row in BLOCK_ROWS:
         for column in BLOCK_COLUMNS:
             if top_net(row, column) != "lsb_p":
                 continue
-            if column + 1 in BLOCK_COLUMNS and top_net(row, column + 1) == "lsb_p":
-                half.strap(row + 1, column + 1, "right", stubs=False)
             if row + 1 in BLOCK_ROWS and top_net(row + 1, column) == "lsb_p":
                 half.strap(row + 1, column + 1, "up", stubs=False)
+            elif row + 1 in BLOCK_ROWS and column - 1 in BLOCK_COLUMNS:
+                half.strap(row + 1, column, "right", stubs=False)
+            if row == max(BLOCK_ROWS) and column + 1 in BLOCK_COLUMNS:
+                half.strap(row + 1, column + 1, "right", stubs=False)
 
     # join the bridge's top plate to the group across the dummy
     bridge_row, bridge_column = find("B")
@@ -295,14 +312,20 @@ def draw_half(unit, bridge):
     group_x, _ = half.origin(bridge_row + 1, bridge_column - 1)
     half.rect(MET4, group_x + half.unit_w / 2, middle - STRAP / 2, x + bridge[0] / 2, middle + STRAP / 2)
 
-    # tie the bridge's bottom plate to the next MSB top plate
-    via_x = x + bridge[0] + 0.25
-    half.rect(VIA3, via_x, middle - VIA / 2, via_x + VIA, middle + VIA / 2)
-    next_x, _ = half.origin(bridge_row + 1, bridge_column + 2)
-    half.rect(MET4, via_x - 0.08, middle - 0.165, next_x - PLATE_MARGIN - TAB, middle + 0.165)
+    # Tie the bridge's bottom plate from a via tab at its top right corner, up into the row
+    # gap and along it to the stub of the MSB unit above. The tie crosses no bottom-plate
+    # track, and the top-node metal stays at least 1.5 um from the bridge's top plate.
+    via_x = x + bridge[0] + PLATE_MARGIN + 0.1
+    via_y = y + half.unit_l + PLATE_MARGIN - TAB + 0.1
+    half.rect(VIA3, via_x, via_y, via_x + VIA, via_y + VIA)
+    above_x, _ = half.centre(bridge_row + 2, bridge_column + 1)
+    row_gap = y + half.unit_l + (PITCH_Y - half.unit_l) / 2
+    half.rect(MET4, via_x - 0.08, via_y - 0.08, via_x + VIA + 0.08, row_gap + STRAP / 2)
+    half.rect(MET4, above_x - STRAP / 2, row_gap - STRAP / 2, via_x + VIA + 0.08, row_gap + STRAP / 2)
+    half.rect(MET4, above_x - STRAP / 2, row_gap - STRAP / 2, above_x + STRAP / 2, y + PITCH_Y - STUB_END)
 
-    # shield the LSB group and the bridge with an avss ring on met4, open for the bridge tie
-    # and the channel
+    # shield the LSB group with an avss ring on met4, open for the strap to the bridge and
+    # for the channel
     def gap_right(column):
         return (column_x(column + 1) + half.unit_w + STUB_END + column_x(column + 2) - PLATE_MARGIN - TAB) / 2
 
@@ -311,19 +334,14 @@ def draw_half(unit, bridge):
 
     left, right = gap_right(min(BLOCK_COLUMNS) - 1), gap_right(max(BLOCK_COLUMNS))
     bottom, top = gap_above(min(BLOCK_ROWS) - 1), gap_above(max(BLOCK_ROWS))
-    bulge_right, bulge_bottom, bulge_top = gap_right(bridge_column), gap_above(bridge_row - 1), gap_above(bridge_row)
     channel = gap_right(CHANNEL_COLUMN)
     inner = SHIELD / 2 + SHIELD_SPACE
     outer = inner + SHIELD
     w = SHIELD / 2
     half.rect(MET4, left - w, bottom - w, right + w, bottom + w)
     half.rect(MET4, left - w, bottom - w, left + w, top + w)
-    half.rect(MET4, right - w, bottom - w, right + w, bulge_bottom + w)
-    half.rect(MET4, right - w, bulge_bottom - w, bulge_right + w, bulge_bottom + w)
-    half.rect(MET4, bulge_right - w, bulge_bottom - w, bulge_right + w, middle - 0.165 - 0.5)
-    half.rect(MET4, bulge_right - w, middle + 0.165 + 0.5, bulge_right + w, bulge_top + w)
-    half.rect(MET4, right - w, bulge_top - w, bulge_right + w, bulge_top + w)
-    half.rect(MET4, right - w, bulge_top - w, right + w, top + w)
+    half.rect(MET4, right - w, bottom - w, right + w, middle - STRAP / 2 - 0.5)
+    half.rect(MET4, right - w, middle + STRAP / 2 + 0.5, right + w, top + w)
     half.rect(MET4, left - w, top - w, channel - inner, top + w)
     half.rect(MET4, channel + inner, top - w, right + w, top + w)
     ring_top = top
@@ -338,13 +356,16 @@ def draw_half(unit, bridge):
 
     # tie the shields to the top row of dummies
     x, y = half.origin(grid_rows - 1, CHANNEL_COLUMN + 1)
-    low, high = y + half.unit_l / 2 - DUMMY_DROP - 0.2, y + half.unit_l / 2 - DUMMY_DROP + 0.2
+    low, high = y + half.unit_l / 2 + DUMMY_DROP - 0.2, y + half.unit_l / 2 + DUMMY_DROP + 0.2
     half.rect(MET4, x + half.unit_w / 2, low, channel - inner, high)
     half.rect(MET4, channel + inner, low, column_x(CHANNEL_COLUMN + 2) + half.unit_w / 2, high)
 
+    # finish the top bus either side of the channel
+    half.rect(MET4, first_x - w, top_bus - w, channel - outer - SHIELD, top_bus + w)
+    half.rect(MET4, channel + outer + SHIELD, top_bus - w, axis - SHIELD / 2, top_bus + w)
+
     # run the top node out at the bottom
-    x, y = half.origin(1, CHANNEL_COLUMN + 1)
-    half.rect(MET4, channel - STRAP / 2, bottom_edge, channel + STRAP / 2, y + half.unit_l / 2 + STRAP / 2)
+    half.rect(MET4, channel - STRAP / 2, bottom_edge, channel + STRAP / 2, bottom_bus + w)
     half.label(MET4, channel, bottom_edge + 0.2, "top_p",
                (channel - STRAP / 2, bottom_edge, channel + STRAP / 2, bottom_edge + 0.4))
 
@@ -352,17 +373,27 @@ def draw_half(unit, bridge):
     trunks = {f"bot_p{bit}": TRUNK_START - TRUNK / 2 - TRUNK_PITCH * index
               for index, bit in enumerate(range(9, -1, -1))}
     trunk_low = {}
+    bridge_x, _ = half.origin(bridge_row + 1, bridge_column + 1)
+    dive_left = bridge_x - PLATE_MARGIN - DIVE_MARGIN
+    dive_right = bridge_x + bridge[0] + PLATE_MARGIN + TAB + DIVE_MARGIN
     for row in range(ROWS):
         nets = []
         for column in range(COLUMNS):
             net = bottom_net(row, column)
             if net and net not in nets:
                 nets.append(net)
-        nets.sort(key=lambda net: (net != "avss", -int(net[-1]) if net != "avss" else 0))
-        slots = [3, 0, 1, 2, 4, 5, 6] if len(nets) == len(TRACK_Y) else [0, 1, 2, 4, 5, 6]
-        if len(nets) > len(slots):
-            sys.exit(f"row {row} has {len(nets)} bottom-plate nets, more than {len(slots)} tracks")
-        for net, track in zip(nets, slots):
+        # Give the quietest tracks to the nets that matter most. The outer two tracks lie
+        # next to the top-plate straps that cross the edge of the plates, and the middle one
+        # under the straps along the row, so avss takes an outer one and the LSB nets and
+        # small bits go first.
+        signal = sorted((net for net in nets if net != "avss"), key=lambda net: (int(net[-1]) > 3, int(net[-1])))
+        if len(nets) > len(TRACK_Y):
+            sys.exit(f"row {row} has {len(nets)} bottom-plate nets, more than {len(TRACK_Y)} tracks")
+        assignment = list(zip(signal, QUIET_TRACKS))
+        if "avss" in nets:
+            free = [track for track in (0, 6) if track not in dict(assignment).values()]
+            assignment.append(("avss", free[0]))
+        for net, track in assignment:
             ends = [half.tab_via(row + 1, column + 1, track) for column in range(COLUMNS)
                     if bottom_net(row, column) == net]
             _, y = half.origin(row + 1, 0)
@@ -373,7 +404,26 @@ def draw_half(unit, bridge):
                 start = trunks[net]
                 half.rect(VIA2, start - VIA / 2, track_y - VIA / 2, start + VIA / 2, track_y + VIA / 2)
                 trunk_low[net] = min(trunk_low.get(net, track_y), track_y)
-            half.rect(MET2, start - 0.2, track_y - TRACK / 2, max(ends) + 0.2, track_y + TRACK / 2)
+            end = max(ends) + 0.2
+            if row == bridge_row and net == "avss":
+                end = max(end, dive_right - DIVE_MARGIN)
+            if row == bridge_row and net != "avss" and end > dive_right:
+                half.rect(MET2, start - 0.2, track_y - TRACK / 2, dive_left + DIVE_PAD, track_y + TRACK / 2)
+                half.rect(MET1, dive_left - DIVE_PAD, track_y - DIVE_TRACK / 2, dive_right + DIVE_PAD,
+                          track_y + DIVE_TRACK / 2)
+                for via_x in (dive_left, dive_right):
+                    half.rect(VIA1, via_x - VIA1_SIZE / 2, track_y - VIA1_SIZE / 2, via_x + VIA1_SIZE / 2,
+                              track_y + VIA1_SIZE / 2)
+                half.rect(MET2, dive_right - DIVE_PAD, track_y - TRACK / 2, end, track_y + TRACK / 2)
+            else:
+                half.rect(MET2, start - 0.2, track_y - TRACK / 2, end, track_y + TRACK / 2)
+
+    # Screen the tracks that pass under the bridge, whose bottom plate is the top node: they
+    # drop to met1 there, under an avss met2 plate joined to the row's avss track.
+    _, y = half.origin(bridge_row + 1, 0)
+    half.rect(MET2, dive_left + DIVE_MARGIN, y + TRACK_Y[0] - TRACK / 2, dive_right - DIVE_MARGIN,
+              y + TRACK_Y[-1] + TRACK / 2)
+
     for net, centre in trunks.items():
         half.rect(MET3, centre - TRUNK / 2, trunk_low[net] - 0.2, centre + TRUNK / 2, top_edge)
         half.label(MET3, centre, top_edge - 0.2, net,

@@ -35,14 +35,14 @@ BOTTOM_ROUTE_FF = 3.0
 #   make layout && signoff extract signoff/cdac.toml cdac
 #   python3 python/size_cdac.py --extracted build/extracted/cdac.spice
 EXTRACTED = {
-    "lsb_ff": 7.312,
-    "coupling_ff": 0.362,
-    "lsb_fringe_ff": 0.664,
-    "bit4_fringe_ff": 0.816,
-    "direct_ff": 0.154,
-    "top_ff": 16.311,
-    "bottom_ff": {9: 47.55, 8: 77.36, 7: 58.65, 6: 30.78, 5: 23.23, 4: 11.15,
-                  3: 26.74, 2: 29.55, 1: 23.05, 0: 9.77},
+    "lsb_ff": 6.042,
+    "coupling_ff": 0.398,
+    "lsb_fringe_ff": 0.499,
+    "bit4_fringe_ff": 0.498,
+    "direct_ff": 0.129,
+    "top_ff": 31.059,
+    "bottom_ff": {9: 42.51, 8: 73.13, 7: 54.59, 6: 30.24, 5: 22.01, 4: 11.06,
+                  3: 31.42, 2: 28.26, 1: 24.02, 0: 11.65},
 }
 EXTRACTED_KEYS = {
     "lsb_ff": "LSB-side node to avss, substrate and the MSB bottom plates (Cp)",
