@@ -14,7 +14,8 @@ SCHEMATIC = os.path.join(ROOT, "spice", "cdac.spice")
 OUTPUT = os.path.join(ROOT, "build", "gds", "cdac.gds")
 
 # sky130 GDS layers
-MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 GRID = 0.005
@@ -50,8 +51,9 @@ TRUNK_START = -1.4
 # P half from row 7 (top) to row 0: MSB bits 9 to 4 common-centroid about the half's
 # centre, LSB bits 3 to 0 in the 4 x 4 group at the centre, and the bridge (B) beside it.
 # A dummy (D) keeps the bridge's bottom plate, which is the top node, away from every LSB
-# bottom plate, because their sidewall coupling adds straight to the LSB weights.
-# The N half is the mirror image.
+# bottom plate, because their sidewall coupling adds straight to the LSB weights. The
+# units above and below the bridge are bit 8, which takes the rest of that coupling with
+# the least error against the bits below it. The N half is the mirror image.
 PLAN = [
     "9 9 9 9 9 9 9 9 9 9",
     "9 9 9 8 8 8 8 9 9 9",
@@ -128,7 +130,6 @@ class Half:
 
     def __init__(self, unit, bridge):
         self.unit_w, self.unit_l = unit
-        self.bridge_w = bridge[0]
         self.shapes = []
         self.labels = []
 
@@ -147,7 +148,8 @@ class Half:
         return snap(x + (width or self.unit_w) / 2), snap(y + self.unit_l / 2)
 
     def mim(self, grid_row, grid_column, width=None, tab="left", dummy=False, stubs=True, drop=DUMMY_DROP):
-        """One MIM: capm, its met3 bottom plate with a via tab, its met4 top plate."""
+        """One MIM: capm, its met3 bottom plate with a via tab (left, or a corner one for the
+        bridge), and its met4 top plate."""
         width = width or self.unit_w
         x, y = self.origin(grid_row, grid_column)
         self.rect(CAPM, x, y, x + width, y + self.unit_l)
@@ -197,21 +199,17 @@ class Half:
         self.rect(VIA2, centre_x - VIA / 2, centre_y - VIA / 2, centre_x + VIA / 2, centre_y + VIA / 2)
         return centre_x
 
-    def strap(self, grid_row, grid_column, direction, net_width=STRAP, stubs=True):
-        """met4 strap across the gap from one unit's stub to the next one's, right or up."""
-        x, y = self.origin(grid_row, grid_column)
-        centre_x, centre_y = self.centre(grid_row, grid_column)
-        if not stubs:
-            next_x, next_y = self.centre(grid_row + (direction == "up"), grid_column + (direction == "right"))
-            self.rect(MET4, centre_x - net_width / 2, centre_y - net_width / 2,
-                      next_x + net_width / 2, next_y + net_width / 2)
-        elif direction == "right":
-            next_x, _ = self.origin(grid_row, grid_column + 1)
-            self.rect(MET4, x + self.unit_w + STUB_END, centre_y - net_width / 2,
-                      next_x - PLATE_MARGIN - TAB, centre_y + net_width / 2)
-        else:
-            self.rect(MET4, centre_x - net_width / 2, y + self.unit_l + STUB_END,
-                      centre_x + net_width / 2, y + PITCH_Y - STUB_END)
+    def strap_up(self, grid_row, grid_column):
+        """met4 strap across the row gap from an MSB unit's stub to the one above."""
+        _, y = self.origin(grid_row, grid_column)
+        centre_x, _ = self.centre(grid_row, grid_column)
+        self.rect(MET4, centre_x - STRAP / 2, y + self.unit_l + STUB_END, centre_x + STRAP / 2, y + PITCH_Y - STUB_END)
+
+    def strap_between(self, first, second):
+        """met4 strap from the centre of one LSB unit's top plate to another's."""
+        first_x, first_y = self.centre(*first)
+        second_x, second_y = self.centre(*second)
+        self.rect(MET4, first_x - STRAP / 2, first_y - STRAP / 2, second_x + STRAP / 2, second_y + STRAP / 2)
 
 
 def bottom_net(row, column):
@@ -280,7 +278,7 @@ def draw_half(unit, bridge):
                 continue
             centre_x, centre_y = half.centre(row + 1, column + 1)
             if row + 1 < ROWS and top_net(row + 1, column) == "top_p":
-                half.strap(row + 1, column + 1, "up")
+                half.strap_up(row + 1, column + 1)
             if row == 0:
                 half.rect(MET4, centre_x - w, BUS_RISE + half.unit_l / 2, centre_x + w, centre_y)
             if row == ROWS - 1:
@@ -298,12 +296,13 @@ def draw_half(unit, bridge):
         for column in BLOCK_COLUMNS:
             if top_net(row, column) != "lsb_p":
                 continue
+            cell = (row + 1, column + 1)
             if row + 1 in BLOCK_ROWS and top_net(row + 1, column) == "lsb_p":
-                half.strap(row + 1, column + 1, "up", stubs=False)
+                half.strap_between(cell, (row + 2, column + 1))
             elif row + 1 in BLOCK_ROWS and column - 1 in BLOCK_COLUMNS:
-                half.strap(row + 1, column, "right", stubs=False)
+                half.strap_between((row + 1, column), cell)
             if row == max(BLOCK_ROWS) and column + 1 in BLOCK_COLUMNS:
-                half.strap(row + 1, column + 1, "right", stubs=False)
+                half.strap_between(cell, (row + 1, column + 2))
 
     # join the bridge's top plate to the group across the dummy
     bridge_row, bridge_column = find("B")
