@@ -44,19 +44,25 @@ A capture one clock late moves every code by at most one LSB, which endpoint cor
 
 ## Drawn C-DAC
 
-Figures in this part come from Magic's capacitance extraction of the drawn array (`signoff extract signoff/cdac.toml cdac`, read by `python3 python/size_cdac.py --extracted build/extracted/cdac.spice`) and, where a span is quoted, from `signoff sim signoff/cdac.toml cdac --corner CORNER` on the extracted array.
+Figures in this part come from Magic's capacitance extraction of the drawn array (`signoff extract signoff/cdac.toml cdac`, read by `python3 python/size_cdac.py --extracted build/extracted/cdac.spice`) or, where a bit weight or span is quoted, from `signoff sim signoff/cdac.toml cdac --corner CORNER` on the extracted array.
 
 ### Ideal wire loads refused by LVS
 The first LVS run refused the schematic because it still held the wire estimates as ideal capacitors (CWPTOP and 27 more). The generator now types out the MIMs alone, and the estimates of the wiring outside the array moved to spice/adc_top.spice.
 
-### DRC of the first drawing
-The met4 tie of each dummy stepped 0.1 um past its top-plate patch (m4.1, 124 markers), the tie of the shield to a top-row dummy closed a 0.19 um² hole (m4.7), and Python's round-half-to-even snapping left a via3 with 0.06 um of met4 on one side (m4.3). The ties now sit inside the patch outline, the shield tie covers the whole dummy tie, and every coordinate is snapped half up.
+### DRC and LVS of the drawing
+The met4 tie of each dummy stepped 0.1 um past its top-plate patch (m4.1), the tie of a shield to a top-row dummy closed a 0.19 um² hole (m4.7), and Python's round-half-to-even snapping left a via3 with 0.06 um of met4 on one side (m4.3). Later, the top-plate bus over the upper dummy row ran through the dummies' own top-plate ties and shorted top_p to avss, and removing the side stubs left the bridge's tie ending short of the next unit, an open that LVS reported. The ties now sit inside their patch outlines, every coordinate is snapped half up, the upper dummies tie their top plates above the middle and the bus runs below it, and the bridge's tie goes up into the row gap to the stub of the unit above.
 
 ### Magic couples met4 over a MIM to its bottom plate
-With a met4 top plate of 1.6 um square over each unit, Magic added 0.7 to 0.9 fF between the plates of every unit besides the MIM itself, which is 5% of a unit. It counts met4 over capm as met4 over met3, although the MIM's own top plate screens it in silicon. Each top plate is now a 0.76 um met4 patch over four via3s, with 0.3 um straps, which brings the extra to 0.50 to 0.85 fF a unit. The rest comes from the straps, so the bridge is sized against the extracted units and not against the bare MIM (next note).
+With a met4 top plate of 1.6 um square over each unit, Magic added 0.7 to 0.9 fF between the plates of every unit besides the MIM itself, about 5% of a unit. It counts met4 over capm as met4 over met3, although the MIM's own top plate screens it in silicon. Each top plate is now a 0.76 um met4 patch over four via3s with one 0.3 um vertical stub, and Magic adds 0.47 to 0.51 fF a unit.
+
+### Unequal coupling broke the binary ratios
+That extra coupling depended on each unit's straps and on the tracks below them. On the first drawing, whose straps ran along the rows, the cdac bench under signoff/adc.toml at tt gave weight_b9 = 501.6 against 496.9 for bits 8 to 0 together, a step of 3.9 LSB at midscale, and the convert bench at tt missed the function row with 1.67 LSB (limit 1.5). A labelled extraction of every unit and track apart showed three causes. Straps along a row coupled 0.6 to 0.7 fF to the bit-8 and bit-9 tracks beside them, the bridge's bottom plate (the top node) coupled 0.26 to 0.29 fF to the bit-7 and bit-8 tracks that passed under it, and it coupled 0.11 to 0.16 fF by sidewall to each MSB neighbour. The top plates are now joined only up each column, and the columns by a bus over each dummy row. The tracks under the bridge drop to met1 there, under an avss met2 plate. The bridge is tied upwards from a corner tab, and the units above and below it are bit 8. The cdac bench at tt now gives steps of +0.18 LSB at the bit-7 transition, -0.13 LSB at midscale and under 0.01 LSB at the others, and the convert bench at tt reads 0.33 LSB.
+
+### Bridge-node budget exceeded when Cc fell
+Moving the bridge's tie away from its top plate lowered Cc from 0.37 to 0.33 fF, and |Cp - 15 Cc| rose to 3.04 fF, over the 2.45 fF that 0.16 Cu allows. The LSB group's top plates are now joined as a comb instead of a full mesh, and the channel shields sit 2 um from the LSB-side line, which brings Cp to 6.04 fF (6.53 fF with the sampler's junction) and |Cp - 15 Cc| to 0.56 fF.
 
 ### Bridge bottom plate among the LSB bottom plates
-With the bridge inside the 4 x 4 LSB group, its met3 bottom plate (the top node) faced three LSB bottom plates across 1.2 um, and the extraction gave 0.49 fF straight from the bit-2 and bit-3 bottom plates to the top node. That is half an LSB added to two LSB bits, which no bridge size can take back. The bridge now sits beside the group, with MSB units on three sides and a dummy between it and the group, and the direct coupling is 0.15 fF.
+With the bridge inside the 4 x 4 LSB group, its met3 bottom plate faced three LSB bottom plates across 1.2 um, and the extraction gave 0.49 fF straight from the bit-2 and bit-3 bottom plates to the top node. That is half an LSB added to two LSB bits, which no bridge size can take back. The bridge now sits beside the group, behind a dummy, and the direct coupling is 0.13 fF.
 
 ### The plain bridge formula misses the span
-Cu + (Cp - 15 Cc)/15 gives 15.42 fF with the extracted Cp (7.30 fF with the sampler's junction) and Cc (0.36 fF). It assumes bare units, while Magic puts 0.66 fF more on an average LSB unit and 0.50 fF more on the bit-4 unit. The span formula of python/size_cdac.py gives 0.921 bit-4 units for that bridge, below the 0.92813 of the row, so the bridge is solved from that formula instead (15.73 fF, W 2.695 um). This figure is computed, not simulated. The cdac bench on the extracted array gives 0.9379 at tt, 0.9407 at ss_cold and 0.9342 at ff_hot.
+Cu + (Cp - 15 Cc)/15 assumes bare units, while Magic puts the coupling above on every unit. On the drawing with 0.66 fF on an average LSB unit and 0.50 fF on the bit-4 unit, the span formula of python/size_cdac.py gave 0.921 bit-4 units for the plain bridge (15.42 fF), below the 0.92813 of the row. This figure is computed, not simulated. The bridge is therefore solved from the span formula with the extracted units (now 15.68 fF, W 2.685 um), and the cdac bench on the extracted array gives 0.9376 at tt, 0.9401 at ss_cold and 0.9343 at ff_hot.
