@@ -66,7 +66,7 @@ Other targets are `make layout` to draw the C-DAC array as build/gds/cdac.gds (`
 | layout/ | the gdstk script that draws the C-DAC array |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
 | benches/ | ngspice decks of the whole converter and of each block; sampler.sp and the code sources of cdac.sp are typed out by `python/sampler_bench.py` and `python/cdac_bench_code.py` |
-| python/ | gm/ID tables, sizing scripts, the C-DAC generator and the measurement code |
+| python/ | gm/ID tables, sizing scripts, the C-DAC generator, the script that draws the layout picture and the measurement code |
 | tests/ | pytest cases, the control's Icarus bench, test inputs in tests/cases (typed out by `tests/cases/make_cases.py`) and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table and design notes |

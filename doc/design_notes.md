@@ -53,10 +53,10 @@ The first LVS run refused the schematic because it still held the wire estimates
 The met4 tie of each dummy stepped 0.1 um past its top-plate patch (m4.1), the tie of a shield to a top-row dummy closed a 0.19 um² hole (m4.7), and Python's round-half-to-even snapping left a via3 with 0.06 um of met4 on one side (m4.3). Later, the top-plate bus over the upper dummy row ran through the dummies' own top-plate ties and shorted top_p to avss, and removing the side stubs left the bridge's tie ending short of the next unit, an open that LVS reported. The ties now sit inside their patch outlines, every coordinate is snapped half up, the upper dummies tie their top plates above the middle and the bus runs below it, and the bridge's tie goes up into the row gap to the stub of the unit above.
 
 ### Magic couples met4 over a MIM to its bottom plate
-With a met4 top plate of 1.6 um square over each unit, Magic added 0.7 to 0.9 fF between the plates of every unit besides the MIM itself, about 5% of a unit. It counts met4 over capm as met4 over met3, although the MIM's own top plate screens it in silicon. Each top plate is now a 0.76 um met4 patch over four via3s with one 0.3 um vertical stub, and Magic adds 0.47 to 0.51 fF a unit.
+With a met4 top plate of 1.6 um square over each unit, Magic added 0.7 to 0.9 fF between the plates of every unit besides the MIM itself, about 5% of a unit. It counts met4 over capm as met4 over met3, although the MIM's own top plate screens it in silicon. Each top plate is now a 0.76 um met4 patch over four via3s with one 0.3 um vertical stub, and Magic adds 0.47 to 0.51 fF to an MSB unit.
 
 ### Unequal coupling broke the binary ratios
-That extra coupling depended on each unit's straps and on the tracks below them. On the first drawing, whose straps ran along the rows, the cdac bench under signoff/adc.toml at tt gave weight_b9 = 501.6 against 496.9 for bits 8 to 0 together, a step of 3.9 LSB at midscale, and the convert bench at tt missed the function row with 1.67 LSB (limit 1.5). A labelled extraction of every unit and track apart showed three causes. Straps along a row coupled 0.6 to 0.7 fF to the bit-8 and bit-9 tracks beside them, the bridge's bottom plate (the top node) coupled 0.26 to 0.29 fF to the bit-7 and bit-8 tracks that passed under it, and it coupled 0.11 to 0.16 fF by sidewall to each MSB neighbour. The top plates are now joined only up each column, and the columns by a bus over each dummy row. The tracks under the bridge drop to met1 there, under an avss met2 plate. The bridge is tied upwards from a corner tab, and the units above and below it are bit 8. The cdac bench at tt now gives steps of +0.18 LSB at the bit-7 transition, -0.13 LSB at midscale and under 0.01 LSB at the others, and the convert bench at tt reads 0.33 LSB.
+That extra coupling depended on each unit's straps and on the tracks below them. On the first drawing, whose straps ran along the rows, the cdac bench under signoff/adc.toml at tt gave weight_b9 = 501.6 against 496.9 for bits 8 to 0 together, a step of 3.9 LSB at midscale, and the convert bench at tt missed the function row with 1.67 LSB (limit 1.5). A scratch extraction outside the project, with every unit and track labelled apart, showed three causes. Straps along a row coupled 0.6 to 0.7 fF to the bit-8 and bit-9 tracks beside them, the bridge's bottom plate (the top node) coupled 0.26 to 0.29 fF to the bit-7 and bit-8 tracks that passed under it, and it coupled 0.11 to 0.16 fF by sidewall to each MSB neighbour. The top plates are now joined only up each column, and the columns by a bus over each dummy row. The tracks under the bridge drop to met1 there, under an avss met2 plate. The bridge is tied upwards from a corner tab, and the units above and below it are bit 8. The cdac bench at tt now gives steps of +0.18 LSB at the bit-7 transition, -0.13 LSB at midscale and under 0.01 LSB at the others, and the convert bench at tt reads 0.33 LSB.
 
 ### Bridge-node budget exceeded when Cc fell
 Moving the bridge's tie away from its top plate lowered Cc from 0.37 to 0.33 fF, and |Cp - 15 Cc| rose to 3.04 fF, over the 2.45 fF that 0.16 Cu allows. The LSB group's top plates are now joined as a comb instead of a full mesh, and the channel shields sit 2 um from the LSB-side line, which brings Cp to 6.04 fF (6.53 fF with the sampler's junction) and |Cp - 15 Cc| to 0.56 fF.
