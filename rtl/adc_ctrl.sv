@@ -84,6 +84,7 @@ module adc_ctrl (
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       phase   <= SAMPLE;
+      smp     <= 1'b1;
       timer   <= '0;
       sar     <= SAR_RESET;
       trial   <= SAR_RESET;
@@ -97,7 +98,10 @@ module adc_ctrl (
       case (phase)
         SAMPLE: begin
           timer <= timer + 1'b1;
-          if (timer == TIMER_LAST) phase <= SEARCH;
+          if (timer == TIMER_LAST) begin
+            phase <= SEARCH;
+            smp   <= 1'b0;
+          end
         end
 
         // Keep or clear the bit under test, then set the next one
@@ -115,6 +119,7 @@ module adc_ctrl (
             dout    <= {sar, lsb_next};
             done    <= 1'b1;
             phase   <= SAMPLE;
+            smp     <= 1'b1;
             timer   <= '0;
             sar     <= SAR_RESET;
             trial   <= SAR_RESET;
@@ -124,13 +129,17 @@ module adc_ctrl (
           end
         end
 
-        default: phase <= SAMPLE;
+        default: begin
+          phase <= SAMPLE;
+          smp   <= 1'b1;
+        end
       endcase
     end
   end
 
   // Drive the DAC
-  assign smp = (phase == SAMPLE);
+  // smp is loaded with the next phase in the sequence above and is never decoded
+  // from phase, so skew between the phase bits can't pulse the sampler open.
   assign dp  = {sar, count};
   assign dn  = ~dp;
 

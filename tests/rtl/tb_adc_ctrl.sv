@@ -96,6 +96,43 @@ module tb_adc_ctrl;
     end
   end
 
+  // Check that smp moves only on a rising clk edge
+  realtime last_rise    = -1.0;
+  int      smp_off_edge = 0;
+
+  always @(posedge clk) last_rise = $realtime;
+
+  always @(smp) begin
+    if (rst_n === 1'b1 && $realtime != last_rise) begin
+      smp_off_edge++;
+      timing_error("smp changed between clock edges");
+    end
+  end
+
+  // Pulse the phase register between edges
+  // In silicon the phase bits can change a little apart and pass through another
+  // state. Icarus has no such skew, so the bench forces it a quarter period after
+  // each edge, and smp must not follow.
+  int glitches = 0;
+
+  always @(posedge clk) begin
+    logic [1:0] held;
+    #(PERIOD / 4.0);
+    if (rst_n === 1'b1) begin
+      held = dut.phase;
+      if (held == 2'd0) force dut.phase = dut.SEARCH;
+      else              force dut.phase = dut.SAMPLE;
+      #0.1;
+      release dut.phase;
+      case (held)
+        2'd0:    dut.phase = dut.SAMPLE;
+        2'd1:    dut.phase = dut.SEARCH;
+        default: dut.phase = dut.RAMP;
+      endcase
+      glitches++;
+    end
+  end
+
   // Record results
   task automatic report(input bit ok, input string text);
     if (ok) begin
@@ -245,6 +282,10 @@ module tb_adc_ctrl;
     check_reset("reset during ramp", 300.5);
 
     run_case("after reset", 700.25);
+
+    report(smp_off_edge == 0 && glitches > 1000,
+           $sformatf("smp: %0d changes between clock edges over %0d pulses of the phase register",
+                     smp_off_edge, glitches));
 
     report(timing_errors == 0 && conversions > 1000,
            $sformatf("timing: %0d conversions of 26 clocks, done one clock wide, dout loads only with done, %0d errors",
