@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl gmid generated mismatch-check ripple-coupling plots sizing test convert bench signoff pending clean
+.PHONY: all rtl gmid generated mismatch-check ripple-coupling duty plots sizing test convert bench signoff pending clean
 
 all: rtl generated
 
@@ -65,6 +65,22 @@ ripple-coupling:
 	cd build/ripple_coupling && patch -p1 < tests/faults/dvdd_to_top_coupling.patch
 	$(MAKE) -C build/ripple_coupling rtl
 	cd build/ripple_coupling && signoff sim $(CONFIG) ripple --corner tt --at vdd=1.65
+
+# One-off: the convert bench at ss_cold with a 40% and a 60% clock duty, each on a copy
+# The rising edges stay on whole microseconds and only the falling edge moves.
+DUTIES := 40 60
+
+duty: $(addprefix duty-,$(DUTIES))
+
+duty-%:
+	rm -rf build/duty_$*
+	mkdir -p build/duty_$*
+	rsync -a --exclude build --exclude .git ./ build/duty_$*/
+	sed -i "s/ 2n 2n 498n 1u)/ 2n 2n $$(( $* * 10 - 2 ))n 1u)/" build/duty_$*/benches/harness.spice
+	grep -q " 2n 2n $$(( $* * 10 - 2 ))n 1u)" build/duty_$*/benches/harness.spice
+	$(MAKE) -C build/duty_$* rtl
+	cd build/duty_$* && signoff sim $(CONFIG) convert --corner ss_cold --samples 0 > convert.log 2>&1; \
+	  status=$$?; cat convert.log; exit $$status
 
 # Datasheet plots from the last sign-off run
 plots:

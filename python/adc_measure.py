@@ -66,6 +66,21 @@ def read_wrdata(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def drop_repeated_times(columns):
+    """Keep the later sample wherever a time stamp repeats; refuse a time that decreases.
+
+    ngspice's wrdata can write one time point twice, for example at a d_cosim breakpoint.
+    """
+    time = column(columns, "time")
+    step = np.diff(time)
+    if np.any(step < 0):
+        index = int(np.flatnonzero(step < 0)[0]) + 1
+        raise MeasurementError(
+            f"time decreases from {time[index - 1]:.6e} to {time[index]:.6e} s at sample {index}")
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in columns.items()}
+
+
 def column(columns, name):
     for key in (f"v({name})", name):
         if key in columns:
@@ -90,11 +105,10 @@ def decode_codes(columns, vdd):
     """
     if not vdd > 0:
         raise MeasurementError(f"supply {vdd} is not positive")
+    columns = drop_repeated_times(columns)
     time = column(columns, "time")
     done = column(columns, "done")
     bits = [column(columns, f"dout{bit}") for bit in range(CODE_BITS)]
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
 
     threshold = vdd / 2
     high = done >= threshold

@@ -375,6 +375,46 @@ def test_read_wrdata_rejects(tmp_path, kind):
         measure.read_wrdata(path)
 
 
+def test_repeated_time_keeps_later_sample():
+    columns = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(done)": np.array([0.0, 5.0, 7.0, 9.0])}
+    kept = measure.drop_repeated_times(columns)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v(done)"]) == [0.0, 7.0, 9.0]
+
+
+def test_repeated_time_at_end_keeps_later_sample():
+    columns = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "v(done)": np.array([1.0, 2.0, 3.0, 4.0])}
+    kept = measure.drop_repeated_times(columns)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v(done)"]) == [1.0, 2.0, 4.0]
+
+
+def test_decode_accepts_repeated_time(tmp_path):
+    # Repeat the sample at the middle of the second done pulse, the first copy holding a wrong code
+    path = tmp_path / "codes.txt"
+    codes = [700, 5, 1023, 0]
+    write_wrdata(path, codes)
+    lines = path.read_text().splitlines()
+    row = lines[6].split()
+    assert float(row[1]) == pytest.approx(1.8)
+    wrong = row[:2] + [f"{1.8 * (0b1010101010 >> bit & 1):.8e}" for bit in range(9, -1, -1)]
+    lines.insert(6, " ".join(wrong))
+    path.write_text("\n".join(lines) + "\n")
+    columns = measure.read_wrdata(path)
+    assert np.count_nonzero(np.diff(columns["time"]) == 0) == 1
+    assert list(measure.decode_codes(columns, 1.8)) == codes
+
+
+def test_decode_rejects_decreasing_time(tmp_path):
+    path = tmp_path / "codes.txt"
+    write_wrdata(path, [700, 5, 9])
+    lines = path.read_text().splitlines()
+    lines[6], lines[7] = lines[7], lines[6]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match="time decreases"):
+        measure.decode_codes(measure.read_wrdata(path), 1.8)
+
+
 def test_decode_rejects_missing_column(tmp_path):
     path = tmp_path / "codes.txt"
     write_wrdata(path, [700, 5])
