@@ -41,6 +41,27 @@ let lsb_v = 2*vrefp_v/1024
 print lsb_v
 echo "warmup = 1"
 print input_1 input_2 input_3 input_4
+
+* Find the extremes of the held nodes over every conversion
+* Switching transients count, because a dip of a few ns past a rail already turns
+* on the gate that holds the node. A failed measure leaves a value that fails its row.
+let top_p_min = -1000
+let top_p_max = 1000
+meas tran top_p_min min v(xdut.top_p) from=3u to=134.5u
+meas tran top_p_max max v(xdut.top_p) from=3u to=134.5u
+let top_n_min = -1000
+let top_n_max = 1000
+meas tran top_n_min min v(xdut.top_n) from=3u to=134.5u
+meas tran top_n_max max v(xdut.top_n) from=3u to=134.5u
+let lsb_p_min = -1000
+let lsb_p_max = 1000
+meas tran lsb_p_min min v(xdut.lsb_p) from=3u to=134.5u
+meas tran lsb_p_max max v(xdut.lsb_p) from=3u to=134.5u
+let lsb_n_min = -1000
+let lsb_n_max = 1000
+meas tran lsb_n_min min v(xdut.lsb_n) from=3u to=134.5u
+meas tran lsb_n_max max v(xdut.lsb_n) from=3u to=134.5u
+print top_p_min top_p_max top_n_min top_n_max lsb_p_min lsb_p_max lsb_n_min lsb_n_max
 wrdata codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 rusage everything
 quit

@@ -7,7 +7,10 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gmid  # noqa: E402
 from size_cdac import ROOT, cdac_sizes  # noqa: E402
 
 TABLE_DIR = os.path.join(ROOT, "build", "gmid")
@@ -26,19 +29,47 @@ NFET = ("nfet_01v8", 0.15)
 WIDTHS = [0.42, 0.6, 0.84, 1.0, 1.5, 2.0, 3.0, 4.0]
 DIFFUSION_UM = 0.29
 
+# Balance of rise and fall
+# The nfet sees all of dvdd on its gate and the pfet only vrefp, so at equal width
+# the nfet is several times faster. Each pfet is widened until it swings a plate
+# as fast as the minimum nfet does at the typical corner. A long nfet would match
+# too, but its gate charge kicks the plate at every edge and it holds a still
+# plate weakly, so the bridge nodes followed every kick.
+BALANCE_CORNER = "tt"
+CHECK_CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.8}
+NFET_WIDTH = 0.42
+WIDTH_GRID = 0.05
+SWING_FROM = 0.1
 
-def table(device):
-    path = os.path.join(TABLE_DIR, f"{device}_{CORNER}.csv")
+
+def table_path(device, corner):
+    path = os.path.join(TABLE_DIR, f"{device}_{corner}.csv")
     if not os.path.exists(path):
         print(f"making {path}", flush=True)
         subprocess.run([sys.executable, os.path.join(ROOT, "python", "gmid_tables.py"),
-                        "--corner", CORNER, "--device", device, "--out", TABLE_DIR],
+                        "--corner", corner, "--device", device, "--out", TABLE_DIR],
                        check=True, cwd=ROOT)
+    return path
+
+
+def table(device, corner=CORNER):
+    path = table_path(device, corner)
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         sys.exit(f"empty table {path}")
     return rows
+
+
+def swing_ohm_um(lookup, length, vgs):
+    """Time to swing a plate from the far rail to SWING_FROM, per fF and per um of width.
+
+    The integral of dV / I over the drain voltage, in ohm um, so C / W times this is
+    the time of the edge that a rising and a falling plate must share.
+    """
+    vds = [v for v in lookup.vds_values if v >= SWING_FROM - 1e-9 and v <= VREFP + 1e-9]
+    inverse = [1.0 / lookup.at_vgs("id_per_um", length, v, vgs) for v in vds]
+    return float(np.trapezoid(inverse, vds))
 
 
 def triode_ohm_um(rows, length, vgs):
@@ -104,13 +135,29 @@ def main():
 
     print("note that this estimate holds the other plates still; the cdac testbench times the whole array")
 
-    # use one size when the MSB already needs no more than the minimum
-    pfet_w = chosen[9][0][0]
-    nfet_w = chosen[9][1][0]
-    if pfet_w == WIDTHS[0] and nfet_w == WIDTHS[0]:
-        print("the MSB settles at minimum width, so every bit gets the same inverter")
-    else:
-        print("the MSB needs more than minimum width; the sizes above are per bit")
+    # widen each pfet until its edge matches the minimum nfet's
+    print(f"balancing rise and fall at {BALANCE_CORNER}: nfet W = {NFET_WIDTH} L = {NFET[1]}, "
+          f"pfet widened on a {WIDTH_GRID} um grid", flush=True)
+    lookups = {(device, corner): gmid.Table(table_path(device, corner))
+               for device in (PFET[0], NFET[0]) for corner in CHECK_CORNERS}
+
+    def fall_ohm(corner):
+        return swing_ohm_um(lookups[NFET[0], corner], NFET[1], CHECK_CORNERS[corner]) / NFET_WIDTH
+
+    def rise_ohm_um(corner):
+        return swing_ohm_um(lookups[PFET[0], corner], PFET[1], VREFP)
+
+    balance_w = math.ceil(rise_ohm_um(BALANCE_CORNER) / fall_ohm(BALANCE_CORNER) / WIDTH_GRID - 1e-9) * WIDTH_GRID
+    balanced = {bit: round(max(chosen[bit][0][0], balance_w), 2) for bit in loads}
+    print(f"a pfet of W = {balance_w:.2f} swings as fast as the nfet at {BALANCE_CORNER}")
+
+    print(f"{'bit':>3} {'pfet W':>7}  " + "  ".join(f"{corner + ' fall/rise':>17}" for corner in CHECK_CORNERS))
+    for bit, load in loads.items():
+        ratios = [fall_ohm(corner) / (rise_ohm_um(corner) / balanced[bit]) for corner in CHECK_CORNERS]
+        rise_ns = rise_ohm_um(CORNER) / balanced[bit] * load * 1e-15 * 1e9
+        print(f"{bit:3d} {balanced[bit]:7.2f}  " + "  ".join(f"{ratio:17.2f}" for ratio in ratios) +
+              f"   swing {rise_ns:.1f} ns at {CORNER}")
+    print("note that ff_hot reads the nfet at 1.8 V, the top of the tables, below its 1.98 V dvdd")
 
     # estimate reference power from a full swing of every plate each conversion
     energy = sum(loads.values()) * 2 * 1e-15 * VREFP ** 2
@@ -121,9 +168,9 @@ def main():
         sys.exit("reference power over budget")
 
     for bit in loads:
-        (pw, _), (nw, _) = chosen[bit]
+        pw, nw = balanced[bit], NFET_WIDTH
         area_p, area_n = pw * DIFFUSION_UM, nw * DIFFUSION_UM
-        print(f"bit {bit}: {PFET[0]} W={pw} L={PFET[1]} ad={area_p:.4f} pd={2 * (pw + DIFFUSION_UM):.2f}, "
+        print(f"bit {bit}: {PFET[0]} W={pw:g} L={PFET[1]} ad={area_p:.4f} pd={2 * (pw + DIFFUSION_UM):.2f}, "
               f"{NFET[0]} W={nw} L={NFET[1]} ad={area_n:.4f} pd={2 * (nw + DIFFUSION_UM):.2f}")
     print("driver sizing done", flush=True)
 
