@@ -1,9 +1,11 @@
-C-DAC with sampler and drivers
+C-DAC with sampler, drivers and comparator load
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sampler.spice
 .include ../spice/cdac.spice
 .include ../spice/cdac_drv.spice
+.include ../spice/preamp.spice
+.include ../spice/latch.spice
 .param vdd=1.8 dvdd=1.8
 
 * supplies and reference rails
@@ -18,20 +20,11 @@ vinn vinn_src 0 pwl(0 0.58 10.2u 0.58 10.201u 1.15 19.7u 1.15 19.701u 0.05)
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
-* sampling clock through kit buffers
+* sampling net and DAC code, one toggle per bit, then two full ramps
+* Typed out by python/cdac_bench_code.py: edit the script and rerun it.
 vsmp smp_src 0 pwl(
 + 0 {dvdd} 4.0000u {dvdd} 4.0010u 0 10.5000u 0 10.5010u {dvdd} 14.5000u {dvdd} 14.5010u 0
 + 20.0000u 0 20.0010u {dvdd} 24.0000u {dvdd} 24.0010u 0)
-vsmpb smpb_src 0 pwl(
-+ 0 0 4.0000u 0 4.0010u {dvdd} 10.5000u {dvdd} 10.5010u 0 14.5000u 0 14.5010u {dvdd}
-+ 20.0000u {dvdd} 20.0010u 0 24.0000u 0 24.0010u {dvdd})
-rsmp smp_src smp_in 1k
-rsmpb smpb_src smpb_in 1k
-xbsmp smp_in 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_1
-xbsmpb smpb_in 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__buf_1
-
-* DAC code, one toggle per bit, then two full ramps
-* Typed out by python/cdac_bench_code.py: edit the script and rerun it.
 vdp9 dp9_src 0 pwl(
 + 0 {dvdd} 4.5000u {dvdd} 4.5010u 0 4.7500u 0 4.7510u {dvdd} 15.0000u {dvdd} 15.0010u 0
 + 19.5000u 0 19.5010u {dvdd})
@@ -171,6 +164,19 @@ xbdn1 dn1_in 0 0 dvdd dvdd dn1 sky130_fd_sc_hd__buf_1
 rdn0 dn0_src dn0_in 1k
 xbdn0 dn0_in 0 0 dvdd dvdd dn0 sky130_fd_sc_hd__buf_1
 
+* sampling gate drive from one net, as in adc_top
+rsmp smp_src l_smp 1k
+xsmp l_smp 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_2
+xsmpb l_smp 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__inv_2
+
+* latch clock through clkbuf_2, as in adc_top
+* Codes change every 250 ns. The clock rises 20 ns before each change and falls
+* 205 ns after it, so every measure below falls in the reset phase, where the
+* converter senses the settled plates, and the latch fires once a step.
+vclk clk_src 0 pulse(0 {dvdd} 230n 1n 1n 224n 250n)
+rclk clk_src clk 50
+xclkc clk 0 0 dvdd dvdd clkc sky130_fd_sc_hd__clkbuf_2
+
 * blocks under test
 xs vinp vinn top_p top_n lsb_p lsb_n vrefp vrefn smp smp_b avdd 0 sampler
 xdac top_p top_n lsb_p lsb_n bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
@@ -179,9 +185,10 @@ xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 + bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
 + bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vrefp vrefn cdac_drv
 
-* preamp input, estimated as 10 fF a side for the lvt pair gates and their wiring
-cpre_p top_p 0 10f
-cpre_n top_n 0 10f
+* preamp biased from vrefp, loaded by the latch and the decision buffer
+xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp
+xlatch pre_p pre_n clkc q qb avdd 0 latch
+xcomp q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

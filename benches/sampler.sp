@@ -4,6 +4,8 @@ Sampler settling and droop
 .include ../spice/sampler.spice
 .include ../spice/cdac.spice
 .include ../spice/cdac_drv.spice
+.include ../spice/preamp.spice
+.include ../spice/latch.spice
 .param vdd=1.8 dvdd=1.8
 
 * Typed out by python/sampler_bench.py: edit the script and rerun it.
@@ -26,31 +28,30 @@ vinn vinn_src 0 pwl(
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
-* sampling clock through kit buffers
+* sampling gate drive from one net, as in adc_top
 vsmp smp_src 0 pwl(
 + 0 0 0.1000u 0 0.1010u {dvdd} 1.5000u {dvdd} 1.5010u 0 1.7000u 0 1.7010u {dvdd}
 + 5.7000u {dvdd} 5.7010u 0 6.1000u 0 6.1010u {dvdd} 7.5000u {dvdd} 7.5010u 0 7.7000u 0
 + 7.7010u {dvdd} 11.7000u {dvdd} 11.7010u 0 12.1000u 0 12.1010u {dvdd} 13.5000u {dvdd}
 + 13.5010u 0 13.7000u 0 13.7010u {dvdd} 17.7000u {dvdd} 17.7010u 0 18.1000u 0
 + 18.1010u {dvdd} 19.5000u {dvdd} 19.5010u 0 19.7000u 0 19.7010u {dvdd} 23.7000u {dvdd}
-+ 23.7010u 0 24.1000u 0 24.1010u {dvdd} 28.1000u {dvdd} 28.1010u 0)
-vsmpb smpb_src 0 pwl(
-+ 0 {dvdd} 0.1000u {dvdd} 0.1010u 0 1.5000u 0 1.5010u {dvdd} 1.7000u {dvdd} 1.7010u 0
-+ 5.7000u 0 5.7010u {dvdd} 6.1000u {dvdd} 6.1010u 0 7.5000u 0 7.5010u {dvdd} 7.7000u {dvdd}
-+ 7.7010u 0 11.7000u 0 11.7010u {dvdd} 12.1000u {dvdd} 12.1010u 0 13.5000u 0
-+ 13.5010u {dvdd} 13.7000u {dvdd} 13.7010u 0 17.7000u 0 17.7010u {dvdd} 18.1000u {dvdd}
-+ 18.1010u 0 19.5000u 0 19.5010u {dvdd} 19.7000u {dvdd} 19.7010u 0 23.7000u 0
-+ 23.7010u {dvdd} 24.1000u {dvdd} 24.1010u 0 28.1000u 0 28.1010u {dvdd})
-rsmp smp_src smp_in 1k
-rsmpb smpb_src smpb_in 1k
-xbsmp smp_in 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_1
-xbsmpb smpb_in 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__buf_1
++ 23.7010u 0 24.7000u 0 24.7010u {dvdd} 28.7000u {dvdd} 28.7010u 0)
+rsmp smp_src l_smp 1k
+xsmp l_smp 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_2
+xsmpb l_smp 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__inv_2
+
+* latch clock through clkbuf_2, as in adc_top
+* Rising edges at 0.7 us past each microsecond, where each measured sample
+* phase opens and closes, as a conversion's sample phase does.
+vclk clk_src 0 pulse(0 {dvdd} 0.7u 1n 1n 499n 1u)
+rclk clk_src clk 50
+xclkc clk 0 0 dvdd dvdd clkc sky130_fd_sc_hd__clkbuf_2
 
 * DAC code, reset while sampling, then bit 9 cleared and the ramp at 15 for the hold
 vdp9 dp9_src 0 pwl(
-+ 0 {dvdd} 28.6000u {dvdd} 28.6010u 0)
++ 0 {dvdd} 29.7200u {dvdd} 29.7210u 0)
 vdn9 dn9_src 0 pwl(
-+ 0 0 28.6000u 0 28.6010u {dvdd})
++ 0 0 29.7200u 0 29.7210u {dvdd})
 vdp8 dp8_src 0 0
 vdn8 dn8_src 0 {dvdd}
 vdp7 dp7_src 0 0
@@ -62,9 +63,9 @@ vdn5 dn5_src 0 {dvdd}
 vdp4 dp4_src 0 0
 vdn4 dn4_src 0 {dvdd}
 vlsbp lsbp_src 0 pwl(
-+ 0 0 28.6000u 0 28.6010u {dvdd})
++ 0 0 29.7200u 0 29.7210u {dvdd})
 vlsbn lsbn_src 0 pwl(
-+ 0 {dvdd} 28.6000u {dvdd} 28.6010u 0)
++ 0 {dvdd} 29.7200u {dvdd} 29.7210u 0)
 
 * code buffers
 rdp9 dp9_src dp9_in 1k
@@ -116,15 +117,16 @@ xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 + bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
 + bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vrefp vrefn cdac_drv
 
-* preamp input, estimated as 10 fF a side for the lvt pair gates and their wiring
-cpre_p top_p 0 10f
-cpre_n top_n 0 10f
+* preamp biased from vrefp, loaded by the latch and the decision buffer
+xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp
+xlatch pre_p pre_n clkc q qb avdd 0 latch
+xcomp q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
 save v(top_p) v(top_n) v(vinp) v(vinn) v(vrefp)
 echo running four sample phases and one hold
-tran 2n 51.2u 0 20n
+tran 2n 52.2u 0 20n
 let diff = v(top_p) - v(top_n)
 let input = v(vinp) - v(vinn)
 let error = diff - input
@@ -152,10 +154,10 @@ end
 print settle_err_0v0 settle_err_0v9 settle_err_1v1 settle_err_1v2 settle_err_lsb
 
 * measure injection at the sampling edge and droop over the 22 us hold
-meas tran held find diff at=28.090u
-meas tran released find diff at=28.500u
-meas tran hold_start find diff at=29.100u
-meas tran hold_end find diff at=51.100u
+meas tran held find diff at=28.690u
+meas tran released find diff at=29.150u
+meas tran hold_start find diff at=30.150u
+meas tran hold_end find diff at=52.150u
 let injection_lsb = (released - held) / lsb
 let droop_lsb = abs(hold_end - hold_start) / lsb
 print injection_lsb droop_lsb

@@ -11,8 +11,10 @@ from pwl_text import wrap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "cdac.sp"
-START = "* DAC code, one toggle per bit, then two full ramps"
+START = "* sampling net and DAC code, one toggle per bit, then two full ramps"
 END = "* code buffers"
+FIRST_SAMPLE_END = 4.0
+SAMPLE_US = 4.0
 RESET = {9: 1, 8: 0, 7: 0, 6: 0, 5: 0, 4: 0, 3: 0, 2: 0, 1: 0, 0: 0}
 
 # (sample start in us, SAR word) of the two ramp cycles
@@ -54,9 +56,19 @@ def source(bit, invert, schedule):
     return points
 
 
+def sampling():
+    """One source for smp, high in the first sample and in each cycle's sample phase."""
+    points = ["0 {dvdd}", f"{FIRST_SAMPLE_END:.4f}u {{dvdd}}", f"{FIRST_SAMPLE_END + 0.001:.4f}u 0"]
+    for start, _ in CYCLES:
+        end = start + SAMPLE_US
+        points += [f"{start:.4f}u 0", f"{start + 0.001:.4f}u {{dvdd}}",
+                   f"{end:.4f}u {{dvdd}}", f"{end + 0.001:.4f}u 0"]
+    return wrap("vsmp smp_src 0", points)
+
+
 def block():
     schedule = events()
-    lines = []
+    lines = sampling()
     for side, invert in (("p", 0), ("n", 1)):
         for bit in range(9, -1, -1):
             lines += wrap(f"vd{side}{bit} d{side}{bit}_src 0", source(bit, invert, schedule))
@@ -64,7 +76,7 @@ def block():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="type out the dp and dn sources of benches/cdac.sp")
+    parser = argparse.ArgumentParser(description="type out the smp, dp and dn sources of benches/cdac.sp")
     parser.parse_args()
     text = DECK.read_text()
     lines = text.split("\n")
@@ -73,7 +85,7 @@ def main():
     first, last = lines.index(START) + 1, lines.index(END)
     wanted = ["* Typed out by python/cdac_bench_code.py: edit the script and rerun it."] + block() + [""]
     DECK.write_text("\n".join(lines[:first] + wanted + lines[last:]))
-    print(f"wrote the code sources of {DECK}")
+    print(f"wrote the sampling and code sources of {DECK}")
 
 
 if __name__ == "__main__":

@@ -59,16 +59,18 @@ def deck():
         measures.append((level, start + 5.69))
 
     # hold a full-scale sample with the DAC at the end of a ramp
+    # The DAC steps 20 ns after the next rising clk, and the hold is read late in
+    # the high phase, where the latch is in reset.
     start = 24.0
     vinp.set(start + 0.01, 0.0)
     vinn.set(start + 0.01, 1.2)
-    smp.set(start + 0.1, 1)
-    smp.set(start + 4.1, 0)
-    opened = start + 4.1
-    dp9.set(opened + 0.5, 0)
-    lsb.set(opened + 0.5, 1)
-    held, released, hold_start, hold_end = opened - 0.01, opened + 0.4, opened + 1.0, opened + 23.0
-    end = opened + 23.1
+    smp.set(start + 0.7, 1)
+    smp.set(start + 4.7, 0)
+    opened = start + 4.7
+    dp9.set(opened + 1.02, 0)
+    lsb.set(opened + 1.02, 1)
+    held, released, hold_start, hold_end = opened - 0.01, opened + 0.45, opened + 1.45, opened + 23.45
+    end = opened + 23.5
 
     high = lambda value: "{dvdd}" if value else "0"
     low = lambda value: "0" if value else "{dvdd}"
@@ -94,6 +96,8 @@ def deck():
 .include ../spice/sampler.spice
 .include ../spice/cdac.spice
 .include ../spice/cdac_drv.spice
+.include ../spice/preamp.spice
+.include ../spice/latch.spice
 .param vdd=1.8 dvdd=1.8
 
 * Typed out by python/sampler_bench.py: edit the script and rerun it.
@@ -110,13 +114,18 @@ vrefn vrefn 0 0
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
-* sampling clock through kit buffers
+* sampling gate drive from one net, as in adc_top
 {wrap("vsmp smp_src 0", smp.text(high))}
-{wrap("vsmpb smpb_src 0", smp.text(low))}
-rsmp smp_src smp_in 1k
-rsmpb smpb_src smpb_in 1k
-xbsmp smp_in 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_1
-xbsmpb smpb_in 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__buf_1
+rsmp smp_src l_smp 1k
+xsmp l_smp 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_2
+xsmpb l_smp 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__inv_2
+
+* latch clock through clkbuf_2, as in adc_top
+* Rising edges at 0.7 us past each microsecond, where each measured sample
+* phase opens and closes, as a conversion's sample phase does.
+vclk clk_src 0 pulse(0 {{dvdd}} 0.7u 1n 1n 499n 1u)
+rclk clk_src clk 50
+xclkc clk 0 0 dvdd dvdd clkc sky130_fd_sc_hd__clkbuf_2
 
 * DAC code, reset while sampling, then bit 9 cleared and the ramp at 15 for the hold
 """ + "\n".join(sources) + """
@@ -132,9 +141,10 @@ xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 + bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
 + bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vrefp vrefn cdac_drv
 
-* preamp input, estimated as 10 fF a side for the lvt pair gates and their wiring
-cpre_p top_p 0 10f
-cpre_n top_n 0 10f
+* preamp biased from vrefp, loaded by the latch and the decision buffer
+xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp
+xlatch pre_p pre_n clkc q qb avdd 0 latch
+xcomp q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

@@ -41,3 +41,30 @@ A capture one clock late moves every code by at most one LSB, which endpoint cor
 
 ### Mismatch seed in a deck
 `setseed` in `.control` had no effect on the kit's mismatch draws, which are made while the deck is read. Seeds are set with `.option seed=N`, as signoff does for each sample.
+
+## Repairs to the first cut
+
+Figures in this section are from `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on schematics, with the corner named.
+
+### Sampler gate decoded from the phase
+smp was decoded from the two-bit phase register. The step from SEARCH (01) to RAMP (10) flips both bits, and in silicon one bit can change a little before the other, so the decoder can pulse smp and reconnect the input after the SAR. Icarus has no such skew, so no bench showed it. smp is now a flip-flop loaded with the next phase, as dp and dn are. The control's Icarus bench forces the phase register through another state for 0.1 ns a quarter period after every edge and checks that smp changes only at a rising clock edge. With the decoded smp the bench counts 54218 changes between edges, and with the flip-flop none.
+
+### A repeated time stamp voided a run
+The convert bench at ss_cold with a 40% clock duty wrote the time point 115.4 us twice, and the post script refused the file with "time does not increase", so the row got no value. The post script now keeps the later sample of a repeated time stamp and still refuses a time that decreases. `make duty` runs the convert bench at ss_cold on copies with 40% and 60% duty. Both gave codes 120, 381, 643 and 904 (0.33 LSB), the same as the 50% run at ss_cold, and the 40% run again wrote one time point twice. These runs were made before the driver change below.
+
+### Comparator row timed from the wrong edge
+comparator.t_decision_ns was timed from the falling clk at the latch, 480 ns after the plate step, and read under 1 ns, so the preamp's recovery from a full-scale decision was never held to the row. The comparator bench now fires the latch of each of 27 channels (three common modes, nine delays from 25 to 480 ns after the step) and takes the step-to-q time of the shortest delay from which every longer one decides right, for the worse polarity. The 75 ns channels decide right and the 50 ns channels wrong at tt and ss_cold, which gives 76.9 ns at tt and 77.6 ns at ss_cold. At ff_hot the 50 ns channels decide right, which gives 51.6 ns. With the preamp inputs swapped, every channel decides wrong and the figure is 1000 ns at tt.
+
+### Driver edges kicked the bridge nodes
+The bottom-plate drivers fell about five times faster than they rose, because the nfet sees all of dvdd on its gate and the lvt pfet only vrefp. A code step that lowers some plates and raises others, such as 7 to 8 on the ramp, pulled a node for a few ns by the plates that fell first. The convert bench, which now prints the extremes of both top plates and both bridge nodes over its conversions, read -0.373 V on the N bridge node and -0.292 V on top_p at tt, below the turn-on of the sampler nfets that hold them.
+
+The first fix lengthened each nfet (L 0.85 to 2) until its edge matched the pfet's. It made the bridge nodes dip to -0.19 V at ff_hot instead. The gate charge of an L=2 nfet kicked its own plate by -0.33 V at each edge, and the long nfets held the still plates so weakly that the plates followed the node. The drivers now keep the minimum nfet and widen every pfet to W=3.6, where it swings a plate as fast as the nfet (fall/rise 1.01 at tt, 1.14 at ff_hot from the gm/ID tables). The strong pfet also holds the plates that do not switch. The MSB plate now settles in 6.2 ns at tt and 8.6 ns at ss_cold, against 24 and 32 ns before.
+
+### Block benches loaded the top plates with an ideal capacitor
+The cdac and sampler benches loaded each top plate with 10 fF in place of the preamp, whose gate charge bends the transfer, and drove smp and smp_b from two aligned sources through buf_1, where adc_top drives them from one net through buf_2 and inv_2. Both benches now carry the preamp biased from vrefp and loaded by the latch, whose clock comes through clkbuf_2, and drive the sampler gates as adc_top does. The latch clock of the cdac bench rises 20 ns before each code step and falls just after the step's measure, so each weight is read in the reset phase, where the converter senses the plates. With the balanced drivers, the rows read 6.5, 8.9 and 4.1 ns of MSB settling, 0.0003 LSB of sampler settling at worst, and 0.0037, 0.0015 and 0.125 LSB of droop, at tt, ss_cold and ff_hot. The LSB group spans 0.9374 MSB units at tt (0.9375 ideal).
+
+### Bench edits lost to the bench writer
+The sampling drive and the latch clock were first added to the cdac bench between the lines that `python/cdac_bench_code.py` types out, so the writer removed them. The sampler gates were left floating, ngspice reported a singular matrix at smp_b, and msb_settling read 171 ns at tt. They now sit after the code buffers, outside the typed-out block.
+
+### A comparison read as a file name
+In ngspice's `let`, `<` and `>` are taken as redirections, so every comparator channel first read as wrong. The bench uses `lt` and `gt`.
