@@ -191,7 +191,7 @@ let settled = -1
 meas tran pre_final find pre_diff at=1.495u
 let settle_error = abs(pre_diff - pre_final) - 0.6m * abs(pre_final) / od_value
 meas tran settled when settle_error=0 fall=last from=1.03u to=1.495u
-if settled gt 0
+if (settled gt 0) and (pre_final ne 0)
   let settle_ns = (settled - 1.02u) * 1e9
 else
   let settle_ns = 1000

@@ -50,7 +50,7 @@ Figures in this section are from `signoff sim signoff/adc.toml BENCH --corner CO
 smp was decoded from the two-bit phase register. The step from SEARCH (01) to RAMP (10) flips both bits, and in silicon one bit can change a little before the other, so the decoder can pulse smp and reconnect the input after the SAR. Icarus has no such skew, so no bench showed it. smp is now a flip-flop loaded with the next phase, as dp and dn are. The control's Icarus bench forces the phase register through another state for 0.1 ns a quarter period after every edge and checks that smp changes only at a rising clock edge. With the decoded smp the bench counts 54218 changes between edges, and with the flip-flop none.
 
 ### A repeated time stamp voided a run
-The convert bench at ss_cold with a 40% clock duty wrote the time point 115.4 us twice, and the post script refused the file with "time does not increase", so the row got no value. The post script now keeps the later sample of a repeated time stamp and still refuses a time that decreases. `make duty` runs the convert bench at ss_cold on copies with 40% and 60% duty. Both gave codes 120, 381, 643 and 904 (0.33 LSB), the same as the 50% run at ss_cold, and the 40% run again wrote one time point twice. These runs were made before the driver change below.
+The convert bench at ss_cold with a 40% clock duty wrote the time point 115.4 us twice, and the post script refused the file with "time does not increase", so the row got no value. The post script now keeps the later sample of a repeated time stamp and still refuses a time that decreases. `make duty` runs the convert bench at ss_cold on copies with 40% and 60% duty. Before the driver change below, both gave codes 120, 381, 643 and 904 (0.33 LSB), the same as the 50% run at ss_cold, and the 40% run again wrote one time point twice. After it, both gave the same codes again, every held-node row was met, and neither run repeated a time point.
 
 ### Comparator row timed from the wrong edge
 comparator.t_decision_ns was timed from the falling clk at the latch, 480 ns after the plate step, and read under 1 ns, so the preamp's recovery from a full-scale decision was never held to the row. The comparator bench now fires the latch of each of 27 channels (three common modes, nine delays from 25 to 480 ns after the step) and takes the step-to-q time of the shortest delay from which every longer one decides right, for the worse polarity. The 75 ns channels decide right and the 50 ns channels wrong at tt and ss_cold, which gives 76.9 ns at tt and 77.6 ns at ss_cold. At ff_hot the 50 ns channels decide right, which gives 51.6 ns. With the preamp inputs swapped, every channel decides wrong and the figure is 1000 ns at tt.
