@@ -62,10 +62,10 @@ def table(device, corner=CORNER):
 
 
 def swing_ohm_um(lookup, length, vgs):
-    """Time to swing a plate from the far rail to SWING_FROM, per fF and per um of width.
+    """Integral of dV / I over the drain voltage from the far rail to SWING_FROM, in ohm um.
 
-    The integral of dV / I over the drain voltage, in ohm um, so C / W times this is
-    the time of the edge that a rising and a falling plate must share.
+    C / W times this is the time a plate takes to cross, which a rising and a
+    falling plate must share.
     """
     vds = [v for v in lookup.vds_values if v >= SWING_FROM - 1e-9 and v <= VREFP + 1e-9]
     inverse = [1.0 / lookup.at_vgs("id_per_um", length, v, vgs) for v in vds]
