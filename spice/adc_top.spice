@@ -1,5 +1,7 @@
 * Hybrid SAR/single-slope ADC top level
 
+.include cdac_route.spice
+
 .subckt adc_top vinp vinn vrefp vrefn clk rst_n
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
 + avdd avss dvdd dvss params: vlogic=1.8
@@ -77,31 +79,9 @@ xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 + bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
 + bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vrefp vrefn cdac_drv
 
-* Wire outside the C-DAC array, estimated until this level is drawn: 40 um of met4 from
-* each top plate to the sampler and preamp at 0.06 fF/um, and 3 fF from each bottom plate
-* to its driver (python/size_cdac.py). The array's own wiring is in its extraction.
-cwtop_p top_p avss 2.4f
-cwtop_n top_n avss 2.4f
-cwbot_p9 bot_p9 avss 3f
-cwbot_p8 bot_p8 avss 3f
-cwbot_p7 bot_p7 avss 3f
-cwbot_p6 bot_p6 avss 3f
-cwbot_p5 bot_p5 avss 3f
-cwbot_p4 bot_p4 avss 3f
-cwbot_p3 bot_p3 avss 3f
-cwbot_p2 bot_p2 avss 3f
-cwbot_p1 bot_p1 avss 3f
-cwbot_p0 bot_p0 avss 3f
-cwbot_n9 bot_n9 avss 3f
-cwbot_n8 bot_n8 avss 3f
-cwbot_n7 bot_n7 avss 3f
-cwbot_n6 bot_n6 avss 3f
-cwbot_n5 bot_n5 avss 3f
-cwbot_n4 bot_n4 avss 3f
-cwbot_n3 bot_n3 avss 3f
-cwbot_n2 bot_n2 avss 3f
-cwbot_n1 bot_n1 avss 3f
-cwbot_n0 bot_n0 avss 3f
+* Wiring outside the array
+xroute top_p top_n bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
++ bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 avss cdac_route
 
 xpreamp top_p top_n pre_p pre_n vrefp avdd avss preamp
 xlatch pre_p pre_n clkc q qb avdd avss latch
