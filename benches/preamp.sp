@@ -1,9 +1,10 @@
-Preamplifier noise, gain and tail headroom
+Preamplifier noise, gain and tail headroom, with a latch noise estimate
 .include ../spice/preamp.spice
 .include ../spice/latch.spice
 
 * supplies and reference
 Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
 Vvrefp vrefp 0 1.2
 
 * inputs at the sampled common mode, differential drive on the positive side
@@ -14,6 +15,24 @@ Vn inn cm 0
 * preamp loaded by the latch in reset, as it is while the top plates settle
 Xpre inp inn outp outn vrefp avdd 0 preamp
 Xlat outp outn avdd q qb avdd 0 latch
+
+* latch held in its integration phase, inputs at the preamp output common mode
+* The tail is on and the inner nodes are held at 0.2 V, where the input pair is
+* saturated and the cross pair still off. The held currents are read as a voltage
+* by a 1 kohm transresistance, so the input pair's noise shows without regeneration.
+Xpre_int cm cm outp_int outn_int vrefp avdd 0 preamp
+Vlatch_in outp_int lin_int DC 0 AC 1
+Xlat_int lin_int outn_int 0 q_int qb_int avdd 0 latch
+Vdi1 xlat_int.di1 0 0.2
+Vdi2 xlat_int.di2 0 0.2
+Bdiff held_diff 0 V = (i(Vdi1) - i(Vdi2)) * 1k
+
+* latch clocked once through a kit buffer to time its integration phase
+Vclk clk_src 0 PULSE({dvdd} 0 10n 0.1n 0.1n 100n 200n)
+Rclk clk_src clk_in 200
+Xclkbuf clk_in 0 0 dvdd dvdd clk_tr sky130_fd_sc_hd__buf_1
+Cclk clk_tr 0 5f $ estimated clock wire
+Xlat_tr outp_int outn_int clk_tr q_tr qb_tr avdd 0 latch
 
 .control
 set num_threads=1
@@ -50,6 +69,42 @@ set gain_value = $&gain_dc
 noise v(outp,outn) Vd dec 20 1 1e9 1
 let noise_mv = onoise_total / $gain_value * 1e3
 echo "noise_mv = $&noise_mv"
+set noise_value = $&noise_mv
+
+* latch integration noise, an estimate
+* ngspice has no periodic noise, so the input pair's .noise at its integration
+* bias is integrated up to 1/(2 T), the noise bandwidth of integrating for T.
+* T runs from the clock edge at the latch until the rise of the x1 and x2 common
+* mode has slowed to half its peak rate, where the cross-coupled nfets carry half
+* the pair's current and regeneration takes over.
+tran 2p 14n
+let clk_mid = v(clk_tr) - v(dvdd)/2
+let x_cm = (v(xlat_tr.x1) + v(xlat_tr.x2))/2
+let x_slope = deriv(x_cm)
+meas tran clk_fall when clk_mid=0 fall=1
+meas tran x_slope_peak max x_slope from=10n to=14n
+meas tran x_slope_peak_at max_at x_slope from=10n to=14n
+let x_slowed = x_slope - x_slope_peak/2
+meas tran x_integrated when x_slowed=0 fall=1 from=x_slope_peak_at
+let t_int = x_integrated - clk_fall
+let t_int_ps = t_int * 1e12
+echo "latch_t_int_ps = $&t_int_ps"
+let band = 1 / (2 * t_int)
+set band_value = $&band
+
+* input pair gain into the held nodes, flat below the band
+ac dec 10 1e3 1e6
+let held_mag = mag(v(held_diff))
+meas ac held_gain find held_mag at=1e4
+set held_gain_value = $&held_gain
+noise v(held_diff) Vlatch_in dec 20 1 $band_value 1
+let pair_out = sqrt(onoise_total.m.xlat_int.xm1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xlat_int.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
+let latch_input_mv = pair_out / $held_gain_value * 1e3
+echo "latch_input_noise_mv = $&latch_input_mv"
+let latch_noise_mv = latch_input_mv / $gain_value
+echo "latch_noise_mv = $&latch_noise_mv"
+let comparator_noise_mv = sqrt($noise_value^2 + latch_noise_mv^2)
+echo "comparator_noise_mv = $&comparator_noise_mv"
 
 * count poly resistors that make no noise at one output
 * The bias chain is common mode and cancels in the difference, so this check uses outp alone.

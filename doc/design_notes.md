@@ -41,3 +41,8 @@ A capture one clock late moves every code by at most one LSB, which endpoint cor
 
 ### Mismatch seed in a deck
 `setseed` in `.control` had no effect on the kit's mismatch draws, which are made while the deck is read. Seeds are set with `.option seed=N`, as signoff does for each sample.
+
+## Comparator statistics and crossings
+
+### Latch integration ended past its own regeneration
+The first latch noise estimate ended the integration phase when the common mode of x1 and x2 reached the threshold of the cross-coupled nfets. At ss_cold (1.62 V) the nfets conduct in weak inversion well before that, the common mode settles near 0.75 V against a threshold of 0.84 V, and the measure never triggered, so the preamp bench gave no value. The bench now ends the phase where the rise of the common mode has slowed to half its peak rate, which is where the nfets carry half of the pair's current. The phase lasts 0.32 ns at ss_cold, 0.22 ns at tt and 0.16 ns at ff_hot.
