@@ -7,8 +7,9 @@ Whole ADC midscale code under supply ripple
 .param vlogic={vdd}
 .param lsb={2*1.2/1024}
 
-* Input at the centre of code 520, so the ramp stops mid-way
-.param vd1={(520-512+0.5)*lsb}
+* Input placed by the ripple command at the centre of this sample's code with
+* L = 8, so the ramp stops mid-way whatever the offset
+.param vd1={vd_placed}
 .csparam input_1={vd1}
 vinp vinp_src 0 {0.6+vd1/2}
 vinn vinn_src 0 {0.6-vd1/2}

@@ -1,0 +1,59 @@
+"""Shared steps of the command benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SPICEINIT = """set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FAILURES = (
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"unable to open", re.IGNORECASE),
+    re.compile(r"already run and can not be reused", re.IGNORECASE),
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    """Run folder, header and netlist that signoff hands to a command bench"""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def kit_cells():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise BenchError(f"{path}: no kit cell netlist")
+    return path
+
+
+def run_ngspice(folder, deck_name, deck_text):
+    """Write a deck into its folder, run it there and return its output
+
+    Any ngspice error, an unopened file or a reused d_cosim instance fails the run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck_name).write_text(deck_text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in FAILURES):
+            raise BenchError(f"ngspice: {line.strip()}, see {folder / 'run.log'}")
+    return output

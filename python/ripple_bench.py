@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Ripple bench with the input placed after the offset"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import adc_measure  # noqa: E402
+import adc_post  # noqa: E402
+import command_bench  # noqa: E402
+
+RAMP_COUNTS = 16
+MID_RAMP = 8
+CODES = 1024
+
+FIND_DECK = command_bench.ROOT / "benches" / "ripple_find.sp"
+RIPPLE_DECK = command_bench.ROOT / "benches" / "ripple.sp"
+TOP = command_bench.ROOT / "spice" / "adc_top.spice"
+HARNESS = command_bench.ROOT / "benches" / "harness.spice"
+
+
+class PlacementError(Exception):
+    pass
+
+
+def place_input(input_low, lsb, code_low, code_high):
+    """Input at the centre of the nearest code whose ramp count is 8
+
+    code_low is the code at input_low and code_high the code half an LSB
+    above it. Equal codes put the centre a quarter LSB above input_low; a code
+    one higher puts the edge between them, so the centre of the higher code is
+    three quarters of an LSB above input_low. The shift to the target code
+    uses the nominal LSB, so a 3.6% gain error adds at most 0.3 LSB.
+    Returns (target code, input).
+    """
+    if not lsb > 0:
+        raise PlacementError(f"LSB {lsb:g} is not positive")
+    for code in (code_low, code_high):
+        if code != int(code) or not 0 <= code < CODES:
+            raise PlacementError(f"code {code} is not a 10-bit code")
+    if code_high == code_low:
+        code, centre = code_low, input_low + 0.25 * lsb
+    elif code_high == code_low + 1:
+        code, centre = code_high, input_low + 0.75 * lsb
+    else:
+        raise PlacementError(f"codes {code_low} and {code_high} half an LSB apart: "
+                             "the transfer does not rise by at most one code")
+
+    word = round((code - MID_RAMP) / RAMP_COUNTS)
+    word = min(max(word, 0), CODES // RAMP_COUNTS - 1)
+    target = RAMP_COUNTS * word + MID_RAMP
+    return int(target), centre + (target - code) * lsb
+
+
+def compose(title, body_path, header, netlist, parameters):
+    """A deck of the bench's body behind the corner's header, cells and top level"""
+    top = TOP.read_text().replace("$ROOT", str(command_bench.ROOT))
+    lines = [title,
+             f".include {header}",
+             f".include {netlist}",
+             f".include {command_bench.kit_cells()}",
+             "* the decks of the project run with this tolerance",
+             ".option reltol=1e-4",
+             top,
+             HARNESS.read_text()]
+    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    body = body_path.read_text().splitlines()[1:]
+    lines += [line for line in body if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
+
+
+def codes_of(folder):
+    """Codes after the warm-up, through the post script's own reader"""
+    values = adc_post.read_log(folder / "run.log")
+    return adc_post.measured_codes(folder, values), values
+
+
+def main():
+    try:
+        folder, header, netlist = command_bench.environment()
+
+        # find the code at the nominal input and half an LSB above it
+        print("ripple: converting at the nominal input", file=sys.stderr, flush=True)
+        find = folder / "find"
+        command_bench.run_ngspice(find, "find.sp", compose("Ripple input search", FIND_DECK, header, netlist, {}))
+        codes, values = codes_of(find)
+        if len(codes) < 2:
+            raise PlacementError(f"{len(codes)} conversions after the warm-up, two needed")
+        lsb = adc_post.required(values, "lsb_v")
+        nominal = adc_post.required(values, "input_1")
+        target, placed = place_input(nominal, lsb, codes[0], codes[1])
+        print(f"ripple: codes {codes[0]} and {codes[1]}, input placed at code {target}",
+              file=sys.stderr, flush=True)
+
+        # convert quietly and under ripple at the placed input
+        rippled = folder / "ripple"
+        command_bench.run_ngspice(rippled, "ripple.sp",
+                                  compose("Ripple at the placed input", RIPPLE_DECK, header, netlist,
+                                          {"vd_placed": placed}))
+        results = adc_post.figures("ripple", rippled)
+    except (command_bench.BenchError, PlacementError, adc_post.PostError,
+            adc_measure.MeasurementError, OSError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        return 1
+
+    results += [("nominal_code", codes[0]), ("nominal_code_half", codes[1]), ("target_code", target),
+                ("input_mv", placed * 1e3), ("quiet_count", results_code(results) % RAMP_COUNTS)]
+    for name, value in results:
+        if not math.isfinite(value):
+            print(f"ripple: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in results:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+def results_code(results):
+    return int(dict(results)["code_0"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

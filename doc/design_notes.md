@@ -46,3 +46,6 @@ A capture one clock late moves every code by at most one LSB, which endpoint cor
 
 ### Latch integration ended past its own regeneration
 The first latch noise estimate ended the integration phase when the common mode of x1 and x2 reached the threshold of the cross-coupled nfets. At ss_cold (1.62 V) the nfets conduct in weak inversion well before that, the common mode settles near 0.75 V against a threshold of 0.84 V, and the measure never triggered, so the preamp bench gave no value. The bench now ends the phase where the rise of the common mode has slowed to half its peak rate, which is where the nfets carry half of the pair's current. The phase lasts 0.32 ns at ss_cold, 0.22 ns at tt and 0.16 ns at ff_hot.
+
+### Latch decisions wrong at a coarse time step
+The first offset search ran each decision with a 2 ns time step and the default tolerance, because the header that signoff gives a command bench carries no `[spice]` options. One sample then decided high at -60 mV and low at +30 mV, and the bisection ran to the edge of its bracket. With the step held to 0.1 ns the decisions were right, but the flip still moved by 0.2 mV between a 0.1 ns and a 0.02 ns step at reltol 1e-4. At reltol 1e-5 the two steps agree within 0.02 mV, so the search runs at 0.1 ns and 1e-5 (sample 1 at tt: 5.03 mV).
