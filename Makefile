@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl gmid generated mismatch-check ripple-coupling plots sizing test convert bench signoff pending clean
+.PHONY: all rtl gmid generated mismatch-check ripple-coupling crossings plots sizing test convert bench signoff pending clean
 
 all: rtl generated
 
@@ -65,6 +65,25 @@ ripple-coupling:
 	cd build/ripple_coupling && patch -p1 < tests/faults/dvdd_to_top_coupling.patch
 	$(MAKE) -C build/ripple_coupling rtl
 	cd build/ripple_coupling && signoff sim $(CONFIG) ripple --corner tt --at vdd=1.65
+
+# One-off: each block's shortest bench at the crossings of the specification's ranges
+# The corners are in benches/crossings.toml, outside signoff/, so CI does not run them.
+# Benches run one at a time; a missed row is recorded and the target fails at the end.
+CROSSINGS := ss_cold_passives_low ff_hot_low_supply ss_hot ff_cold
+CROSSING_BENCHES := comparator preamp sampler cdac convert
+
+crossings: rtl
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossing $$corner, bench $$bench"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.txt 2>&1 || status=1; \
+	    grep -E "^(row|$$bench )" build/crossings/$$corner-$$bench.txt; \
+	  done; \
+	done; \
+	exit $$status
 
 # Datasheet plots from the last sign-off run
 plots:

@@ -2,23 +2,19 @@
 """Comparator offset search"""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import command_bench  # noqa: E402
 
 BRACKET = 0.06
 STEPS = 13
 RESOLUTION = 0.05e-3
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-SPICEINIT = """set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 CIRCUIT = """Comparator offset search
 .include {header}
@@ -204,35 +200,18 @@ def figures(text):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            print(f"comparator_offset: {name} is not set", file=sys.stderr)
-            return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-    # write the deck beside the run
-    deck = folder / "offset.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cells))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"comparator_offset: searching {STEPS} steps in +-{BRACKET*1e3:g} mV", file=sys.stderr, flush=True)
-
-    # run the search in one ngspice run, so the sample keeps its mismatch
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "offset.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        print(f"comparator_offset: ngspice exited with {result.returncode}, see offset.log", file=sys.stderr)
-        return 1
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            print(f"comparator_offset: ngspice: {line.strip()}", file=sys.stderr)
-            return 1
-
     try:
-        results = figures(result.stdout)
-    except OffsetError as error:
+        folder, header, netlist = command_bench.environment()
+        deck = deck_text(header, netlist, command_bench.kit_cells())
+        print(f"comparator_offset: searching {STEPS} steps in +-{BRACKET*1e3:g} mV", file=sys.stderr, flush=True)
+
+        # run the search in one ngspice run, so the sample keeps its mismatch
+        output = command_bench.run_ngspice(folder / "search", "offset.sp", deck)
+        results = figures(output)
+    except (command_bench.BenchError, OffsetError, OSError) as error:
         print(f"comparator_offset: {error}", file=sys.stderr)
         return 1
+
     for name, value in results:
         print(f"{name} = {value:.6g}")
     return 0
