@@ -56,7 +56,7 @@ Run the tests (the measurement code's known-answer cases and the control's Icaru
 
     make test
 
-Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, and `make ripple-coupling` for the one-off ripple run on a copy with 50 fF from dvdd to top_p (the design review table records its result). `make generated` types out every generated file again and fails if it differs from the committed one. `.ci/run` installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off.
+Other targets are `make bench BENCH=comparator CORNER=ss_cold` for one bench at one corner, `make signoff` for the whole sign-off, `make sizing` to print every block's sizes from the gm/ID tables, `make mismatch-check` to show that each C-DAC unit draws its own mismatch, `make ripple-coupling` for the one-off ripple run on a copy with 50 fF from dvdd to top_p (the design review table records its result), and `make crossings` for the one-off runs of each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md records them). `make generated` types out every generated file again and fails if it differs from the committed one. `.ci/run` installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off.
 
 ## Layout of the repository
 

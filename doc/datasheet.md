@@ -42,7 +42,7 @@ The figures are from the sign-off run that `.ci/run` made on a clean clone on 20
 | raw offset (LSB) | eight inputs, nominal devices | 0 | 0.5 | 0.5 | reported |
 | raw offset (LSB) | five mismatch samples at tt, from the convert codes | -10 to +8 | | | reported |
 | code spread under ripple (LSB) | 1.65 and 1.95 V, input 520.5 LSB | 0 | 0 | 0 | at most 2 |
-| the same, three mismatch samples (LSB) | tt | 0 to 1 | | | at most 2 (project row) |
+| the same, three mismatch samples (LSB) | tt, input 520.5 LSB | 0 to 1 | | | at most 2 (project row) |
 | comparator decision (ns) | 2.3 mV after an opposite full-scale decision | 0.54 | 0.95 | 0.38 | at most 400 |
 | preamp settling (ns) | to 0.6 mV at the input after the full-scale step | 63 | 74 | 49 | |
 | preamp input noise (mV rms) | .noise, 1 Hz to 1 GHz | 0.29 | 0.24 | 0.36 | at most 0.6 |
@@ -84,13 +84,51 @@ The budget is input-referred, differential rms, for a -0.5 dBFS sine of the meas
 |---|---|---|
 | quantization, 1 LSB / sqrt(12) | 0.676 | exact |
 | kT/C, 2 kT over the 0.96 pF switched array at 85 C | 0.10 | computed |
-| comparator, preamp and latch | 0.40 | preamp 0.24 to 0.36 mV, simulated (.noise estimate, latch in reset) |
+| comparator, preamp and latch | 0.40 | 0.25 to 0.38 mV, simulated (.noise estimates, see below) |
 | INL from capacitor mismatch | 0.20 | waits for the model |
 | bridge sawtooth after compensation | 0.10 | LSB-group span 0.9374 units against 0.9375, simulated at tt |
 | sampler nonlinearity and charge injection | 0.20 | waits for the model |
 | total | 0.85 | |
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate from a `.noise` run of the preamp and its bias, loaded by the latch in reset. The latch's own noise while it evaluates is not included.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. The preamp's share is a `.noise` run of the preamp and its bias, loaded by the latch in reset. The latch's share is the `.noise` of its input pair at the bias of the integration phase (tail on, inner nodes held at 0.2 V), integrated up to 1/(2T) and divided by the preamp gain. T is the integration time, from the clock edge at the latch until the rise of the x1 and x2 common mode has slowed to half its peak rate. The preamp bench prints both shares and their root-sum-square.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| preamp input noise, preamp.noise_mv (mV rms) | 0.292 | 0.243 | 0.364 |
+| integration time, preamp.latch_t_int_ps (ps) | 223 | 323 | 162 |
+| latch noise at its own input (mV rms) | 0.417 | 0.329 | 0.498 |
+| latch noise at the ADC input, preamp.latch_noise_mv (mV rms) | 0.082 | 0.064 | 0.108 |
+| comparator noise, preamp.comparator_noise_mv (mV rms) | 0.304 | 0.252 | 0.380 |
+
+These figures are from `signoff sim signoff/adc.toml preamp --corner CORNER`, on schematics. The project row comparator_noise holds the total to the 0.40 mV design target at every corner.
+
+## Offset and input range
+
+The comparator offset is the differential input at which the decision of preamp, latch and kit buffer flips, with the top plates behind the array's capacitance. A command bench (`python/comparator_offset.py`) finds it by bisection inside one ngspice run, so each run keeps the mismatch of its sample, and splits it into the preamp's own input offset (its output offset divided by its gain) and the rest, which is the latch's share.
+
+| figure | ten mismatch samples at tt | sigma | limit |
+|---|---|---|---|
+| comparator_offset.offset_mv (mV) | -4.67 to +21.25 | 8.5 | within 25 (project row) |
+| comparator_offset.preamp_mv (mV) | -10.51 to +26.31 | 11.2 | |
+| comparator_offset.latch_mv (mV) | -7.66 to +6.02 | 4.8 | |
+| static.offset_lsb, five samples (LSB) | -9.5 to +8 | 6.9 | reported |
+| static.abs_err_lsb, five samples (LSB) | 0.71 to 0.88 | | at most 1.5 (project row) |
+
+The preamp pair (W 4 L 0.5) is the larger source, and its sigma matches the kit's threshold mismatch for that area. It is not enlarged, because its gate charge bends the transfer (see Blocks). The latch's share is not reduced either, since halving it would lower the total sigma by about 6%.
+
+The 25 mV bound keeps a -0.5 dBFS sine of the nominal 2.4 Vppd full scale inside the code range of every sample at the smallest full scale, 2.317 Vppd at ff_hot and at the crossing ss_cold_passives_low (doc/crossings.md): 2.317/2 - 0.944 x 1.2 = 25.6 mV.
+
+A part clips at neither end for an input span of the full scale less twice its offset. With the worst offset of these samples (the converter's 9.5 LSB, 22.3 mV, which is larger than the comparator's 21.25 mV) the span that no sample clips is:
+
+| corner | full scale, cdac.full_scale_vppd (Vppd) | span that no sample clips (Vppd) |
+|---|---|---|
+| tt | 2.331 | 2.286 |
+| ss_cold | 2.342 | 2.297 |
+| ff_hot | 2.317 | 2.272 |
+
+The SNDR input should therefore stay below 2.27 Vppd (-0.48 dB under the nominal 2.4 Vppd full scale is 2.27 Vppd). The offsets are from `signoff sim signoff/adc.toml comparator_offset --corner tt` and `signoff sim signoff/adc.toml static --corner tt`, the full scale from `signoff sim signoff/adc.toml cdac --corner CORNER`, all on schematics. The offset was measured at tt only, and its share from the latch grows slightly at ff_hot, where the preamp gain is 4.6 against 5.1.
+
+The ripple bench places its input after the offset. A first run converts at the centre of ideal code 520 and half an LSB above it, which places the sample's own code edge to within a quarter LSB. The second run converts at the centre of the nearest code whose ramp count is 8, once on quiet supplies and four times under ripple. At tt the three mismatch samples landed on codes 504, 520 and 520 (from 510, 528 and 525 at the nominal input) and read a spread of 0 LSB at 1.65 and 1.95 V; the nominal devices read 0 LSB at every corner and both supplies (`signoff sim signoff/adc.toml ripple --corner CORNER`, schematic).
 
 ## Power
 
