@@ -16,6 +16,7 @@ set ngbehavior=hsa
 FAILURES = (
     re.compile(r"\berror\b", re.IGNORECASE),
     re.compile(r"unable to open", re.IGNORECASE),
+    re.compile(r"is not available", re.IGNORECASE),
     re.compile(r"already run and can not be reused", re.IGNORECASE),
 )
 
@@ -42,7 +43,8 @@ def kit_cells():
 def run_ngspice(folder, deck_name, deck_text):
     """Write a deck into its folder, run it there and return its output
 
-    Any ngspice error, an unopened file or a reused d_cosim instance fails the run.
+    Any ngspice error, a missing vector, an unopened file or a reused d_cosim
+    instance fails the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -54,6 +54,7 @@ Xqbuf q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1
 Ccomp comp 0 5f $ estimated load of the register input
 """
 
+# A 2 ns step let the latch decide wrongly at 60 mV, so the step is held to 0.1 ns.
 DECIDE = """alterparam vtest=$probe_value
 reset
 tran 1n 400n 0 0.1n
@@ -86,9 +87,8 @@ def control_text(bracket=BRACKET, steps=STEPS):
         lines.append(PREAMP.format(name=name, value=f"{value:.6g}"))
 
     # check the bracket, then halve it
-    # A 2 ns step let the latch decide wrongly at 60 mV, so the step is held to 0.1 ns
-    lines.append("* both ends of the bracket, then the bisection on the decision at the second clock")
     # Search state is kept in variables, because each analysis makes a new plot.
+    lines.append("* both ends of the bracket, then the bisection on the decision at the second clock")
     lines.append(f"set low = {-bracket:.6g}")
     lines.append(f"set high = {bracket:.6g}")
     lines.append("set probe_value = $low")

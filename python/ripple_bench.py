@@ -105,8 +105,9 @@ def main():
         print(f"ripple: {error}", file=sys.stderr)
         return 1
 
+    quiet = int(dict(results)["code_0"])
     results += [("nominal_code", codes[0]), ("nominal_code_half", codes[1]), ("target_code", target),
-                ("input_mv", placed * 1e3), ("quiet_count", results_code(results) % RAMP_COUNTS)]
+                ("input_mv", placed * 1e3), ("quiet_count", quiet % RAMP_COUNTS)]
     for name, value in results:
         if not math.isfinite(value):
             print(f"ripple: {name} is not finite", file=sys.stderr)
@@ -114,10 +115,6 @@ def main():
     for name, value in results:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
-
-
-def results_code(results):
-    return int(dict(results)["code_0"])
 
 
 if __name__ == "__main__":
