@@ -8,7 +8,8 @@ import gmid
 
 CLOCK_HZ = 1e6
 POWER_BUDGET = 0.5e-6
-PREAMP_GAIN = 5.8
+# lowest preamp DC gain of the three corners (ff_hot, preamp bench)
+PREAMP_GAIN = 4.6
 INPUT_CM = (0.3, 0.5)
 TAIL_DROP = 0.1
 
