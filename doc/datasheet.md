@@ -111,22 +111,24 @@ The comparator offset is the differential input at which the decision of preamp,
 | comparator_offset.offset_mv (mV) | -4.67 to +21.25 | 8.5 | within 25 (project row) |
 | comparator_offset.preamp_mv (mV) | -10.51 to +26.31 | 11.2 | |
 | comparator_offset.latch_mv (mV) | -7.66 to +6.02 | 4.8 | |
-| static.offset_lsb, five samples (LSB) | -9.5 to +8 | 6.9 | reported |
-| static.abs_err_lsb, five samples (LSB) | 0.71 to 0.88 | | at most 1.5 (project row) |
+| static.offset_lsb, the converter's raw offset (LSB) | -11 to +8 | 6.5 | reported |
+| static.abs_err_lsb (LSB) | 0.43 to 0.88 | | at most 1.5 (project row, first five samples) |
 
 The preamp pair (W 4 L 0.5) is the larger source, and its sigma matches the kit's threshold mismatch for that area. It is not enlarged, because its gate charge bends the transfer (see Blocks). The latch's share is not reduced either, since halving it would lower the total sigma by about 6%.
 
 The 25 mV bound keeps a -0.5 dBFS sine of the nominal 2.4 Vppd full scale inside the code range of every sample at the smallest full scale, 2.317 Vppd at ff_hot and at the crossing ss_cold_passives_low (doc/crossings.md): 2.317/2 - 0.944 x 1.2 = 25.6 mV.
 
-A part clips at neither end for an input span of the full scale less twice its offset. With the worst offset of these samples (the converter's 9.5 LSB, 22.3 mV, which is larger than the comparator's 21.25 mV) the span that no sample clips is:
+The converter's raw offset spreads about 1.8 times wider than the comparator's (sigma 15 mV against 8.5 mV). Ten samples of each cannot tell whether this is chance or a further source in the converter, and its worst sample (-11 LSB, 25.8 mV) lies just outside the 25 mV bound. A seed does not name the same part in the two benches (see the design notes), so they cannot be compared sample by sample.
+
+A part clips at neither end for an input span of the full scale less twice its offset. With the worst offset of these samples (the converter's 11 LSB, 25.8 mV, which is larger than the comparator's 21.25 mV) the span that no sample clips is:
 
 | corner | full scale, cdac.full_scale_vppd (Vppd) | span that no sample clips (Vppd) |
 |---|---|---|
-| tt | 2.331 | 2.286 |
-| ss_cold | 2.342 | 2.297 |
-| ff_hot | 2.317 | 2.272 |
+| tt | 2.331 | 2.279 |
+| ss_cold | 2.342 | 2.290 |
+| ff_hot | 2.317 | 2.265 |
 
-The SNDR input should therefore stay below 2.27 Vppd (-0.48 dB under the nominal 2.4 Vppd full scale is 2.27 Vppd). The offsets are from `signoff sim signoff/adc.toml comparator_offset --corner tt` and `signoff sim signoff/adc.toml static --corner tt`, the full scale from `signoff sim signoff/adc.toml cdac --corner CORNER`, all on schematics. The offset was measured at tt only, and its share from the latch grows slightly at ff_hot, where the preamp gain is 4.6 against 5.1.
+The SNDR input should therefore stay below 2.26 Vppd, 0.52 dB under the nominal 2.4 Vppd full scale. The offsets are from `signoff sim signoff/adc.toml comparator_offset --corner tt` and `signoff sim signoff/adc.toml static --corner tt --samples 10`, the full scale from `signoff sim signoff/adc.toml cdac --corner CORNER`, all on schematics. The offsets were measured at tt only, and the latch's share grows slightly at ff_hot, where the preamp gain is 4.6 against 5.1.
 
 The ripple bench places its input after the offset. A first run converts at the centre of ideal code 520 and half an LSB above it, which places the sample's own code edge to within a quarter LSB. The second run converts at the centre of the nearest code whose ramp count is 8, once on quiet supplies and four times under ripple. At tt the three mismatch samples landed on codes 504, 520 and 520 (from 510, 528 and 525 at the nominal input) and read a spread of 0 LSB at 1.65 and 1.95 V; the nominal devices read 0 LSB at every corner and both supplies (`signoff sim signoff/adc.toml ripple --corner CORNER`, schematic).
 
