@@ -118,7 +118,7 @@ The preamp pair (W 4 L 0.5) is the larger source, and its sigma matches the kit'
 
 The 25 mV bound keeps a -0.5 dBFS sine of the nominal 2.4 Vppd full scale inside the code range of every sample at the smallest full scale, 2.317 Vppd at ff_hot and at the crossing ss_cold_passives_low (doc/crossings.md): 2.317/2 - 0.944 x 1.2 = 25.6 mV.
 
-The converter's raw offset spreads about 1.8 times wider than the comparator's (sigma 15 mV against 8.5 mV). Ten samples of each cannot tell whether this is chance or a further source in the converter, and its worst sample (-11 LSB, 25.8 mV) lies just outside the 25 mV bound. A seed does not name the same part in the two benches (see the design notes), so they cannot be compared sample by sample.
+The converter's raw offset spreads about 1.8 times wider than the comparator's (sigma 15 mV against 8.5 mV), and its worst sample (-11 LSB, 25.8 mV) lies just outside the 25 mV bound. A seed does not name the same part in the two benches (see the design notes), so the preamp's input offset was fitted inside the converter for its two extreme samples, from the top-plate difference and the preamp output 50 ns before each latch edge (a copy of the static deck of each sample, with both differences written out). It is +26.0 mV (11.1 LSB) in the sample that reads -11 LSB and -18.9 mV (-8.0 LSB) in the one that reads +8 LSB, so the converter's raw offset is its preamp's offset in both, and the wider spread comes from the draw of the samples.
 
 A part clips at neither end for an input span of the full scale less twice its offset. With the worst offset of these samples (the converter's 11 LSB, 25.8 mV, which is larger than the comparator's 21.25 mV) the span that no sample clips is:
 

@@ -51,4 +51,4 @@ The first latch noise estimate ended the integration phase when the common mode 
 The first offset search ran each decision with a 2 ns time step and the default tolerance, because the header that signoff gives a command bench carries no `[spice]` options. One sample then decided high at -60 mV and low at +30 mV, and the bisection ran to the edge of its bracket. With the step held to 0.1 ns the decisions were right, but the flip still moved by 0.2 mV between a 0.1 ns and a 0.02 ns step at reltol 1e-4. At reltol 1e-5 the two steps agree within 0.02 mV, so the search runs at 0.1 ns and 1e-5 (sample 1 at tt: 5.03 mV).
 
 ### A seed is not the same part in two benches
-The offset search and the converter benches were first compared seed by seed. Sample 2 of the offset search flips at +12.6 mV, which would move the converter's codes down by about 5 LSB, yet the converter at the same seed reads 8 LSB high (528 against 520 in the ripple bench's first run). The draws depend on the devices of the netlist, so a seed does not name the same part in two benches. Only the spread over the samples is compared: sigma 8.5 mV (3.6 LSB) over ten offset samples against 6.5 LSB over ten static samples (`signoff sim signoff/adc.toml static --corner tt --samples 10`), whose worst value sets the input span in the datasheet.
+The offset search and the converter benches were first compared seed by seed. Sample 2 of the offset search flips at +12.6 mV, which would move the converter's codes down by about 5 LSB, yet the converter at the same seed reads 8 LSB high (528 against 520 in the ripple bench's first run). The draws depend on the devices of the netlist, so a seed does not name the same part in two benches. Only the spread over the samples is compared: sigma 8.5 mV (3.6 LSB) over ten offset samples against 6.5 LSB over ten static samples (`signoff sim signoff/adc.toml static --corner tt --samples 10`), whose worst value sets the input span in the datasheet. Inside the converter the preamp's own input offset matches the raw offset of those samples (datasheet, section Offset and input range).
