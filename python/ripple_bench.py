@@ -57,6 +57,10 @@ def place_input(input_low, lsb, code_low, code_high):
 def compose(title, body_path, header, netlist, parameters):
     """A deck of the bench's body behind the corner's header, cells and top level"""
     top = TOP.read_text().replace("$ROOT", str(command_bench.ROOT))
+
+    # Resolve the top level's own includes, because the deck runs in another folder
+    top = "\n".join(f".include {TOP.parent / line.split()[1]}" if line.lower().startswith(".include ") else line
+                    for line in top.splitlines())
     lines = [title,
              f".include {header}",
              f".include {netlist}",

@@ -80,3 +80,5 @@ def test_decks_compose(tmp_path):
     assert ".param vd_placed=0.0193" in deck
     assert "../spice/adc_top.spice" not in deck
     assert deck.index(".param vd_placed") < deck.index(".param vd1={vd_placed}")
+    assert f".include {ripple.TOP.parent / 'cdac_route.spice'}" in deck
+    assert ".include cdac_route.spice" not in deck
