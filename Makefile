@@ -71,7 +71,7 @@ ripple-coupling:
 	mkdir -p build/ripple_coupling
 	rsync -a --exclude build --exclude .git ./ build/ripple_coupling/
 	cd build/ripple_coupling && patch -p1 < tests/faults/dvdd_to_top_coupling.patch
-	$(MAKE) -C build/ripple_coupling rtl
+	$(MAKE) -C build/ripple_coupling rtl layout
 	cd build/ripple_coupling && signoff sim $(CONFIG) ripple --corner tt --at vdd=1.65
 
 # One-off: the convert bench at ss_cold with a 40% and a 60% clock duty, each on a copy
@@ -86,7 +86,7 @@ duty-%:
 	rsync -a --exclude build --exclude .git ./ build/duty_$*/
 	sed -i "s/ 2n 2n 498n 1u)/ 2n 2n $$(( $* * 10 - 2 ))n 1u)/" build/duty_$*/benches/harness.spice
 	grep -q " 2n 2n $$(( $* * 10 - 2 ))n 1u)" build/duty_$*/benches/harness.spice
-	$(MAKE) -C build/duty_$* rtl
+	$(MAKE) -C build/duty_$* rtl layout
 	cd build/duty_$* && signoff sim $(CONFIG) convert --corner ss_cold --samples 0 > convert.log 2>&1; \
 	  status=$$?; cat convert.log; exit $$status
 

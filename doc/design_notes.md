@@ -104,3 +104,14 @@ The first offset search ran each decision with a 2 ns time step and the default 
 
 ### A seed is not the same part in two benches
 The offset search and the converter benches were first compared seed by seed. Sample 2 of the offset search flips at +12.6 mV, which would move the converter's codes down by about 5 LSB, yet the converter at the same seed reads 8 LSB high (528 against 520 in the ripple bench's first run). The draws depend on the devices of the netlist, so a seed does not name the same part in two benches. Only the spread over the samples is compared: sigma 8.5 mV (3.6 LSB) over ten offset samples against 6.5 LSB over ten static samples (`signoff sim signoff/adc.toml static --corner tt --samples 10`), whose worst value sets the input span in the datasheet. Inside the converter the preamp's own input offset matches the raw offset of those samples (datasheet, section Offset and input range).
+
+## Integration of the drawn array
+
+### One-off runs lost the layout
+`make ripple-coupling` copies the project without its build folder and builds only the control there. Once the C-DAC had its layout key, every bench in the copy stopped with "there is no file build/gds/cdac.gds" and the run gave no value. The one-off targets (`ripple-coupling` and `duty`) now build the layout in their copy too.
+
+### Wiring estimate outside the array
+The extraction replaced the array's own wire estimates, but the wiring from the array to the sampler, the preamp and the drivers is not drawn yet. Its estimate first stood in the top level alone, so the cdac and sampler benches saw the array without it. It is now one subcircuit (`spice/cdac_route.spice`) that the top level and both block benches instantiate. The ripple command bench types the top level into its own deck in the run folder, so it also resolves the top level's include of that file to a full path.
+
+### Mismatch samples on the extracted array
+On the extracted array the five static and convert samples at tt read raw offsets of -3.5 to +2 LSB, and samples 1, 4 and 5 gave the same codes in both benches. On the schematic array the same seeds read -11 to +8 LSB over ten samples. A likely reason is that the extracted netlist holds the dummies and its units in another order, so each seed draws another part, as noted above, but this was read from the sign-off run's code files and not traced further. The datasheet keeps the wider schematic figure for the input span.
