@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11) and of a second reading of the plan (SR-1 to SR-3) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-23, on schematics.
+The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3) and of the review of the first whole converter (RV-1 to RV-7) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 43e165c), with the C-DAC simulated from its extraction and every other block from its schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - DR-5
      - Strapping the LSB group costs 4 to 9 fF on the bridge node, and coupling to the top node counts fifteen times, which gives missing codes.
      - breaks the DNL row
-     - Compact LSB group, budget abs(Cp - 15 Cc) at most 0.16 Cu, the bridge one non-unit MIM of Cu + (Cp - 15 Cc)/15 from estimated parasitics.
-     - cdac bench prints each bit weight and the LSB-group span (0.9374 units at tt against 0.9375); the drawn array and its own configuration are not built yet
+     - The drawn array keeps the LSB group and the bridge compact, with the bridge behind a dummy and its bottom plate on the top node. The extraction gives Cp = 6.53 fF with the sampler junction and Cc = 0.398 fF, so abs(Cp - 15 Cc) = 0.56 fF, and the bridge is solved from the extracted units (15.68 fF).
+     - row lsb_group_span of the C-DAC's own configuration on the extracted array (0.9376, 0.9402 and 0.9343 MSB units at tt, ss_cold and ff_hot, within 0.92813 to 0.94688); model.dnl_lsb is not built yet
    * - DR-6
      - One conversion is exactly 13 periods of the 500 kHz dvdd square, so every conversion sees the same phase and a constant shift reads as zero spread.
      - the ripple row cannot fail on dvdd
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - A comparator at its 0.6 mV row leaves the SNDR row almost no margin.
      - costs margin
      - Design target 0.40 mV for preamp and latch at every corner.
-     - preamp row at every corner (0.22 to 0.31 mV); the SNDR run with forced comparator noise needs the model and is not built yet
+     - preamp row at every corner (0.24 to 0.36 mV) and project row comparator_noise, preamp and latch together (0.25 to 0.38 mV, estimates); the SNDR run with forced comparator noise needs the model and is not built yet
    * - DR-9
      - 14 uW for the preamp alone rules out the 12 uW stretch row.
      - costs margin
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - The ramp moves the LSB-side nodes 75 mV a count. Sampled at the input, the P node of code 58 reaches about -0.7 V and turns its own sampling nfet on, so the ramp stalls.
      - breaks the function at low inputs
      - The LSB-side gates tie the nodes to vrefp and vrefn during sampling, so they stay within about 0 to 1.2 V with the transfer unchanged.
-     - project rows lsb_node_low and lsb_node_high on the cdac bench at every corner (worst -0.023 V and 1.194 V)
+     - project rows lsb_p_low, lsb_p_high, lsb_n_low and lsb_n_high on the convert bench at every corner, over whole conversions with transients (worst -0.070 V and 1.315 V, bounds -0.2 and 1.82 V)
    * - SR-2
      - The model takes no parameter from the sampler, so settling, injection and droop never reach the SNDR figure.
      - the SNDR row can pass a converter that misses it
@@ -80,8 +80,43 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - SR-3
      - The ripple bench had matched halves and an input at L = 0, so ripple cancels and mid-ramp errors stay hidden.
      - the ripple row cannot fail on a mismatched pair
-     - The ripple input sits at the centre of code 520 (L = 8), a project row repeats the bench with fixed-seed mismatch in every block, and the dvdd square slips by half a period after two rippled conversions (DR-6). The input is placed at the ideal centre, not after each sample's offset, so the raw offset (-10 to +8 LSB) moves some samples to the ends of the ramp (codes 510, 524, 525 and 528 in the last run).
-     - project row ripple_spread_mismatch (three samples at tt, both supplies); placing the input after the offset is on the pending list
+     - The ripple bench is a command bench of two runs. The first finds the sample's own code near 520, and the second converts at the centre of the nearest code with L = 8, once on quiet supplies and four times under ripple. A project row repeats the bench with fixed-seed mismatch in every block, and the dvdd square slips by half a period after two rippled conversions (DR-6).
+     - project row ripple_spread_mismatch, three samples at tt and both supplies (nominal codes 523, 520 and 517, placed on 520, spread 0 LSB in each)
+   * - RV-1
+     - smp was decoded from the two-bit phase. From SEARCH (01) to RAMP (10) skew between the bits can pulse smp and reconnect the input after the SAR.
+     - code error in silicon
+     - smp is a flip-flop loaded with the next phase, as dp and dn are, high in clocks 0 to 3 and through reset.
+     - Icarus bench of the control (``make test``), which forces the phase register through another state after every edge and counts smp changes between edges (none, against 54218 with the decoded smp); convert bench at every corner
+   * - RV-2
+     - comparator.t_decision_ns was timed from the falling clk 480 ns after the plate step, so the preamp's recovery from a full-scale decision was never held to the row.
+     - the row measures the wrong thing
+     - 27 channels (three common modes, latch fired 25 to 480 ns after the step) give the step-to-output time of the shortest delay from which every longer channel decides right, for the worse polarity. A wrong decision at 400 ns or later reads 1000 ns.
+     - comparator bench at every corner (76.9, 77.6 and 51.6 ns at tt, ss_cold and ff_hot); the planted fault with the preamp inputs swapped reads 1000 ns and fails the row
+   * - RV-3
+     - The driver nfets fell about five times faster than the pfets rose, so a code step that lowers some plates and raises others pulled the N bridge node to -0.37 V and top_p to -0.29 V at tt.
+     - unchecked charge loss
+     - Every driver pfet widened to W 3.6 against the minimum nfet, from the gm/ID tables (fall/rise 1.01 at tt, 1.14 at ff_hot). Longer nfets were tried first and rejected, because their gate charge kicked their own plates.
+     - eight project rows on the extremes of top_p, top_n, lsb_p and lsb_n over whole conversions on the convert bench at every corner (worst -0.070 V and 1.315 V); msb_settling (5.6 to 9.7 ns)
+   * - RV-4
+     - ngspice wrote one time point twice in the convert bench at ss_cold with a 40% clock duty, and the post script refused the run, so the row got no value.
+     - a valid run voids its row at random
+     - The reader keeps the later sample of a repeated time stamp and still refuses a decreasing one.
+     - pytest cases of a repeated and a decreasing time stamp; ``make duty`` is listed under Runs below
+   * - RV-5
+     - The cdac and sampler benches loaded the top plates with an ideal 10 fF and drove smp and smp_b from two aligned sources through buf_1.
+     - bit weights and sampled error miss the preamp's bend
+     - Both benches carry the preamp biased from vrefp and loaded by the latch, clocked through clkbuf_2, and drive the sampler gates from one net through buf_2 and inv_2, as adc_top does.
+     - cdac and sampler benches at every corner (sampler_settling at most 0.00015 LSB, sampler_droop at most 0.117 LSB, msb_settling at most 9.7 ns)
+   * - RV-6
+     - The preamp's .noise (0.36 mV at ff_hot) took the whole 0.40 mV comparator budget, and the latch's integration noise was estimated nowhere.
+     - SNDR margin
+     - The preamp bench estimates the latch's integration noise from the .noise of its input pair at the integration-phase bias, integrated up to 1/(2T) and referred by the preamp gain. Preamp and latch together stay under 0.40 mV, so no node capacitance was added.
+     - project row comparator_noise at every corner (0.304, 0.252 and 0.380 mV at tt, ss_cold and ff_hot, estimates); the crossings in doc/crossings.md
+   * - RV-7
+     - Full scale is under 2.4 Vppd and the raw offset spreads about 10 LSB each way, so a -0.5 dBFS tone of the nominal full scale clips in some parts.
+     - SNDR of real parts near full scale
+     - A command bench searches the comparator's offset over ten seeds and splits it between preamp and latch. The preamp pair is the larger source but is not enlarged, because its gate charge bends the transfer. The datasheet gives the input span that no sample clips, and the SNDR input is to be set inside it.
+     - project rows comparator_offset (ten seeds at tt, -4.7 to +21.2 mV, within 25 mV) and static_error_mismatch (five seeds at tt, at most 0.86 LSB); the model SNDR is not built yet
 
 Runs
 ----
@@ -96,5 +131,8 @@ Findings covered by one-off runs outside CI are recorded here with their result.
      - Run
      - Result
    * - DR-6
-     - ``make ripple-coupling``: the ripple bench at tt and 1.65 V on a copy with 50 fF from dvdd to top_p (tests/faults/dvdd_to_top_coupling.patch), schematic
-     - Without the phase slip the nominal spread read 0 LSB, because the coupling alternates by about 1 LSB each clock and the two decisions around the mid-ramp crossing cancel. With the slip the nominal spread is 1 LSB (codes 520, 521, 521, 520, 520) and ripple_spread_mismatch fails at 3 LSB in two of three samples. The locked ripple row alone (nominal devices) does not fail on 50 fF.
+     - ``make ripple-coupling``: the ripple bench at tt and 1.65 V, nominal and three mismatch samples, on a copy with 50 fF from dvdd to top_p (tests/faults/dvdd_to_top_coupling.patch), extracted C-DAC, commit 43e165c with the one-off targets mended to build the layout in their copies (the commit after it)
+     - The locked ripple row fails at 3 LSB (codes 520, 521, 521, 518, 518), and ripple_spread_mismatch fails at 3 LSB in two of three samples (the third reads 1 LSB). On the first cut, with the input at the ideal centre of code 520 and the schematic array, the locked row read 1 LSB and did not fail.
+   * - RV-4
+     - ``make duty``: the convert bench at ss_cold with a 40% and a 60% clock duty, each on a copy, extracted C-DAC, same commit
+     - Both read codes 115, 380, 644 and 909 (0.33 LSB), the codes of the 50% run in the sign-off, and neither wrote a time point twice. On the first cut the 40% run wrote 115.4 us twice and the post script refused it.

@@ -41,7 +41,7 @@ def static_plot(runs, output):
     axis.axhline(-1.5, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("endpoint-corrected error (LSB)")
-    axis.set_title("Static error, whole ADC, schematic")
+    axis.set_title("Static error, whole ADC, extracted C-DAC")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -57,7 +57,7 @@ def ripple_plot(runs, output):
                 for path in sorted((runs / "ripple").glob("tt_vdd_*_sample_*"))]
     for name, label, style in folders:
         folder = runs / "ripple" / name
-        post = figures(folder / "post.log")
+        post = figures(folder / "command.log")
         codes = [post[f"code_{index}"] for index in range(5) if f"code_{index}" in post]
         if len(codes) != 5:
             sys.exit(f"{folder}: expected the quiet code and four rippled ones")
@@ -66,7 +66,7 @@ def ripple_plot(runs, output):
     axis.set_xlabel("conversion")
     axis.set_ylabel("code")
     axis.yaxis.get_major_locator().set_params(integer=True)
-    axis.set_title("Code of a 520.5 LSB input under supply ripple, schematic")
+    axis.set_title("Midscale code under supply ripple, extracted C-DAC")
     axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(alpha=0.3)
     figure.tight_layout()

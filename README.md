@@ -26,23 +26,24 @@ ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY
 
 ## Results
 
-All figures below are from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (`signoff run signoff/adc.toml`, signoff 1.6c), on schematics. Worst is over the corners tt, ss_cold and ff_hot unless a corner is named.
+All figures below are from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24 at commit 43e165c (`signoff run` on `signoff/adc.toml` and `signoff/cdac.toml`, signoff 1.6c). The C-DAC array is simulated from its extraction, and the other blocks from their schematics with junction areas and estimated wire loads. Worst is over the corners tt, ss_cold and ff_hot unless a corner is named.
 
 | row | figure | limit | result | where |
 |---|---|---|---|---|
-| function_typical | convert.abs_err_lsb, five mismatch samples | at most 1.5 LSB | 1.0 LSB | tt |
+| function_typical | convert.abs_err_lsb, five mismatch samples | at most 1.5 LSB | 0.67 LSB | tt |
 | function_corners | convert.abs_err_lsb | at most 1.5 LSB | 0.67 LSB | ff_hot |
-| static_error | static.abs_err_lsb | at most 1.5 LSB | 0.88 LSB | ff_hot |
+| static_error | static.abs_err_lsb | at most 1.5 LSB | 0.72 LSB | ff_hot |
 | ripple_spread | ripple.spread_lsb at 1.65 and 1.95 V | at most 2 LSB | 0 LSB | every corner |
-| analog_power | power.analog_uw | at most 25 uW (stretch 12) | 3.79 uW | tt |
-| comparator_decision | comparator.t_decision_ns | at most 400 ns | 0.95 ns | ss_cold |
+| analog_power | power.analog_uw | at most 25 uW (stretch 12) | 3.85 uW | tt |
+| comparator_decision | comparator.t_decision_ns, from the plate step | at most 400 ns | 77.6 ns | ss_cold |
 | preamp_noise | preamp.noise_mv, a .noise estimate | at most 0.6 mV rms | 0.36 mV | ff_hot |
+| lsb_group_span | cdac.lsb_span_units, C-DAC configuration | 0.92813 to 0.94688 | 0.9343 to 0.9402 | ff_hot, ss_cold |
 | model_agreement, sndr, dnl | model figures | | not built yet | |
 | logic_bench, logic_reset, flow rows | logic and flow figures | | not built yet | |
 
-The project's own rows (ripple with mismatch, bridge-node range, MSB settling, sampler settling and droop, preamp tail headroom) are all met in the same run, and the planted fault (preamp inputs swapped, tests/faults) fails the comparator row as it must. The datasheet (doc/datasheet.md) has every figure.
+The drawn C-DAC passes DRC (KLayout and Magic), LVS and extraction in its own configuration, which ends SIGNOFF PASS, and its planted fault (one MSB unit wired to the dummy net) fails LVS as it must. The project's own rows are all met in the same run: comparator noise and offset, static error and ripple with mismatch, the extremes of both top plates and both bridge nodes over whole conversions, MSB settling, sampler settling and droop, and preamp tail headroom. The planted fault with the preamp inputs swapped fails the comparator row. The datasheet (doc/datasheet.md) has every figure, and doc/crossings.md the runs at the crossings of the specification's ranges.
 
-Every figure above comes from simulation of the schematics with junction areas and estimated wire loads, and the model figures (SNDR, DNL and agreement) wait for the real-number model. The C-DAC array has since been drawn (`layout/cdac_layout.py`, picture in doc/img/cdac_layout.png), and every bench now simulates its extraction, so the table above predates it. Its own configuration, `signoff/cdac.toml`, holds it to zero DRC errors, an LVS match and the span of the LSB group. Rows that are not met or not built stand in `signoff/pending` with their reasons, and CI prints that list.
+The model figures (SNDR, DNL and agreement) wait for the real-number model. Rows that are not met or not built stand in `signoff/pending` with their reasons, and CI prints that list. The whole of `.ci/run` took 19 minutes on 8 cores in that run.
 
 ## Running it
 
@@ -62,11 +63,11 @@ Other targets are `make layout` to draw the C-DAC array as build/gds/cdac.gds (`
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `python/cdac_netlist.py`, and the top level |
+| spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `python/cdac_netlist.py`, the estimated wiring around the array (`cdac_route.spice`), and the top level |
 | layout/ | the gdstk script that draws the C-DAC array |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
-| benches/ | ngspice decks of the whole converter and of each block; sampler.sp and the code sources of cdac.sp are typed out by `python/sampler_bench.py` and `python/cdac_bench_code.py` |
+| benches/ | ngspice decks and command benches of the whole converter and of each block, and the crossing corners (crossings.toml); sampler.sp and the code sources of cdac.sp are typed out by `python/sampler_bench.py` and `python/cdac_bench_code.py` |
 | python/ | gm/ID tables, sizing scripts, the C-DAC generator, the script that draws the layout picture and the measurement code |
 | tests/ | pytest cases, the control's Icarus bench, test inputs in tests/cases (typed out by `tests/cases/make_cases.py`) and planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the converter (adc.toml) and the drawn C-DAC (cdac.toml), the locked limits and the pending list |
 | doc/ | datasheet, design review table and design notes |
