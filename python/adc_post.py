@@ -20,16 +20,20 @@ class PostError(Exception):
     pass
 
 
+def parse_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            name, number = match.groups()
+            values.setdefault(name, []).append(float(number))
+    return values
+
+
 def read_log(path):
     if not path.is_file():
         raise PostError(f"{path}: no such log")
-    values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
-            name, text = match.groups()
-            values.setdefault(name, []).append(float(text))
-    return values
+    return parse_values(path.read_text(errors="replace"))
 
 
 def required(values, name):

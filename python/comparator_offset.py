@@ -1,20 +1,17 @@
 #!/usr/bin/env python3
 """Comparator offset search"""
 
-import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import adc_post  # noqa: E402
 import command_bench  # noqa: E402
 
 BRACKET = 0.06
 STEPS = 13
 RESOLUTION = 0.05e-3
-
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 CIRCUIT = """Comparator offset search
 .include {header}
@@ -118,25 +115,11 @@ def deck_text(header, netlist, cells, bracket=BRACKET, steps=STEPS):
     return CIRCUIT.format(header=header, netlist=netlist, cells=cells) + "\n" + control_text(bracket, steps)
 
 
-def read_values(text):
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            name, number = match.groups()
-            values.setdefault(name, []).append(float(number))
-    return values
-
-
 def single(values, name):
-    if name not in values:
-        raise OffsetError(f"the log has no line '{name} = number'")
-    if len(set(values[name])) > 1:
-        raise OffsetError(f"{name} printed with different values")
-    value = values[name][0]
-    if not math.isfinite(value):
-        raise OffsetError(f"{name} is not finite")
-    return value
+    try:
+        return adc_post.required(values, name)
+    except adc_post.PostError as error:
+        raise OffsetError(str(error)) from error
 
 
 def search_steps(values):
@@ -190,7 +173,7 @@ def preamp_share(values):
 
 
 def figures(text):
-    values = read_values(text)
+    values = adc_post.parse_values(text)
     offset = offset_from_steps(search_steps(values))
     preamp, gain = preamp_share(values)
     return [("offset_mv", offset * 1e3),

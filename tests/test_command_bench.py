@@ -4,6 +4,7 @@ import shutil
 
 import pytest
 
+import adc_post
 import command_bench
 import comparator_offset
 import ripple_bench
@@ -38,7 +39,7 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 def test_run_returns_the_output(tmp_path):
     print("a 1k over 3k divider of 1.2 V gives 0.9 V")
     output = command_bench.run_ngspice(tmp_path / "divider", "divider.sp", DIVIDER)
-    values = comparator_offset.read_values(output)
+    values = adc_post.parse_values(output)
     assert values["divided"] == [pytest.approx(0.9)]
     assert (tmp_path / "divider" / "run.log").is_file()
 
