@@ -36,6 +36,10 @@ DIFFUSION_UM = 0.29
 # too, but its gate charge kicks the plate at every edge and it holds a still
 # plate weakly, so the bridge nodes followed every kick.
 BALANCE_CORNER = "tt"
+
+# Gate drive of the nfet at each check corner
+# ff_hot is checked at 1.8 V, the top of the tables' gate sweep, so its fall
+# reads slower than at its own 1.98 V.
 CHECK_CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.8}
 NFET_WIDTH = 0.42
 WIDTH_GRID = 0.05
