@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots sizing test convert bench signoff pending clean
+.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots datasheet sizing test convert bench signoff pending clean
 
 all: rtl generated layout
 
@@ -109,9 +109,17 @@ crossings: rtl
 	done; \
 	exit $$status
 
-# Datasheet plots from the last sign-off run
+# Datasheet plots and tables from a sign-off run, e.g. make datasheet RUN=build/signoff/adc
+# The C-DAC's own run is taken from beside it, and PLOTS picks some of the plots.
+RUN ?= build/signoff/adc
+CDAC_RUN ?= $(dir $(RUN))cdac
+PLOTS ?= static,ripple,linearity,seeds,spectrum
+
 plots:
-	$(PYTHON) python/plot_datasheet.py --runs build/signoff/adc/spec --out doc/img
+	$(PYTHON) python/plot_datasheet.py $(RUN) --out doc/img --only $(PLOTS)
+
+datasheet: plots layout-plot
+	$(PYTHON) python/datasheet_tables.py $(RUN) $(CDAC_RUN)
 
 pending:
 	cat signoff/pending

@@ -152,7 +152,7 @@ def source(run, row):
         return FIGURE_SOURCES[row.figure]
     if row.bench in SOURCES:
         return SOURCES[row.bench]
-    return NETLISTS.get(run.netlist_kind(row.bench), "not run")
+    return NETLISTS.get(run.netlist_kind(row.bench), "no netlist in the run")
 
 
 class Configuration:

@@ -1,0 +1,4 @@
+* The cells of bench
+* preamp
+.subckt preamp a b
+.ends

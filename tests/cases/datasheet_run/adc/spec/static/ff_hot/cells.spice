@@ -1,0 +1,4 @@
+* The cells of bench
+* cdac, extracted by Magic
+.subckt cdac a b
+.ends
