@@ -27,6 +27,37 @@ BUDGET_SNDR_DB = 59.3
 IDEAL_SPAN_UNITS = 15 / 16
 
 
+# Bench figures that no row holds: bench, figure, what it is, unit, points
+# Points are the corner runs, the mismatch samples at a corner, or the supplies of the ripple bench.
+BENCH_FIGURES = [
+    ("static", "gain_err_pct", "gain error, eight inputs", "%", "corners"),
+    ("static", "offset_lsb", "raw offset, nominal devices", "LSB", "corners"),
+    ("static", "offset_lsb", "raw offset, mismatch samples", "LSB", "samples"),
+    ("cdac", "settle_msb_ns", "MSB bottom-plate settling to 1/4 LSB", "ns", "corners"),
+    ("sampler", "injection_lsb", "differential step at the sampling edge", "LSB", "corners"),
+    ("sampler", "droop_lsb", "droop of the held top plates over 22 us", "LSB", "corners"),
+    ("comparator", "t_decision_ns", "decision at 2.3 mV, from the plate step", "ns", "corners"),
+    ("preamp", "gain_db", "preamp DC gain", "dB", "corners"),
+    ("preamp", "bandwidth_mhz", "preamp bandwidth", "MHz", "corners"),
+    ("preamp", "noise_mv", "preamp input noise, .noise estimate", "mV rms", "corners"),
+    ("preamp", "latch_t_int_ps", "latch integration time", "ps", "corners"),
+    ("preamp", "latch_input_noise_mv", "latch noise at its own input, estimate", "mV rms", "corners"),
+    ("preamp", "latch_noise_mv", "latch noise at the ADC input, estimate", "mV rms", "corners"),
+    ("preamp", "comparator_noise_mv", "comparator noise, root-sum-square of both", "mV rms", "corners"),
+    ("comparator_offset", "offset_mv", "comparator offset, mismatch samples", "mV", "samples"),
+    ("comparator_offset", "preamp_mv", "preamp share of the offset", "mV", "samples"),
+    ("comparator_offset", "latch_mv", "latch share of the offset", "mV", "samples"),
+    ("ripple", "shift_lsb", "code shift under ripple, both supplies", "LSB", "supplies"),
+    ("power", "avdd_uw", "avdd power", "uW", "corners"),
+    ("power", "vrefp_uw", "vrefp power, reference charge, drivers and preamp bias", "uW", "corners"),
+    ("power", "analog_uw", "analog power", "uW", "corners"),
+    ("power", "digital_uw", "dvdd power, kit buffers", "uW", "corners"),
+    ("model", "sndr_db", "SNDR, 1 kHz input near full scale", "dB", "corners"),
+    ("model", "dnl_lsb", "DNL, worst of 40 seeds", "LSB", "corners"),
+    ("model", "inl_lsb", "INL, worst of 40 seeds", "LSB", "corners"),
+]
+
+
 class TableError(Exception):
     pass
 
@@ -94,7 +125,8 @@ def read_config(path):
 
 
 def number_text(value):
-    if value == 0:
+    # Print rounding residue such as an offset of -2.8e-14 LSB as zero
+    if abs(value) < 1e-9:
         return "0"
     return f"{value:.4g}"
 
@@ -264,6 +296,8 @@ def budget_table(adc, cdac):
         span_text_ = f"LSB-group span {span_text(numbers)} MSB units against {IDEAL_SPAN_UNITS:g}"
 
     settle, droop = worst_text(adc, "sampler_settling", "LSB"), worst_text(adc, "sampler_droop", "LSB")
+    steps = [bench_figure_text(adc.run, "sampler", "injection_lsb", corner, "corners") for corner in CORNERS]
+    step = ", ".join(f"{text} LSB at {corner}" for corner, text in zip(CORNERS, steps) if text not in ("", "not run", "missing"))
     return [
         "| source | budget | from the run | made by |",
         "|---|---|---|---|",
@@ -272,7 +306,7 @@ def budget_table(adc, cdac):
         f"| comparator, preamp and latch | 0.40 mV rms | {worst_text(adc, 'comparator_noise', 'mV rms')} | schematic, .noise estimate |",
         f"| INL from capacitor mismatch | 0.20 mV rms | {inl_text} | model |",
         f"| bridge sawtooth after compensation | 0.10 mV rms | {span_text_} | extracted C-DAC |",
-        f"| sampler nonlinearity and charge injection | 0.20 mV rms | settling {settle}, droop {droop} | extracted C-DAC, schematic blocks |",
+        f"| sampler nonlinearity and charge injection | 0.20 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'} | extracted C-DAC, schematic blocks |",
         f"| total, against the SNDR | {BUDGET_TOTAL_MV} mV rms, {BUDGET_SNDR_DB} dB | {worst_text(adc, 'sndr', 'dB')} | model |",
         f"| DNL, worst of 40 seeds | 0.90 LSB | {worst_text(adc, 'dnl', 'LSB')} | model |",
     ]
@@ -288,6 +322,37 @@ def range_table(adc):
             full_scale = "not run"
         cells = [model_figure(adc, corner, key) for key in ("noclip_range_vppd", "amplitude_vppd")]
         lines.append(f"| {corner} | {full_scale} | " + " | ".join("not run" if cell is None else number_text(cell) for cell in cells) + " |")
+    return lines
+
+
+def bench_points(run, bench, corner, points):
+    folder = run.folder / "spec" / bench
+    if points == "corners":
+        return [corner] if (folder / corner).is_dir() else []
+    pattern = f"{corner}_sample_*" if points == "samples" else f"{corner}_vdd_*"
+    return sorted(path.name for path in folder.glob(pattern) if points == "samples" or "_sample_" not in path.name)
+
+
+def bench_figure_text(run, bench, key, corner, points):
+    if not run.has_bench(bench):
+        return "not run"
+    names = bench_points(run, bench, corner, points)
+    if not names:
+        return ""
+    numbers = []
+    for name in names:
+        try:
+            numbers.append(run.figure(bench, name, key))
+        except RunError:
+            return "missing"
+    return span_text(numbers)
+
+
+def figures_table(adc):
+    lines = ["| figure | what it is | unit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|---|"]
+    for bench, key, about, unit, points in BENCH_FIGURES:
+        cells = [bench_figure_text(adc.run, bench, key, corner, points) for corner in CORNERS]
+        lines.append(f"| {bench}.{key} | {about} | {unit} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -329,6 +394,7 @@ def sections(configurations, commit):
         "results": [sentence, *results_tables(configurations), "", "Checks of the same run:", *checks_table(configurations)],
         "budget": [sentence, "", *budget_table(adc, cdac)],
         "range": [sentence, "", *range_table(adc)],
+        "figures": [sentence, "", *figures_table(adc)],
         "model plots": model_plots(adc),
     }
     readme = {"results": [sentence, "", *summary_table(configurations)]}

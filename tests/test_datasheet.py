@@ -11,7 +11,7 @@ from run_folder import Run, RunError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "datasheet_run"
-SECTIONS = ("results", "budget", "range", "model plots")
+SECTIONS = ("results", "budget", "range", "figures", "model plots")
 
 
 @pytest.fixture
@@ -98,6 +98,14 @@ def test_budget_and_range(case):
     assert table_row(text, "total, against the SNDR")[2] == "58.7 dB at ss_cold"
     assert table_row(text, "ff_hot")[1:] == ["2.36", "2.25", "2.2"]
     assert "img/spectrum.png" in text
+
+
+def test_bench_figures(case):
+    text, _ = generate(*case)
+    figures = text.split(tables.BEGIN.format("figures"))[1]
+    assert table_row(figures, "model.inl_lsb")[3:] == ["0.32", "0.37", "0.36"]
+    assert table_row(figures, "preamp.gain_db")[3:] == ["missing", "", "missing"]
+    assert table_row(figures, "power.analog_uw")[3:] == ["not run", "not run", "not run"]
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "no spec"])
