@@ -1,8 +1,8 @@
 # ocarina-slope datasheet
 
-ocarina-slope is a fully differential 10-bit hybrid SAR/single-slope ADC for SKY130. The input is sampled on the top plates of a split C-DAC, a 6-bit SAR resolves the upper bits on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The code is 16 B + L, where B is the SAR word and L is the number of ramp counts for which the comparator still finds the input at or above the DAC.
+ocarina-slope is a fully differential 10-bit ADC for SKY130, delivered as hard IP for a wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock. The input is sampled on the top plates of a split C-DAC, a 6-bit SAR resolves the upper bits on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The code is 16 B + L, where B is the SAR word and L is the number of ramp counts for which the comparator still finds the input at or above the DAC.
 
-Every figure in this datasheet comes from ngspice simulation. The C-DAC array is drawn, and every bench simulates its capacitance extraction. The other blocks are simulated from their schematics with junction areas and estimated wire loads, and so is the wiring between the array and the blocks around it. No figure comes from the real-number model, which is not built yet. Each figure names the run that made it.
+The C-DAC array is drawn, and every testbench of the converter simulates its capacitance extraction. The sampler, the C-DAC drivers, the preamp, the latch and the kit buffers are simulated from their schematics with junction areas and estimated wire loads, and so is the wiring between the array and the blocks around it. Linearity and SNDR come from the real-number model (model/adc_model.sv), whose parameters are taken from block simulations at the same corner. Every table of figures below names the run that made it, and every row names its source.
 
 ## Ports
 
@@ -17,60 +17,202 @@ Every figure in this datasheet comes from ngspice simulation. The C-DAC array is
 | dout[9:0] | output | dvdd | offset-binary code, loaded at the end of each conversion |
 | done | output | dvdd | high for one clock after dout loads |
 
+You must provide vrefp and vrefn from low-impedance sources, because they carry the reference charge of the C-DAC and set the preamp bias. The full scale and the LSB scale with vrefp.
+
 ## Conversion timing
 
-The control advances on the rising edge of clk. The DAC and preamp settle while clk is high, and the latch evaluates while clk is low, so each decision is registered on the next rising edge.
+The control advances on the rising edge of clk. The DAC and the preamp settle while clk is high, and the latch evaluates while clk is low, so each decision is registered on the next rising edge. A conversion takes 26 clocks.
 
 | clocks | phase | action |
 |---|---|---|
 | 0 to 3 | sample | smp high, DAC at the reset code (SAR 100000, counter 0000) |
-| 4 to 9 | SAR | clock 4 tests bit 5; each decision keeps or clears the bit under test and sets the next |
-| 10 to 25 | ramp | counter C = clock - 10 drives the LSB array; the first inverted decision captures the count |
+| 4 to 9 | SAR | clock 4 tests bit 5, and each decision keeps or clears the bit under test and sets the next |
+| 10 to 25 | ramp | counter C = clock - 10 drives the LSB array, and the first inverted decision captures the count |
 
-dout loads on the edge that ends clock 25, and the next sample starts on that edge. After reset release the first conversion samples from the third rising edge, and in the testbenches conversion k samples from 3 + 26 k us and its code loads at 29 + 26 k us.
+dout loads on the edge that ends clock 25, done is asserted for the following clock, and the next sample starts on that same edge. You should read dout while done is high or at any time before the next done, since dout holds its value for the whole conversion that follows.
 
-## Performance
+While rst_n is low, dout and done are held at 0. Reset is released through a two-stage synchroniser, and the first conversion samples from the third rising edge after the release. In the testbenches conversion k therefore samples from 3 + 26 k us, and its code loads at 29 + 26 k us.
 
-The figures are from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24 at commit 43e165c (`signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml`, signoff 1.6c), with the C-DAC from its extraction and the other blocks from their schematics.
+The converter has one mode, with 6 SAR bits and a 16-count ramp. A two-pin select that shortens the ramp to 2, 3 or 4 bits is planned for a later release and is not built. It stays open in the project's pending list. The control keeps the split between SAR and ramp in one parameter, so that the later mode changes one place.
 
-| figure | condition | tt | ss_cold | ff_hot | limit |
+## Input range
+
+The full scale of a part is the sum of its C-DAC bit weights, seen at the top plates. It is smaller than the nominal 2.4 Vppd, because the top-plate parasitic (preamp input, sampler junctions and wiring) takes its share of the array. The cdac testbench measures it on the extracted array at each corner.
+
+A part also carries a raw offset, which is mostly the preamp's own input offset. An input clips at neither end of the code range only within the full scale shrunk by the gain error, less twice the worst offset. The model testbench computes this span over its mismatch seeds and places its SNDR input inside it. You should keep your signal inside the span that no seed clips, and the SNDR figures apply only to an input of the listed amplitude.
+
+<!-- begin generated range -->
+Generated by `python/datasheet_tables.py` from the sign-off run of commit a6178ba (signoff 1.6c, SIGNOFF OPEN on adc, SIGNOFF PASS on cdac). Edit the script, not this section.
+
+| corner | full scale, cdac.full_scale_vppd (Vppd) | span that no seed clips, model.noclip_range_vppd (Vppd) | SNDR input, model.amplitude_vppd (Vppd) |
+|---|---|---|---|
+| tt | 2.305 | not run | not run |
+| ss_cold | 2.322 | not run | not run |
+| ff_hot | 2.281 | not run | not run |
+<!-- end generated range -->
+
+The converter has no trim. Its raw offset and gain error are listed under Bench figures.
+
+## Results
+
+The table lists every row of the specification and of the project, with its limit, its figure at each corner, the source of that figure and the result that the sign-off report gives it. A row held over mismatch samples shows the range of its samples. A row measured at two supplies shows the range over both. A stretch row is printed with its result and gates nothing.
+
+The source column reads as follows:
+
+| source | meaning |
+|---|---|
+| extracted C-DAC, schematic blocks | the testbench holds the C-DAC from its Magic extraction and the other blocks from their schematics |
+| schematic | the testbench holds no C-DAC, and every block is simulated from its schematic |
+| model | the real-number model, with parameters from block simulations at the corner |
+| model against extracted C-DAC | the model compared with the whole converter on the extracted C-DAC |
+| RTL around the model | the control's SystemVerilog around the model, in Icarus |
+| routed control | the control after the OpenROAD flow |
+
+The result is "met", "not met" or "open (pending)" as the report gives it, where open means that the row stands in the project's pending list with its reason. "not run" means that the run holds no figure for the row, and "missing" means that a figure the row needs at that corner or sample is absent from the run.
+
+<!-- begin generated results -->
+Generated by `python/datasheet_tables.py` from the sign-off run of commit a6178ba (signoff 1.6c, SIGNOFF OPEN on adc, SIGNOFF PASS on cdac). Edit the script, not this section.
+
+Rows of the specification:
+
+| row | figure | limit | unit | tt | ss_cold | ff_hot | source | result |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | convert.abs_err_lsb | at most 1.5 | LSB | 0.3333 to 0.6667 |  |  | extracted C-DAC, schematic blocks | met |
+| function_corners | convert.abs_err_lsb | at most 1.5 | LSB | 0.3333 | 0.3333 | 0.6667 | extracted C-DAC, schematic blocks | met |
+| analog_power | power.analog_uw | at most 25 | uW | 3.847 |  |  | extracted C-DAC, schematic blocks | met |
+| analog_power_stretch (stretch) | power.analog_uw | at most 12 | uW | 3.847 |  |  | extracted C-DAC, schematic blocks | stretch, met |
+| static_error | static.abs_err_lsb | at most 1.5 | LSB | 0.595 | 0.5668 | 0.722 | extracted C-DAC, schematic blocks | met |
+| ripple_spread | ripple.spread_lsb | at most 2 | LSB | 0 | 0 | 0 | extracted C-DAC, schematic blocks | met |
+| comparator_decision | comparator.t_decision_ns | at most 400 | ns | 76.91 | 77.61 | 51.61 | schematic | met |
+| preamp_noise | preamp.noise_mv | at most 0.6 | mV rms | 0.2922 | 0.2435 | 0.3644 | schematic | met |
+| model_agreement | static.agree_lsb | at most 1 | LSB | not run | not run | not run |  | open (pending) |
+| sndr | model.sndr_db | at least 58 | dB | not run | not run | not run |  | open (pending) |
+| sndr_stretch (stretch) | model.sndr_db | at least 60 | dB | not run | not run | not run |  | stretch, not run |
+| dnl | model.dnl_lsb | at most 0.9 | LSB | not run | not run | not run |  | open (pending) |
+| logic_bench | logic.failures | at most 0 |  | not run |  |  |  | open (pending) |
+| logic_reset | logic.reset_unknowns | at most 0 |  | not run |  |  |  | open (pending) |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 | ns | not run |  |  |  | open (pending) |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 | ns | not run |  |  |  | open (pending) |
+| flow_route_violations | flow.route_violations | at most 0 |  | not run |  |  |  | open (pending) |
+| lsb_group_span | cdac.lsb_span_units | 0.92813 to 0.94688 | MSB units | 0.9376 | 0.9402 | 0.9343 | extracted C-DAC, schematic blocks | met |
+
+Rows of the project:
+
+| row | figure | limit | unit | tt | ss_cold | ff_hot | source | result |
+|---|---|---|---|---|---|---|---|---|
+| ripple_spread_mismatch | ripple.spread_lsb | at most 2 | LSB | 0 |  |  | extracted C-DAC, schematic blocks | met |
+| msb_settling | cdac.settle_msb_ns | at most 50 | ns | 7.2 | 9.743 | 5.558 | extracted C-DAC, schematic blocks | met |
+| sampler_settling | sampler.settle_err_lsb | at most 0.25 | LSB | 9.15e-05 | 0.0001481 | 9.25e-05 | extracted C-DAC, schematic blocks | met |
+| sampler_droop | sampler.droop_lsb | at most 0.25 | LSB | 0.002667 | 0.001754 | 0.1171 | extracted C-DAC, schematic blocks | met |
+| preamp_tail_headroom_low | preamp.tail_vsd_cm055 | at least 0.15 | V | 0.8653 | 0.5186 | 1.223 | schematic | met |
+| preamp_tail_headroom_high | preamp.tail_vsd_cm065 | at least 0.15 | V | 0.7702 | 0.4228 | 1.13 | schematic | met |
+| top_p_low | convert.top_p_min | at least -0.2 | V | 0.1017 | 0.0963 | 0.1044 | extracted C-DAC, schematic blocks | met |
+| top_p_high | convert.top_p_max | at most 1.82 | V | 1.157 | 1.185 | 1.134 | extracted C-DAC, schematic blocks | met |
+| top_n_low | convert.top_n_min | at least -0.2 | V | 0.08964 | 0.1112 | 0.08034 | extracted C-DAC, schematic blocks | met |
+| top_n_high | convert.top_n_max | at most 1.82 | V | 1.111 | 1.179 | 1.087 | extracted C-DAC, schematic blocks | met |
+| lsb_p_low | convert.lsb_p_min | at least -0.2 | V | 0.0392 | 0.04049 | 0.04225 | extracted C-DAC, schematic blocks | met |
+| lsb_p_high | convert.lsb_p_max | at most 1.82 | V | 1.249 | 1.315 | 1.258 | extracted C-DAC, schematic blocks | met |
+| lsb_n_low | convert.lsb_n_min | at least -0.2 | V | -0.06191 | -0.06044 | -0.07041 | extracted C-DAC, schematic blocks | met |
+| lsb_n_high | convert.lsb_n_max | at most 1.82 | V | 1.194 | 1.164 | 1.2 | extracted C-DAC, schematic blocks | met |
+| comparator_noise | preamp.comparator_noise_mv | at most 0.4 | mV rms | 0.3036 | 0.2518 | 0.3801 | schematic | met |
+| comparator_offset | comparator_offset.offset_mv | -25 to 25 | mV | -4.666 to 21.25 |  |  | schematic | met |
+| static_error_mismatch | static.abs_err_lsb | at most 1.5 | LSB | 0.5537 to 0.8632 |  |  | extracted C-DAC, schematic blocks | met |
+
+Checks of the same run:
+
+| configuration | check | result |
+|---|---|---|
+| adc | lock | pass |
+| adc | spec | open |
+| adc | faults | pass |
+| adc | fault preamp_inputs_swapped | pass |
+| cdac | lock | pass |
+| cdac | drc | pass |
+| cdac | lvs | pass |
+| cdac | pex | pass |
+| cdac | spec | pass |
+| cdac | faults | pass |
+| cdac | fault msb_unit_to_dummy | pass |
+<!-- end generated results -->
+
+## Bench figures
+
+These are figures that the testbenches print and that no row holds, or holds only at its worst. They explain the rows above and the budget below.
+
+<!-- begin generated figures -->
+Generated by `python/datasheet_tables.py` from the sign-off run of commit a6178ba (signoff 1.6c, SIGNOFF OPEN on adc, SIGNOFF PASS on cdac). Edit the script, not this section.
+
+| figure | what it is | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| endpoint-corrected error, four inputs (LSB) | -0.90, -0.30, +0.30, +0.90 V | 0.33 | 0.33 | 0.67 | at most 1.5 |
-| the same, five mismatch samples (LSB) | tt | 0.33 to 0.67 | | | at most 1.5 |
-| endpoint-corrected error, eight inputs (LSB) | code centres 51 to 972 | 0.60 | 0.57 | 0.72 | at most 1.5 |
-| the same, five mismatch samples (LSB) | tt | 0.55 to 0.86 | | | at most 1.5 (project row) |
-| gain error (%) | eight inputs | 4.13 | 3.26 | 5.43 | reported |
-| full scale (Vppd) | sum of the bit weights, cdac bench | 2.305 | 2.322 | 2.281 | reported |
-| raw offset (LSB) | eight inputs, nominal devices | 0 | 0 | 0 | reported |
-| raw offset (LSB) | eight inputs, five mismatch samples | -3.5 to +2 | | | reported |
-| code spread under ripple (LSB) | 1.65 and 1.95 V, input at a code with L = 8 | 0 | 0 | 0 | at most 2 |
-| the same, three mismatch samples (LSB) | tt, input at each sample's own code with L = 8 | 0 | | | at most 2 (project row) |
-| comparator decision (ns) | 2.3 mV after an opposite full-scale decision, from the plate step | 76.9 | 77.6 | 51.6 | at most 400 |
-| preamp settling (ns) | to 0.6 mV at the input after the full-scale step | 63 | 74 | 49 | |
-| preamp input noise (mV rms) | .noise, 1 Hz to 1 GHz | 0.292 | 0.243 | 0.364 | at most 0.6 |
-| comparator noise (mV rms) | preamp and latch, estimates | 0.304 | 0.252 | 0.380 | at most 0.40 (project row) |
-| preamp gain (dB) | DC, differential | 14.1 | 14.2 | 13.3 | |
-| comparator offset (mV) | ten mismatch samples | -4.7 to +21.2 | | | within 25 (project row) |
-| MSB bottom-plate settling (ns) | to 1/4 LSB after the buffer input edge | 7.2 | 9.7 | 5.6 | at most 50 (project row) |
-| top-plate settling error (LSB) | end of the 4 us sample, 0 to 1.2 V | 0.0001 | 0.0001 | 0.0001 | at most 0.25 (project row) |
-| droop over 22 us (LSB) | held full-scale sample | 0.003 | 0.002 | 0.117 | at most 0.25 (project row) |
-| top_p, lowest and highest (V) | four conversions and a warm-up, transients included | 0.102, 1.157 | 0.096, 1.185 | 0.104, 1.134 | above -0.2, below 1.82 (project rows) |
-| top_n, lowest and highest (V) | the same | 0.090, 1.111 | 0.111, 1.179 | 0.080, 1.087 | above -0.2, below 1.82 (project rows) |
-| lsb_p, lowest and highest (V) | the same | 0.039, 1.249 | 0.040, 1.315 | 0.042, 1.258 | above -0.2, below 1.82 (project rows) |
-| lsb_n, lowest and highest (V) | the same | -0.062, 1.194 | -0.060, 1.164 | -0.070, 1.200 | above -0.2, below 1.82 (project rows) |
-| LSB-group span (MSB units) | seen at the top node, ideal 0.9375, C-DAC configuration | 0.9376 | 0.9402 | 0.9343 | 0.92813 to 0.94688 |
+| static.gain_err_pct | gain error, eight inputs | % | 4.126 | 3.257 | 5.428 |
+| static.offset_lsb | raw offset, nominal devices | LSB | 0 | 0 | 0 |
+| static.offset_lsb | raw offset, mismatch samples | LSB | -3.5 to 2 |  |  |
+| cdac.settle_msb_ns | MSB bottom-plate settling to 1/4 LSB | ns | 7.2 | 9.743 | 5.558 |
+| sampler.injection_lsb | differential step at the sampling edge | LSB | -0.5551 | -0.4139 | -0.7236 |
+| sampler.droop_lsb | droop of the held top plates over 22 us | LSB | 0.002667 | 0.001754 | 0.1171 |
+| comparator.t_decision_ns | decision at 2.3 mV, from the plate step | ns | 76.91 | 77.61 | 51.61 |
+| preamp.gain_db | preamp DC gain | dB | 14.09 | 14.16 | 13.26 |
+| preamp.bandwidth_mhz | preamp bandwidth | MHz | 20.89 | 16.66 | 27.91 |
+| preamp.noise_mv | preamp input noise, .noise estimate | mV rms | 0.2922 | 0.2435 | 0.3644 |
+| preamp.latch_t_int_ps | latch integration time | ps | 222.7 | 322.9 | 162 |
+| preamp.latch_input_noise_mv | latch noise at its own input, estimate | mV rms | 0.4166 | 0.3287 | 0.4977 |
+| preamp.latch_noise_mv | latch noise at the ADC input, estimate | mV rms | 0.08231 | 0.06436 | 0.1081 |
+| preamp.comparator_noise_mv | comparator noise, root-sum-square of both | mV rms | 0.3036 | 0.2518 | 0.3801 |
+| comparator_offset.offset_mv | comparator offset, mismatch samples | mV | -4.666 to 21.25 |  |  |
+| comparator_offset.preamp_mv | preamp share of the offset | mV | -10.51 to 26.31 |  |  |
+| comparator_offset.latch_mv | latch share of the offset | mV | -7.656 to 6.02 |  |  |
+| ripple.shift_lsb | code shift under ripple, both supplies | LSB | 0 | 0 | 0 |
+| power.avdd_uw | avdd power | uW | 3.141 |  |  |
+| power.vrefp_uw | vrefp power, reference charge, drivers and preamp bias | uW | 0.7054 |  |  |
+| power.analog_uw | analog power | uW | 3.847 |  |  |
+| power.digital_uw | dvdd power, kit buffers | uW | 0.09296 |  |  |
+| model.sndr_db | SNDR, 1 kHz input near full scale | dB | not run | not run | not run |
+| model.dnl_lsb | DNL, worst of 40 seeds | LSB | not run | not run | not run |
+| model.inl_lsb | INL, worst of 40 seeds | LSB | not run | not run | not run |
+<!-- end generated figures -->
 
-The decision time is measured from the plate step. Each of 27 channels (0.55, 0.6 and 0.65 V input common mode, latch fired 25, 50, 75, 100, 150, 200, 300, 400 and 480 ns after the step) decides on 2.3 mV after an opposite full-scale decision. The figure is the time from the step to the SR output of the shortest delay from which every longer channel decides right, for the worse polarity. At tt and ss_cold the 75 ns channels are the first that decide right, and at ff_hot the 50 ns ones. The converter fires its latch 480 ns after the step, so the margin is about six times.
+The decision time is measured from the plate step. Each of 27 channels (0.55, 0.6 and 0.65 V input common mode, latch fired 25, 50, 75, 100, 150, 200, 300, 400 and 480 ns after the step) decides on 2.3 mV after an opposite full-scale decision. The figure is the time from the step to the SR output of the shortest delay from which every longer channel decides right, for the worse polarity. The converter fires its latch 480 ns after the step.
 
-The held-node rows bound each top plate and each bridge node at the turn-on of the sampler gate that holds it. The lower bound is 0.2 V below the nfet's grounded gate, and the upper bound is 0.2 V above the pfet's gate and well at the lowest supply.
+The held-node rows (top_p, top_n, lsb_p and lsb_n, lowest and highest) bound each top plate and each bridge node over four conversions and a warm-up, switching transients included. The lower bound is 0.2 V below the grounded gate of the sampler nfet that holds the node, and the upper bound is 0.2 V above the gate and well of its pfet at the lowest supply.
+
+The comparator offset is the differential input at which the decision of preamp, latch and kit buffer flips, with the top plates behind the array's capacitance. The offset search (`python/comparator_offset.py`) finds it by bisection inside one ngspice run, so each run keeps the mismatch of its sample, and splits it into the preamp's own input offset and the latch's share. A mismatch seed does not name the same part in two testbenches, so only the spread over the samples can be compared between them.
+
+Analog power is avdd times its current plus vrefp times its current, averaged over three whole conversions after a warm-up, at tt, 1.8 V and an input at the centre of code 640. dvdd power covers the kit buffers only, because the control is simulated in Icarus.
+
+## Noise and linearity budget
+
+The budget is input-referred, differential rms, for a -0.5 dBFS sine of the measured full scale. Its lines add in root-sum-square to the total, which sets the SNDR that the budget expects. The column from the run gives the figure that stands for each line, and the SNDR and DNL lines are judged in the results table.
+
+<!-- begin generated budget -->
+Generated by `python/datasheet_tables.py` from the sign-off run of commit a6178ba (signoff 1.6c, SIGNOFF OPEN on adc, SIGNOFF PASS on cdac). Edit the script, not this section.
+
+| source | budget | from the run | made by |
+|---|---|---|---|
+| quantization, 1 LSB / sqrt(12) | 0.676 mV rms | | exact |
+| kT/C, 2 kT over the 0.96 pF switched array at 85 C | 0.10 mV rms | | computed |
+| comparator, preamp and latch | 0.40 mV rms | 0.3801 mV rms at ff_hot | schematic, .noise estimate |
+| INL from capacitor mismatch | 0.20 mV rms | not run | model |
+| bridge sawtooth after compensation | 0.10 mV rms | LSB-group span 0.9343 to 0.9402 MSB units against 0.9375 | extracted C-DAC |
+| sampler nonlinearity and charge injection | 0.20 mV rms | settling 0.0001481 LSB at ss_cold, droop 0.1171 LSB at ff_hot, step at the sampling edge -0.5551 LSB at tt, -0.4139 LSB at ss_cold, -0.7236 LSB at ff_hot | extracted C-DAC, schematic blocks |
+| total, against the SNDR | 0.85 mV rms, 59.3 dB | not run | model |
+| DNL, worst of 40 seeds | 0.90 LSB | not run | model |
+<!-- end generated budget -->
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. The preamp's share is a `.noise` run of the preamp and its bias, loaded by the latch in reset. The latch's share is the `.noise` of its input pair at the bias of the integration phase (tail on, inner nodes held at 0.2 V), integrated up to 1/(2T) and divided by the preamp gain. T is the integration time, from the clock edge at the latch until the rise of the x1 and x2 common mode has slowed to half its peak rate. The preamp testbench prints both shares and their root-sum-square, and the project row comparator_noise holds the total to the 0.40 mV design target at every corner.
+
+The kT/C line is computed and not simulated. The quantization line is exact. The INL and DNL lines come from the model over 40 capacitor-mismatch seeds, and the bridge line from the LSB-group span of the extracted array in the C-DAC's own configuration.
+
+## Plots
 
 ![Static error](img/static_error.png)
 
 ![Code under ripple](img/ripple_codes.png)
 
-Both plots are drawn by `python/plot_datasheet.py` (`make plots`) from the same run's folders.
+<!-- begin generated model plots -->
+The model bench gave no figure in this run, so there are no model plots.
+<!-- end generated model plots -->
 
-The ngspice analysis time of the convert bench at tt (one warm-up and four conversions, 134.5 us) was 107 s in the same sign-off run, with eight simulations sharing the machine, or 21 s a conversion.
+Each plot is drawn by `python/plot_datasheet.py` (`make datasheet`) from a sign-off run folder, and names that run and the source of its figures in its lower right corner. The linearity plot shows the seed and corner with the worst DNL, and the spectrum the corner with the lowest SNDR.
 
 ## Blocks
 
@@ -81,9 +223,11 @@ The ngspice analysis time of the convert bench at tt (one warm-up and four conve
 | cdac_drv | 20 inverters between vrefp and vrefn, rise and fall balanced | lvt pfet W 3.6 L 0.35, nfet W 0.42 L 0.15 |
 | preamp | pfet_01v8_lvt pair with res_high_po loads to avss and a tail mirrored from a vrefp-referred poly-resistor bias | pair W 4 L 0.5, loads 562 kohm, tail 1.44 uA |
 | latch | PMOS-input StrongARM latch and a NOR SR latch | lvt input pair W 4 L 0.35 |
-| control | SystemVerilog in Icarus through d_cosim, kit buffers (sky130_fd_sc_hd) on dvdd at every crossing | reset synchroniser, phase, SAR, ramp, capture and output registers |
+| control | SystemVerilog, simulated in Icarus through d_cosim, with kit buffers (sky130_fd_sc_hd) on dvdd at every crossing | reset synchroniser, phase, SAR, ramp, capture and output registers |
 
-The preamp input pair is kept small because its gate charge is sampled with the input and is not linear in it. With a W 8 L 0.75 pair the convert bench read 1.67 LSB of endpoint-corrected error at ff_hot, against 0.67 LSB with W 4 L 0.5 (`signoff sim signoff/adc.toml convert`, schematic). The design notes give the cause. The preamp gain is 13.3 to 14.2 dB (4.6 to 5.1), so the latch's own offset and noise are divided by about 5.
+No amplifier in the design is in feedback, and no block is self-biased, so the IP has no stability or start-up row. The preamp is open loop, the latch regenerates only inside each clock, and the preamp's tail current is mirrored from a poly resistor tied to vrefp, which the bench provides, so no bias point has to establish itself. A change that adds a feedback loop or a self-biased block needs a new locked row first (the architecture, section Blocks).
+
+The preamp input pair is kept small because its gate charge is sampled with the input and is not linear in it. The design notes (section Preamp input charge bent the transfer) give the runs that chose W 4 L 0.5 over W 8 L 0.75. The preamp gain of about 5 divides the latch's own offset and noise.
 
 ## C-DAC layout
 
@@ -92,72 +236,3 @@ The array is drawn by `layout/cdac_layout.py` (`make layout` writes build/gds/cd
 ![C-DAC layout](img/cdac_layout.png)
 
 The picture is drawn by `python/plot_layout.py` (`make layout-plot`) from the GDS.
-
-## Noise and linearity budget
-
-The budget is input-referred, differential rms, for a -0.5 dBFS sine of the measured full scale. The SNDR row (58 dB) is judged on the real-number model, which is not built yet, so only the lines marked simulated have a figure from this release.
-
-| source | budget (mV rms) | this release |
-|---|---|---|
-| quantization, 1 LSB / sqrt(12) | 0.676 | exact |
-| kT/C, 2 kT over the 0.96 pF switched array at 85 C | 0.10 | computed |
-| comparator, preamp and latch | 0.40 | 0.25 to 0.38 mV, simulated (.noise estimates, see below) |
-| INL from capacitor mismatch | 0.20 | waits for the model |
-| bridge sawtooth after compensation | 0.10 | LSB-group span 0.9343 to 0.9402 units against 0.9375, extracted array |
-| sampler nonlinearity and charge injection | 0.20 | waits for the model |
-| total | 0.85 | |
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate. The preamp's share is a `.noise` run of the preamp and its bias, loaded by the latch in reset. The latch's share is the `.noise` of its input pair at the bias of the integration phase (tail on, inner nodes held at 0.2 V), integrated up to 1/(2T) and divided by the preamp gain. T is the integration time, from the clock edge at the latch until the rise of the x1 and x2 common mode has slowed to half its peak rate. The preamp bench prints both shares and their root-sum-square.
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| preamp input noise, preamp.noise_mv (mV rms) | 0.292 | 0.243 | 0.364 |
-| integration time, preamp.latch_t_int_ps (ps) | 223 | 323 | 162 |
-| latch noise at its own input (mV rms) | 0.417 | 0.329 | 0.498 |
-| latch noise at the ADC input, preamp.latch_noise_mv (mV rms) | 0.082 | 0.064 | 0.108 |
-| comparator noise, preamp.comparator_noise_mv (mV rms) | 0.304 | 0.252 | 0.380 |
-
-These figures are from the preamp bench of the sign-off run named under Performance, on schematics (the bench holds no C-DAC). The project row comparator_noise holds the total to the 0.40 mV design target at every corner.
-
-## Offset and input range
-
-The comparator offset is the differential input at which the decision of preamp, latch and kit buffer flips, with the top plates behind the array's capacitance. A command bench (`python/comparator_offset.py`) finds it by bisection inside one ngspice run, so each run keeps the mismatch of its sample, and splits it into the preamp's own input offset (its output offset divided by its gain) and the rest, which is the latch's share.
-
-| figure | ten mismatch samples at tt | sigma | limit |
-|---|---|---|---|
-| comparator_offset.offset_mv (mV) | -4.67 to +21.25 | 8.5 | within 25 (project row) |
-| comparator_offset.preamp_mv (mV) | -10.51 to +26.31 | 11.2 | |
-| comparator_offset.latch_mv (mV) | -7.66 to +6.02 | 4.8 | |
-
-The comparator figures are from the sign-off run named under Performance (the bench holds no C-DAC).
-
-The preamp pair (W 4 L 0.5) is the larger source, and its sigma matches the kit's threshold mismatch for that area. It is not enlarged, because its gate charge bends the transfer (see Blocks). The latch's share is not reduced either, since halving it would lower the total sigma by about 6%.
-
-The 25 mV bound (10.7 LSB) keeps the span that no sample clips, the full scale less twice the offset, within 0.2 dB of the smallest full scale, 2.281 Vppd at ff_hot.
-
-The converter's own raw offset is read from the static bench with mismatch. In the sign-off run, on the extracted array, its five samples at tt read -3.5 to +2 LSB, and samples 1, 4 and 5 gave the same codes. Before the array was drawn, the same bench on the schematic array read -11 to +8 LSB over ten samples (sigma 6.5 LSB, or 15 mV), about 1.8 times the comparator's spread. A seed does not name the same part in two benches or two netlists (see the design notes), so the preamp's input offset was fitted inside the converter for the two extreme samples of that earlier run, from the top-plate difference and the preamp output 50 ns before each latch edge. It is +26.0 mV (11.1 LSB) in the sample that reads -11 LSB and -18.9 mV (-8.0 LSB) in the one that reads +8 LSB, so the converter's raw offset is its preamp's offset in both, and the wider spread comes from the draw of the samples.
-
-A part clips at neither end for an input span of the full scale less twice its offset. With the worst offset seen in any of these runs (the converter's 11 LSB, 25.8 mV) and the full scale of the extracted array, the span that no sample clips is:
-
-| corner | full scale, cdac.full_scale_vppd (Vppd) | span that no sample clips (Vppd) |
-|---|---|---|
-| tt | 2.305 | 2.253 |
-| ss_cold | 2.322 | 2.270 |
-| ff_hot | 2.281 | 2.229 |
-
-The SNDR input should therefore stay below 2.22 Vppd, 0.68 dB under the nominal 2.4 Vppd full scale. The full scale is from the cdac bench of the sign-off run named under Performance, on the extracted array. The offsets were measured at tt only, and the latch's share grows slightly at ff_hot, where the preamp gain is 4.6 against 5.1.
-
-The ripple bench places its input after the offset. A first run converts at the centre of ideal code 520 and half an LSB above it, which places the sample's own code edge to within a quarter LSB. The second run converts at the centre of the nearest code whose ramp count is 8, once on quiet supplies and four times under ripple. In the sign-off run the three mismatch samples at tt read codes 523, 520 and 517 at the nominal input, were placed on code 520, and read a spread of 0 LSB at 1.65 and 1.95 V. The nominal devices read 0 LSB at every corner and both supplies.
-
-## Power
-
-Analog power is avdd times its current plus vrefp times its current, averaged over three whole conversions after a warm-up. dvdd power covers the kit buffers only, because the control is simulated in Icarus.
-
-| supply | tt (uW) |
-|---|---|
-| avdd | 3.14 |
-| vrefp (reference charge, drivers and preamp bias) | 0.71 |
-| analog total | 3.85 |
-| dvdd (kit buffers) | 0.09 |
-
-These are from the power bench of the sign-off run named under Performance (tt, 1.8 V, input at the centre of code 640), on the extracted array. The analog total meets the 12 uW stretch row.
