@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots datasheet sizing test convert bench signoff pending clean
+.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots sizing test convert bench signoff pending clean
 
 all: rtl generated layout
 
@@ -114,6 +114,8 @@ crossings: rtl
 RUN ?= build/signoff/adc
 CDAC_RUN ?= $(dir $(RUN))cdac
 PLOTS ?= static,ripple,linearity,seeds,spectrum
+
+.PHONY: datasheet
 
 plots:
 	$(PYTHON) python/plot_datasheet.py $(RUN) --out doc/img --only $(PLOTS)

@@ -133,6 +133,14 @@ def test_garbled_values_fail(case):
         generate(folder, datasheet, readme)
 
 
+def test_row_unknown_to_the_configuration_fails(case):
+    folder, datasheet, readme = case
+    config = folder / "signoff" / "adc.toml"
+    config.write_text(config.read_text().replace('name = "comparator_offset"', 'name = "offset"'))
+    with pytest.raises(SystemExit, match="comparator_offset"):
+        generate(folder, datasheet, readme)
+
+
 def test_missing_marker_fails(case):
     folder, datasheet, readme = case
     readme.write_text("# IP\n")
