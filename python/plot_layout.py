@@ -39,7 +39,7 @@ def main():
         sys.exit(f"{args.gds}: no shapes")
 
     # draw every layer with its own colour
-    figure, axes = plt.subplots(figsize=(12, 5.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(8, 3.6), dpi=100)
     for key, name, colour, alpha in LAYERS:
         shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == key]
         if not shapes:
@@ -50,7 +50,7 @@ def main():
     # name the ports
     for label in cell.labels:
         if label.text in ("top_p", "top_n", "lsb_p", "lsb_n", "avss"):
-            axes.annotate(label.text, label.origin, fontsize=7, ha="center", va="center",
+            axes.annotate(label.text, label.origin, fontsize=8, ha="center", va="center",
                           bbox={"boxstyle": "round,pad=0.15", "fc": "white", "alpha": 0.8})
 
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -59,8 +59,8 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("C-DAC array, P half left and N half right (layout/cdac_layout.py)")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=len(LAYERS), fontsize=8, frameon=False)
+    axes.set_title("C-DAC array, P half left and N half right (layout/cdac_layout.py)", fontsize=10)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=len(LAYERS), fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}", flush=True)
