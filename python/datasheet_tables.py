@@ -245,7 +245,7 @@ def checks_table(configurations):
 
 
 def summary_table(configurations):
-    lines = ["| row | limit | worst | where | source | result |", "|---|---|---|---|---|---|"]
+    lines = ["| row | row of | limit | worst | where | source | result |", "|---|---|---|---|---|---|---|"]
     for origin in ("specification", "project"):
         for configuration in configurations:
             for row in configuration.rows:
@@ -255,7 +255,7 @@ def summary_table(configurations):
                 found = worst(row, entries)
                 value, where = (f"{number_text(found[1])} {row.unit}".strip(), found[0]) if found else ("not run", "")
                 name = row.name + (" (stretch)" if row.stretch else "")
-                lines.append(f"| {name} | {(row.limit() + ' ' + row.unit).strip()} | {value} | {where} | "
+                lines.append(f"| {name} | {row.origin} | {(row.limit() + ' ' + row.unit).strip()} | {value} | {where} | "
                              f"{source(configuration.run, row) if entries else ''} | {row_result(row, configuration.report)} |")
     return lines
 

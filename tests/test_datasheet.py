@@ -46,7 +46,7 @@ def test_known_rows(case):
     assert table_row(text, "function_corners")[4:] == ["0.3333", "0.6667", "0.3333", "extracted C-DAC, schematic blocks", "met"]
     assert table_row(text, "sndr")[4:] == ["59.5", "58.7", "59.1", "model", "met"]
     assert table_row(text, "ripple_spread")[4:7] == ["0", "1", "0"]
-    assert table_row(readme, "function_corners") == ["function_corners", "at most 1.5 LSB", "0.6667 LSB", "ss_cold",
+    assert table_row(readme, "function_corners") == ["function_corners", "specification", "at most 1.5 LSB", "0.6667 LSB", "ss_cold",
                                                      "extracted C-DAC, schematic blocks", "met"]
     assert text.endswith("Kept.\n") and readme.endswith("Kept.\n") and "\nold\n" not in text
 
@@ -73,7 +73,7 @@ def test_samples_as_range_and_project_rows(case):
 def test_pending_row_not_run(case):
     text, readme = generate(*case)
     assert table_row(text, "logic_bench")[4:] == ["not run", "", "", "", "open (pending)"]
-    assert table_row(readme, "logic_bench")[2] == "not run"
+    assert table_row(readme, "logic_bench")[3] == "not run"
 
 
 def test_missing_sample_is_shown(case):
