@@ -13,7 +13,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_LOGS = ("run.log", "post.log", "command.log")
 
 # The static bench prints its inputs and LSB in run.log and its codes in post.log.
-# As a command bench it may move the transistor run to a subfolder; change it here.
+# Entries are paths inside the corner's folder, so a transistor run moved to a
+# subfolder by a command bench is one edit here.
 STATIC_LOGS = ("run.log", "post.log")
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -128,6 +129,8 @@ class Run:
 
     def figures(self, bench, name, logs=FIGURE_LOGS):
         folder = self.bench(bench, name)
+        if not folder.is_dir():
+            raise RunError(f"{folder}: no such folder, so the run holds no {bench} bench at {name}")
         found = [folder / log for log in logs if (folder / log).is_file()]
         if not found:
             raise RunError(f"{folder}: none of {', '.join(logs)}")
