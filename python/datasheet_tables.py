@@ -240,7 +240,7 @@ def checks_table(configurations):
             lines.append(f"| {configuration.name} | {check} | {body['status']} |")
             if check == "faults":
                 for item in body.get("items", []):
-                    lines.append(f"| {configuration.name} | fault {item.get('name')} | {item.get('status')} |")
+                    lines.append(f"| {configuration.name} | planted fault {item.get('name')} | {item.get('status')} |")
     return lines
 
 
