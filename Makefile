@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots sizing test convert bench signoff pending clean
+.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots sizing test convert bench flow signoff pending clean
 
 all: rtl generated layout
 
@@ -60,6 +60,10 @@ convert: rtl
 # Any bench at one corner, e.g. make bench BENCH=comparator CORNER=ss_cold
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# OpenROAD flow of the control at the slow and fast corners, in build/flow
+flow:
+	bash flow/run_flow.sh
 
 # Whole sign-off, every bench at every corner
 signoff: rtl generated

@@ -42,6 +42,8 @@ module adc_ctrl (
   logic [RAMP_BITS-1:0]  capture_next;
   logic [RAMP_BITS-1:0]  lsb_next;
   logic                  ramp_done;
+  logic [SAR_BITS-1:0]   sar_next;
+  logic [RAMP_BITS-1:0]  count_next;
 
   // Synchronise reset release
   logic [1:0] reset_sync;
@@ -80,6 +82,21 @@ module adc_ctrl (
 
   assign ramp_done = &count;
 
+  // Form the DAC code's next state
+  // Keep or clear the bit under test, then set the next one.
+  always_comb begin
+    sar_next   = sar;
+    count_next = count;
+    case (phase)
+      SEARCH: sar_next = (sar & ~trial) | (comp ? trial : '0) | (trial >> 1);
+      RAMP: begin
+        count_next = count + 1'b1;
+        if (ramp_done) sar_next = SAR_RESET;
+      end
+      default: ;
+    endcase
+  end
+
   // Step the sequence
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -89,12 +106,16 @@ module adc_ctrl (
       sar     <= SAR_RESET;
       trial   <= SAR_RESET;
       count   <= '0;
+      dn      <= ~{SAR_RESET, {RAMP_BITS{1'b0}}};
       found   <= 1'b0;
       capture <= '0;
       dout    <= '0;
       done    <= 1'b0;
     end else begin
-      done <= 1'b0;
+      sar   <= sar_next;
+      count <= count_next;
+      dn    <= ~{sar_next, count_next};
+      done  <= 1'b0;
       case (phase)
         SAMPLE: begin
           timer <= timer + 1'b1;
@@ -104,9 +125,7 @@ module adc_ctrl (
           end
         end
 
-        // Keep or clear the bit under test, then set the next one
         SEARCH: begin
-          sar   <= (sar & ~trial) | (comp ? trial : '0) | (trial >> 1);
           trial <= trial >> 1;
           if (trial[0]) phase <= RAMP;
         end
@@ -114,16 +133,13 @@ module adc_ctrl (
         RAMP: begin
           found   <= found_next;
           capture <= capture_next;
-          count   <= count + 1'b1;
           if (ramp_done) begin
             dout    <= {sar, lsb_next};
             done    <= 1'b1;
             phase   <= SAMPLE;
             smp     <= 1'b1;
             timer   <= '0;
-            sar     <= SAR_RESET;
             trial   <= SAR_RESET;
-            count   <= '0;
             found   <= 1'b0;
             capture <= '0;
           end
@@ -138,9 +154,9 @@ module adc_ctrl (
   end
 
   // Drive the DAC
-  // smp is loaded with the next phase in the sequence above and is never decoded
-  // from phase, so skew between the phase bits can't pulse the sampler open.
-  assign dp  = {sar, count};
-  assign dn  = ~dp;
+  // smp and dn are flip-flops loaded with their next state above, and dp is the
+  // SAR and count registers themselves. None is decoded or inverted after a
+  // flip-flop, so no skew between register bits can glitch the sampler or a plate.
+  assign dp = {sar, count};
 
 endmodule
