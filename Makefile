@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots sizing test convert bench flow signoff pending clean
+.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings plots sizing test convert bench logic capture-late flow signoff pending clean
 
 all: rtl generated layout
 
@@ -60,6 +60,19 @@ convert: rtl
 # Any bench at one corner, e.g. make bench BENCH=comparator CORNER=ss_cold
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Control around the ideal model in Icarus, with the reset test
+logic:
+	$(PYTHON) python/logic_bench.py
+
+# One-off: the logic bench on a copy with the late capture must fail
+capture-late:
+	rm -rf build/capture_late
+	mkdir -p build/capture_late
+	rsync -a --exclude build --exclude .git ./ build/capture_late/
+	cd build/capture_late && patch -p1 < tests/faults/capture_late.patch
+	$(MAKE) -C build/capture_late rtl
+	cd build/capture_late && signoff sim $(CONFIG) logic
 
 # OpenROAD flow of the control at the slow and fast corners, in build/flow
 flow:

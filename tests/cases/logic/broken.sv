@@ -1,0 +1,3 @@
+// Unterminated module
+module broken;
+  initial $display("failures = 0");
