@@ -115,3 +115,13 @@ The extraction replaced the array's own wire estimates, but the wiring from the 
 
 ### Mismatch samples on the extracted array
 On the extracted array the five static and convert samples at tt read raw offsets of -3.5 to +2 LSB, and samples 1, 4 and 5 gave the same codes in both benches. On the schematic array the same seeds read -11 to +8 LSB over ten samples. A likely reason is that the extracted netlist holds the dummies and its units in another order, so each seed draws another part, as noted above, but this was read from the sign-off run's code files and not traced further. The datasheet keeps the wider schematic figure for the input span.
+
+## Control in the flow
+
+Figures in this part come from `signoff sim signoff/adc.toml flow` (synthesis and the routed design at the slow and fast Liberty corners), `signoff sim signoff/adc.toml logic` (the control around the ideal model in Icarus), and `signoff sim signoff/adc.toml convert --corner tt --samples 0` on the schematic blocks with the extracted C-DAC.
+
+### dn was an inverter after the register
+dn was formed as the complement of dp behind the registers, so each of its ten bits reached the analog side through an inverter. Skew between those inverters and the dp bits can glitch a plate, which the architecture rules out (section Blocks). The flow's netlist check, run on the unchanged control, found every bit of dn driven by a sky130_fd_sc_hd__inv_1 (ten unregistered outputs). dn now has its own flip-flops, loaded with the complement of the next SAR and count value, and the check finds no unregistered bit of smp, dp or dn in the synthesised or the final netlist. The convert bench at tt gives codes 112, 379, 645 and 912 and the same node extremes before and after the change.
+
+### Release counted from the wrong edge
+The logic bench's first reset test counted the clocks from a release in the low phase starting at the next falling edge, so it missed one rising edge and reported every first conversion after reset as 27 clocks instead of 28. It now counts rising edges first and checks the falling edge between them.
