@@ -8,6 +8,10 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/adc_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/adc_ctrl.sdc
 
+# Give ABC the 1 us period in ps
+# The flow would read it from the SDC, which is in ns and names it by a variable.
+export ABC_CLOCK_PERIOD_IN_PS = 1000000
+
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.6
 
