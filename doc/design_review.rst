@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - The decision at C = 15 is registered on the edge that loads dout. Read from the capture register, a residue of 14.5 LSB gives L = 15 and code 16 B + 14 never appears.
      - breaks the function and the DNL row
      - dout takes L from the capture logic's next state.
-     - Icarus bench cases at residues 13.5, 14.5 and 15.5 LSB and 0.5 LSB below 16 B, for B = 0, 32 and 63; model DNL over a code-density ramp is not built yet
+     - logic bench around the ideal model (row logic_bench): residues of 0.5, 13.5, 14.5, 15.5 and -0.5 LSB from 16 B for B = 0, 32 and 63, and a staircase through every code, with no failure; the planted fault capture_late (dout from the capture register) fails it with 69 wrong conversions, among them residue 14.5 at every B and the 64 codes 16 B + 14; the control's own Icarus bench in ``make test``
    * - DR-3
      - At ss_cold a standard PMOS pair leaves its tail no headroom at 1.62 V, and a standard transmission gate nearly stops conducting near 1 V.
      - breaks the comparator row and the function at ss_cold
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - A 2-bit ramp behind a 6-bit SAR covers only 3 of the 16 LSB of residue, and Done never fires.
      - breaks the later mode
      - In the later release the SAR takes the freed bits and Done is formed from the active counter bits. The control keeps the split in one parameter.
-     - not built yet (later release)
+     - the logic bench's staircase through all 1024 codes covers the present 4-bit ramp; the select values 2 and 3 wait for the later release, which stays on the pending list (ramp_select)
    * - DR-11
      - The LSB-side bridge node connects only to capacitors, so no operating point exists and its charge is undefined in silicon.
      - breaks every whole-ADC deck
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - smp was decoded from the two-bit phase. From SEARCH (01) to RAMP (10) skew between the bits can pulse smp and reconnect the input after the SAR.
      - code error in silicon
      - smp is a flip-flop loaded with the next phase, as dp and dn are, high in clocks 0 to 3 and through reset.
-     - Icarus bench of the control (``make test``), which forces the phase register through another state after every edge and counts smp changes between edges (none, against 54218 with the decoded smp); convert bench at every corner
+     - Icarus bench of the control (``make test``), which forces the phase register through another state after every edge and counts smp changes between edges (none, against 54218 with the decoded smp); project row flow_unregistered_outputs on the flow bench, which traces every bit of smp, dp and dn through buffers to a flip-flop in the synthesised and the routed netlist (dn had been ~dp through inv_1 cells, 10 bits, and now has flip-flops of its own); convert bench at every corner
    * - RV-2
      - comparator.t_decision_ns was timed from the falling clk 480 ns after the plate step, so the preamp's recovery from a full-scale decision was never held to the row.
      - the row measures the wrong thing
