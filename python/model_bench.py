@@ -1,0 +1,453 @@
+#!/usr/bin/env python3
+"""Real-number model bench"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+
+import adc_measure  # noqa: E402
+import adc_post  # noqa: E402
+import command_bench  # noqa: E402
+import comparator_offset  # noqa: E402
+import model_measure  # noqa: E402
+import size_cdac  # noqa: E402
+from cdac_layout import read_sizes  # noqa: E402
+from pwl_text import wrap  # noqa: E402
+from sampler_bench import Wave  # noqa: E402
+
+ROOT = command_bench.ROOT
+CELLS = ("sampler", "cdac", "cdac_drv", "preamp", "latch")
+MODEL_SOURCES = [ROOT / "model" / "model_bench.sv", ROOT / "model" / "adc_model.sv", ROOT / "rtl" / "adc_ctrl.sv"]
+
+VREF = 1.2
+LSB = 2 * VREF / 1024
+RESET_CODE = 512
+BOLTZMANN = 1.380649e-23
+
+# Sine record: 107 cycles (prime) in 4096 conversions, 1004.7 Hz at 38.46 kS/s
+SAMPLE_RATE = 1e6 / 26
+SINE_COUNT = 4096
+SINE_CYCLES = 107
+NOISE_SEED = 1
+SINE_SEED = 1
+
+# The comparator_offset row's bound; every part within it converts the tone unclipped
+OFFSET_BOUND_V = 25e-3
+TONE_SHARE = 0.98
+
+SEEDS = range(1, 41)
+SEARCH_STEPS = 7
+
+# Runs of the array deck: input, then the DAC codes that it holds a microsecond each
+# Each bit's weight is read as a carry, the step between code c and c - 1 whose
+# upper code sets only that bit, with the input near both codes, so the top
+# plates sit near the common mode. Read as a step from the reset code, as the
+# cdac bench does, bit 9 swings the plates 1.15 V and the preamp's gate charge
+# takes about 1 LSB off it.
+SEGMENTS = [
+    (0.0, [511, 512, 513, 514, 515, 516, 519, 520, 527, 528, 543, 544]),
+    (-0.144, [447, 448]),
+    (0.288, [639, 640]),
+    (-0.576, [255, 256]),
+    (-1.1, None),
+    (1.1, None),
+    (0.55, [746]),
+]
+CARRIES = {0: 513, 1: 514, 2: 516, 3: 520, 4: 528, 5: 544, 6: 448, 7: 640, 8: 256, 9: 512}
+
+# The two ends hold for a whole conversion, to the last decision 21.5 us after the sample
+SAMPLE_TIME = 4.0
+LONG_HOLD = 22.0
+
+# Only `make sndr-noise` sets this, to run the SNDR at a forced comparator noise
+FORCE_NOISE = "MODEL_FORCE_COMPARATOR_NOISE_MV"
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+# Block decks
+
+def block_deck(path, header, netlist):
+    """A project deck behind the corner's header and cells, without its own models and cells."""
+    lines = path.read_text().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".include {command_bench.kit_cells()}"]
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            continue
+        if keyword == ".include":
+            target = Path(words[1])
+            if target.name == "sky130_fd_sc_hd.spice" or target.stem in CELLS:
+                continue
+            deck.append(f".include {(path.parent / target).resolve()}")
+            continue
+        if keyword == ".param" and words[1].lower().startswith("vdd="):
+            continue
+        deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
+def run_block(folder, name, text):
+    print(f"model: simulating {name}", file=sys.stderr, flush=True)
+    output = command_bench.run_ngspice(folder / name, f"{name}.sp", text)
+    return adc_post.parse_values(output)
+
+
+def value(values, name):
+    try:
+        return adc_post.required(values, name)
+    except adc_post.PostError as error:
+        raise ModelBenchError(str(error)) from error
+
+
+def code_of(vdiff):
+    return int(min(max(math.floor(vdiff / LSB + RESET_CODE), 0), 1023))
+
+
+def array_deck(header, netlist):
+    """Sample each input, step the DAC through its codes and read the top plates"""
+    vinp = Wave(0.6 + SEGMENTS[0][0] / 2)
+    vinn = Wave(0.6 - SEGMENTS[0][0] / 2)
+    smp = Wave(1)
+    bits = [Wave(RESET_CODE >> bit & 1) for bit in range(10)]
+    measures = []
+    time = 0.0
+    for index, (vdiff, codes) in enumerate(SEGMENTS, start=1):
+        vinp.set(time + 0.01, round(0.6 + vdiff / 2, 6))
+        vinn.set(time + 0.01, round(0.6 - vdiff / 2, 6))
+        hold = time + SAMPLE_TIME
+        smp.set(hold, 0)
+        measures.append((f"injected_{index}", hold + 0.45))
+
+        # step the DAC 20 ns after each clock edge, as the flops and buffers do
+        # The top plates are read late in the high phase, before the latch fires.
+        states = codes if codes else [code_of(vdiff)]
+        for step, code in enumerate(states, start=1):
+            for bit, wave in enumerate(bits):
+                wave.set(hold + step + 0.02, code >> bit & 1)
+            measures.append((f"residue_{index}_{code}", hold + step + 0.45))
+        end = hold + len(states) + 1
+        if not codes:
+            end = hold + LONG_HOLD
+            measures.append((f"late_{index}", end - 0.55))
+        for bit, wave in enumerate(bits):
+            wave.set(end + 0.02, RESET_CODE >> bit & 1)
+        smp.set(end, 1)
+        time = end
+
+    high = lambda level: "{dvdd}" if level else "0"
+    low = lambda level: "0" if level else "{dvdd}"
+    plain = lambda level: f"{level:g}"
+    sources = []
+    for bit in range(9, -1, -1):
+        sources += wrap(f"vdp{bit} dp{bit}_src 0", bits[bit].text(high))
+        sources += wrap(f"vdn{bit} dn{bit}_src 0", bits[bit].text(low))
+    buffers = []
+    for side in "pn":
+        for bit in range(9, -1, -1):
+            buffers.append(f"rd{side}{bit} d{side}{bit}_src d{side}{bit}_in 1k")
+            buffers.append(f"xbd{side}{bit} d{side}{bit}_in 0 0 dvdd dvdd d{side}{bit} sky130_fd_sc_hd__buf_1")
+    ports_p = " ".join(f"bot_p{bit}" for bit in range(9, -1, -1))
+    ports_n = " ".join(f"bot_n{bit}" for bit in range(9, -1, -1))
+    codes_p = " ".join(f"dp{bit}" for bit in range(9, -1, -1))
+    codes_n = " ".join(f"dn{bit}" for bit in range(9, -1, -1))
+    control = [f"meas tran {name} find diff at={at:.4f}u" for name, at in measures]
+
+    return "\n".join([
+        "C-DAC carries and sampled top plates against input",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {command_bench.kit_cells()}",
+        f".include {ROOT / 'spice' / 'cdac_route.spice'}",
+        "",
+        "* supplies and reference rails",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        "vrefp vrefp 0 1.2",
+        "vrefn vrefn 0 0",
+        "",
+        "* inputs through the harness's 100 ohm",
+        *wrap("vinp vinp_src 0", vinp.text(plain)),
+        *wrap("vinn vinn_src 0", vinn.text(plain)),
+        "rinp vinp_src vinp 100",
+        "rinn vinn_src vinn 100",
+        "",
+        "* sampling gate drive from one net, as in adc_top",
+        *wrap("vsmp smp_src 0", smp.text(high)),
+        "rsmp smp_src l_smp 1k",
+        "xsmp l_smp 0 0 dvdd dvdd smp sky130_fd_sc_hd__buf_2",
+        "xsmpb l_smp 0 0 dvdd dvdd smp_b sky130_fd_sc_hd__inv_2",
+        "",
+        "* latch clock through clkbuf_2, rising on whole microseconds as in the converter",
+        "vclk clk_src 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)",
+        "rclk clk_src clk 50",
+        "xclkc clk 0 0 dvdd dvdd clkc sky130_fd_sc_hd__clkbuf_2",
+        "",
+        "* DAC codes through the code buffers",
+        *sources,
+        *buffers,
+        "",
+        "* blocks under test",
+        "xs vinp vinn top_p top_n lsb_p lsb_n vrefp vrefn smp smp_b avdd 0 sampler",
+        f"xdac top_p top_n lsb_p lsb_n {ports_p}",
+        f"+ {ports_n} 0 cdac",
+        f"xroute top_p top_n {ports_p}",
+        f"+ {ports_n} 0 cdac_route",
+        f"xdrv {codes_p} {codes_n}",
+        f"+ {ports_p}",
+        f"+ {ports_n} vrefp vrefn cdac_drv",
+        "xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp",
+        "xlatch pre_p pre_n clkc q qb avdd 0 latch",
+        "xcomp q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(top_p) v(top_n)",
+        f"tran 2n {time:.2f}u 0 20n",
+        "let diff = v(top_p) - v(top_n)",
+        *control,
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def dac_volts(code, weights):
+    """Differential DAC step from the reset code, weights in LSB"""
+    return sum(((code >> bit & 1) - (RESET_CODE >> bit & 1)) * weights[bit] * LSB for bit in range(10))
+
+
+def residues(values):
+    """Top-plate difference at each held code of each segment"""
+    found = {}
+    for index, (vdiff, codes) in enumerate(SEGMENTS, start=1):
+        for code in codes if codes else [code_of(vdiff)]:
+            found[index, code] = value(values, f"residue_{index}_{code}")
+    return found
+
+
+def carry_weights(values):
+    """Bit weights in LSB from the carries, lowest bit first
+
+    The carry into code c, with only bit i set above c - 1, is W_i less the sum of
+    the weights below it.
+    """
+    held = residues(values)
+    weights = []
+    for bit in range(10):
+        upper = CARRIES[bit]
+        segment = next(index for (index, code) in held if code == upper and (index, upper - 1) in held)
+        step = (held[segment, upper - 1] - held[segment, upper]) / LSB
+        weights.append(step + sum(weights))
+    if any(weight <= 0 for weight in weights):
+        raise ModelBenchError(f"a carry gives a weight that is not positive: {weights}")
+    return weights
+
+
+def sampled_error_fit(values, weights):
+    """Cubic of the held error against Vdiff, droop up to the last decision included"""
+    held = residues(values)
+    points, droops = [], []
+    for index, (vdiff, codes) in enumerate(SEGMENTS, start=1):
+        if codes:
+            code = min(codes, key=lambda candidate: abs(vdiff - dac_volts(candidate, weights)))
+            points.append((vdiff, held[index, code] - (vdiff - dac_volts(code, weights)), False))
+        else:
+            code = code_of(vdiff)
+            late = value(values, f"late_{index}")
+            points.append((vdiff, late - (vdiff - dac_volts(code, weights)), True))
+            droops.append((vdiff, late - held[index, code]))
+
+    # add the droop to the short holds, linear in Vdiff between the two long ones
+    (low_input, low_droop), (high_input, high_droop) = sorted(droops)
+    slope = (high_droop - low_droop) / (high_input - low_input)
+    inputs = np.array([vdiff for vdiff, _, _ in points])
+    totals = np.array([error if late else error + low_droop + slope * (vdiff - low_input)
+                       for vdiff, error, late in points])
+    order = np.argsort(inputs)
+    coefficients = np.polyfit(inputs, totals, 3)[::-1]
+    return coefficients, inputs[order], totals[order]
+
+
+# Parameter file
+
+def drawn_array():
+    """Unit and bridge capacitance and relative sigma of the drawn array"""
+    unit, bridge, counts = read_sizes(str(ROOT / "spice" / "cdac.spice"))
+    unit_ff = size_cdac.mim_ff(*unit)
+    bridge_ff = size_cdac.mim_ff(*bridge)
+    return {"unit_ff": unit_ff, "unit_sigma": size_cdac.mim_sigma_pct(*unit) / 100,
+            "bridge_ff": bridge_ff, "bridge_sigma": size_cdac.mim_sigma_pct(*bridge) / 100}
+
+
+def array_parameters(weights, lsb_span):
+    """Bridge node and top node from the measured weights
+
+    The LSB group's span in bit-4 units is 15 (Cb + Cc) / C_L, which gives the
+    bridge node's other capacitance, and bit 4 is worth 1024 Cu / C_T LSB.
+    """
+    drawn = drawn_array()
+    unit_ff, bridge_ff = drawn["unit_ff"], drawn["bridge_ff"]
+    coupling_ff = size_cdac.EXTRACTED["coupling_ff"]
+    span_units = lsb_span / weights[4]
+    share = span_units / 15
+    lsb_node_ff = (bridge_ff + coupling_ff) / share - 15 * unit_ff - bridge_ff - coupling_ff
+    top_total_ff = 1024 * unit_ff / weights[4]
+    top_node_ff = top_total_ff - 63 * unit_ff - share * (15 * unit_ff + lsb_node_ff)
+    if lsb_node_ff <= 0 or top_node_ff <= 0:
+        raise ModelBenchError(f"measured weights give a bridge node of {lsb_node_ff:.2f} fF and a top node "
+                              f"of {top_node_ff:.2f} fF besides the units; both must be positive")
+    return dict(drawn, lsb_node_ff=lsb_node_ff, coupling_ff=coupling_ff, top_node_ff=top_node_ff,
+                top_total_ff=top_total_ff, span_units=span_units)
+
+
+def params_text(parameters):
+    order = (["vref"] + [f"weight_b{bit}" for bit in range(9, -1, -1)]
+             + ["unit_ff", "unit_sigma", "bridge_ff", "bridge_sigma", "lsb_node_ff", "coupling_ff",
+                "top_node_ff", "sample_c0", "sample_c1", "sample_c2", "sample_c3", "ktc_noise_mv",
+                "comparator_offset_mv", "comparator_noise_mv"])
+    return "".join(f"{name} = {parameters[name]:.9g}\n" for name in order)
+
+
+# Icarus runs
+
+def compile_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "model_bench.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(path) for path in MODEL_SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelBenchError(f"iverilog failed: {result.stdout}{result.stderr}")
+    return program
+
+
+def run_model(program, params, out, arguments):
+    result = subprocess.run(["vvp", "-n", str(program), f"+model_params={params}", f"+out={out}"] + arguments,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in output or "model_bench: done" not in output:
+        raise ModelBenchError(f"model run {' '.join(arguments)} failed: {output.strip()[-800:]}")
+
+
+def main():
+    try:
+        folder, header, netlist = command_bench.environment()
+        temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not math.isfinite(temperature):
+            raise ModelBenchError("SIGNOFF_TEMP is not set")
+
+        # measure the bit weights and the held error against input on the array
+        held = run_block(folder, "array", array_deck(header, netlist))
+        weights = carry_weights(held)
+        full_scale = sum(weights) * LSB
+        array = array_parameters(weights, sum(weights[:4]))
+        coefficients, inputs, totals = sampled_error_fit(held, weights)
+
+        # measure comparator noise and offset
+        preamp = run_block(folder, "preamp", block_deck(ROOT / "benches" / "preamp.sp", header, netlist))
+        noise_mv = value(preamp, "comparator_noise_mv")
+        print("model: searching the comparator offset", file=sys.stderr, flush=True)
+        search = command_bench.run_ngspice(folder / "offset", "offset.sp",
+                                           comparator_offset.deck_text(header, netlist, command_bench.kit_cells()))
+        offset_mv = dict(comparator_offset.figures(search))["offset_mv"]
+
+        # write the parameter files
+        ktc_mv = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / (array["top_total_ff"] * 1e-15)) * 1e3
+        forced = os.environ.get(FORCE_NOISE)
+        if forced is not None:
+            noise_mv = float(forced)
+            print(f"model: comparator noise forced to {noise_mv:g} mV by {FORCE_NOISE}", file=sys.stderr)
+        parameters = dict(array, vref=VREF, ktc_noise_mv=ktc_mv, comparator_offset_mv=offset_mv,
+                          comparator_noise_mv=noise_mv)
+        parameters.update({f"weight_b{bit}": weights[bit] for bit in range(10)})
+        parameters.update({f"sample_c{power}": coefficients[power] for power in range(4)})
+        noisy = folder / "model_params.txt"
+        noisy.write_text(params_text(parameters))
+        quiet = folder / "model_params_quiet.txt"
+        quiet.write_text(params_text(dict(parameters, ktc_noise_mv=0.0, comparator_noise_mv=0.0)))
+
+        # run the sine inside the range that no part clips
+        program = compile_model(folder / "model")
+        noclip = full_scale - 2 * OFFSET_BOUND_V
+        amplitude = TONE_SHARE * noclip
+        print(f"model: sine of {amplitude:.4f} Vppd", file=sys.stderr, flush=True)
+        sine_path = folder / "sine_codes.txt"
+        run_model(program, noisy, sine_path,
+                  ["+mode=sine", f"+sine_count={SINE_COUNT}", f"+sine_cycles={SINE_CYCLES}",
+                   f"+sine_amplitude={amplitude / 2:.9f}", f"+model_seed={SINE_SEED}",
+                   f"+model_noise_seed={NOISE_SEED}"])
+        codes = model_measure.read_codes(sine_path, SINE_COUNT)
+        sndr, signal_bin = adc_measure.sndr_db(codes)
+        if signal_bin != SINE_CYCLES:
+            raise ModelBenchError(f"the largest tone is in bin {signal_bin}, not {SINE_CYCLES}")
+        power = model_measure.spectrum_dbfs(codes)
+        with open(folder / "spectrum.csv", "w") as handle:
+            handle.write("bin,frequency_hz,power_dbfs\n")
+            for index, level in enumerate(power):
+                handle.write(f"{index},{index * SAMPLE_RATE / SINE_COUNT:.4f},{level:.3f}\n")
+
+        # search the transitions of every seed
+        seeds = {}
+        worst_arrays = {}
+        for seed in SEEDS:
+            print(f"model: seed {seed}, transition search", file=sys.stderr, flush=True)
+            path = folder / "transitions" / f"seed_{seed:02d}.txt"
+            path.parent.mkdir(exist_ok=True)
+            run_model(program, quiet, path, ["+mode=transitions", f"+search_steps={SEARCH_STEPS}",
+                                             f"+model_seed={seed}"])
+            dnl, inl = model_measure.seed_linearity(model_measure.read_transitions(path))
+            # The step into code 512 is code 511's width, and holds the MSB carry
+            seeds[seed] = (model_measure.worst_signed(dnl), model_measure.worst_signed(inl),
+                           model_measure.dnl_of_code(dnl, 511))
+            worst_arrays[seed] = (dnl, inl)
+        worst = model_measure.worst_seed({seed: figures[:2] for seed, figures in seeds.items()})
+        with open(folder / "seeds.csv", "w") as handle:
+            handle.write("seed,dnl_lsb,inl_lsb\n")
+            for seed, (dnl_worst, inl_worst, _) in seeds.items():
+                handle.write(f"{seed},{dnl_worst:.5f},{inl_worst:.5f}\n")
+        dnl, inl = worst_arrays[worst]
+        with open(folder / "linearity.csv", "w") as handle:
+            handle.write("code,dnl_lsb,inl_lsb\n")
+            for code in range(1, len(dnl) + 1):
+                handle.write(f"{code},{dnl[code - 1]:.5f},{inl[code - 1]:.5f}\n")
+    except (command_bench.BenchError, ModelBenchError, comparator_offset.OffsetError,
+            adc_measure.MeasurementError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    results = [("sndr_db", sndr), ("amplitude_vppd", amplitude), ("noclip_range_vppd", noclip),
+               ("full_scale_vppd", full_scale),
+               ("dnl_lsb", max(abs(figures[0]) for figures in seeds.values())),
+               ("inl_lsb", max(abs(figures[1]) for figures in seeds.values())),
+               ("worst_seed", worst)]
+    results += [(f"dnl_seed_{seed:02d}", figures[0]) for seed, figures in seeds.items()]
+    results += [(f"inl_seed_{seed:02d}", figures[1]) for seed, figures in seeds.items()]
+    results += [(f"dnl512_seed_{seed:02d}", figures[2]) for seed, figures in seeds.items()]
+    results += [("comparator_offset_mv", offset_mv), ("comparator_noise_mv", noise_mv),
+                ("ktc_noise_mv", ktc_mv), ("unit_sigma_pct", 100 * array["unit_sigma"]),
+                ("lsb_span_units", array["span_units"]), ("lsb_node_ff", array["lsb_node_ff"]),
+                ("top_node_ff", array["top_node_ff"])]
+    results += [(f"weight_b{bit}", weights[bit]) for bit in range(9, -1, -1)]
+    results += [(f"sampled_error_lsb_{index}", total / LSB) for index, total in enumerate(totals, start=1)]
+    results += [(f"sample_c{power}", coefficients[power]) for power in range(4)]
+    for name, number in results:
+        if not math.isfinite(number):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, number in results:
+        print(f"{name} = {number}" if isinstance(number, int) else f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
