@@ -62,11 +62,11 @@ module model_bench;
     if (code != 0) $fatal(1, "model_bench: code %0d at %.4f V, the search needs code 0 there", code, previous);
     for (target = 1; target < CODES; target++) begin
       low = previous;
-      high = low + 4.0 * LSB;
+      high = low + 2.0 * LSB;
       convert(high, code);
       while (code < target) begin
         low = high;
-        high = high + 4.0 * LSB;
+        high = high + 2.0 * LSB;
         if (high > 1.1 * CODES / 2 * LSB) $fatal(1, "model_bench: code %0d never reached", target);
         convert(high, code);
       end
