@@ -7,6 +7,7 @@ Whole ADC static error at eight DC inputs
 .param lsb={2*1.2/1024}
 
 * Inputs at code centres of the ideal transfer within 90% of full scale
+* The static command bench replaces them by the code centres of the model of its corner.
 .param vd1={(51-512+0.5)*lsb}
 .param vd2={(183-512+0.5)*lsb}
 .param vd3={(314-512+0.5)*lsb}
