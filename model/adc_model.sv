@@ -35,7 +35,7 @@ module adc_analog (
   // Parameter names, in the order of their slots
   localparam int PARAMS = 25;
 
-  function automatic int param_slot(input string name);
+  function automatic string param_name(input int slot);
     string names [PARAMS];
     names[0] = "vref";
     names[1] = "weight_b9";
@@ -62,8 +62,12 @@ module adc_analog (
     names[22] = "ktc_noise_mv";
     names[23] = "comparator_offset_mv";
     names[24] = "comparator_noise_mv";
+    return names[slot];
+  endfunction
+
+  function automatic int param_slot(input string name);
     for (int slot = 0; slot < PARAMS; slot++)
-      if (name == names[slot]) return slot;
+      if (name == param_name(slot)) return slot;
     return -1;
   endfunction
 
@@ -99,7 +103,7 @@ module adc_analog (
     end
     $fclose(file);
     for (slot = 0; slot < PARAMS; slot++)
-      if (!seen[slot]) $fatal(1, "adc_model: parameter slot %0d missing from %s", slot, path);
+      if (!seen[slot]) $fatal(1, "adc_model: %s missing from %s", param_name(slot), path);
 
     vref = value_of[0];
     for (slot = 0; slot < BITS; slot++) weight[9 - slot] = value_of[1 + slot];

@@ -131,6 +131,12 @@ def search_offset(folder, header, netlist):
                                            compose("Converter offset search in reset", offset_body(levels),
                                                    header, netlist, drop=("vclk", "vrst")))
         low, high = flip(levels, decisions(adc_post.parse_values(output), len(levels)))
+
+        # widen the fine staircase by half a coarse step each way
+        # Near its flip the latch can repeat its last decision, so the fine run
+        # must start and end clear of it.
+        margin = (high - low) / 2
+        low, high = low - margin, high + margin
     return (low + high) / 2
 
 

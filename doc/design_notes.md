@@ -115,3 +115,22 @@ The extraction replaced the array's own wire estimates, but the wiring from the 
 
 ### Mismatch samples on the extracted array
 On the extracted array the five static and convert samples at tt read raw offsets of -3.5 to +2 LSB, and samples 1, 4 and 5 gave the same codes in both benches. On the schematic array the same seeds read -11 to +8 LSB over ten samples. A likely reason is that the extracted netlist holds the dummies and its units in another order, so each seed draws another part, as noted above, but this was read from the sign-off run's code files and not traced further. The datasheet keeps the wider schematic figure for the input span.
+
+## Real-number model
+
+Figures in this part come from `signoff sim signoff/adc.toml model --corner CORNER` or `signoff sim signoff/adc.toml static --corner CORNER --samples 0`, with the C-DAC simulated from its extraction and the other blocks from their schematics, unless a run says otherwise.
+
+### Bit 9 read as a step lost a code
+The first model took its bit weights from the cdac bench, which reads each bit as a step from the reset code. Bit 9 then swings the top plates by 1.15 V, and the preamp's gate charge takes about 0.9 LSB off the step (weight_b9 = 491.76 against 491.83 for bits 8 to 0 together at tt). The model then lost code 511 in most of the 40 seeds and the dnl row read 1 LSB. In the converter every decision is made with the plates near the common mode, so that charge does not enter a transition. The model bench now reads each weight as a carry, the step between code c and c - 1 where c sets only that bit, with the input sampled near both codes. Bit 9 reads 492.61 at tt, and the worst DNL over the 40 seeds is 0.38 LSB.
+
+### Model run time in Icarus
+With the DAC summed bit by bit at every latch decision, one seed's transition search took 6.6 s and the control alone took 1.1 s of it. The model now tables the DAC level of every code once per seed, which brings a seed to 1.4 s. The bench searches each transition in a 2 LSB window with seven halvings (0.016 LSB), so the 40 seeds take about 50 s.
+
+### Doubled bridge does not fit its slot
+The planted fault that sizes the bridge for twice its target draws it 5.52 um wide, and the drawn slot beside the LSB group holds 2.685 um. Magic then shorts top_p to lsb_p and bot_p7 to bot_n7, the extraction stops, and the dnl row gets no value, which is no catch. `make bridge-doubled` runs the model bench at tt on a copy with the patch and the C-DAC simulated from its schematic. There the LSB group spans 1.80 bit-4 units, every seed misses codes (dnl 1 LSB) and the SNDR is 43.7 dB, so the model does see the slip.
+
+### String comparison in Icarus
+Icarus 13 compared a `string` in a `case` statement against literals of another width and stopped with an operand width error at run time. The model looks its parameter names up with `==` in a loop.
+
+### The static bench's offset
+In a mismatch sample the comparator offset search of python/comparator_offset.py draws other parts than the converter, because its netlist holds other devices. The static bench therefore finds the offset on the converter's own netlist. It holds the control in reset, clocks the latch at 5 MHz and steps the input in two staircases of 25 levels (4 mV, then 0.33 mV). Only sources change between this deck and the conversion deck, so the draws are the same. The first fine staircase ran between the two coarse levels around the flip, and at ff_hot the latch repeated its decision at the lower end, so no flip was found and the run gave no value. The fine staircase now starts and ends half a coarse step outside them.
