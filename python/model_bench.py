@@ -46,9 +46,9 @@ SEEDS = range(1, 41)
 SEARCH_STEPS = 7
 
 # Runs of the array deck: input, then the DAC codes that it holds a microsecond each
-# Each bit's weight is read as a carry, the step between code c and c - 1 whose
-# upper code sets only that bit, with the input near both codes, so the top
-# plates sit near the common mode. Read as a step from the reset code, as the
+# Each bit's weight is read as a carry, the step from code c - 1 to c where that
+# bit rises and every bit below it falls, with the input near both codes, so the
+# top plates sit near the common mode. Read as a step from the reset code, as the
 # cdac bench does, bit 9 swings the plates 1.15 V and the preamp's gate charge
 # takes about 1 LSB off it.
 SEGMENTS = [
@@ -239,8 +239,8 @@ def residues(values):
 def carry_weights(values):
     """Bit weights in LSB from the carries, lowest bit first
 
-    The carry into code c, with only bit i set above c - 1, is W_i less the sum of
-    the weights below it.
+    The carry into code c, where bit i rises and every bit below it falls, is W_i
+    less the sum of the weights below it.
     """
     held = residues(values)
     weights = []
