@@ -121,7 +121,8 @@ sndr-noise: rtl layout
 
 # One-off: the model bench at tt on a copy with the bridge sized twice its target
 # The doubled bridge does not fit its slot in the drawn array, where Magic shorts it to
-# its neighbours, so this copy simulates the C-DAC from its schematic.
+# its neighbours, so this copy simulates the C-DAC from its schematic. The target fails
+# when the copy misses the dnl row, as it must.
 bridge-doubled:
 	rm -rf build/bridge_doubled
 	mkdir -p build/bridge_doubled
