@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise bridge-doubled plots sizing test convert bench logic capture-late flow signoff pending clean
+.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic capture-late flow signoff pending clean
 
 all: rtl generated layout
 
@@ -135,22 +135,6 @@ sndr-noise: rtl layout
 	  status=$$?; grep -E "^row sndr" build/sndr_noise/model.log; \
 	  grep -hE "^(sndr_db|amplitude_vppd|comparator_noise_mv) =" build/sndr_noise/run/spec/model/ff_hot/command.log; \
 	  exit $$status
-
-# One-off: the model bench at tt on a copy with the bridge sized twice its target
-# The doubled bridge does not fit its slot in the drawn array, where Magic shorts it to
-# its neighbours, so this copy simulates the C-DAC from its schematic. The target fails
-# when the copy misses the dnl row, as it must.
-bridge-doubled:
-	rm -rf build/bridge_doubled
-	mkdir -p build/bridge_doubled
-	rsync -a --exclude build --exclude .git ./ build/bridge_doubled/
-	cd build/bridge_doubled && patch -p1 < tests/faults/bridge_doubled.patch
-	cd build/bridge_doubled && $(PYTHON) python/cdac_netlist.py
-	$(PYTHON) -c "import pathlib, re; p = pathlib.Path('build/bridge_doubled/signoff/adc.toml'); \
-	  text, count = re.subn(r'\[\[cell\]\]\nname = \"cdac\"\nlayout = [^\n]*\nparasitics = [^\n]*\n', '', p.read_text()); \
-	  assert count == 1, 'no layout key of the C-DAC'; p.write_text(text)"
-	cd build/bridge_doubled && signoff sim $(CONFIG) model --corner tt > model.log 2>&1; \
-	  status=$$?; grep -E "^(row|model )" model.log; exit $$status
 
 # Datasheet plots and tables from a sign-off run, e.g. make datasheet RUN=build/signoff/adc
 # The C-DAC's own run is taken from beside it, and PLOTS picks some of the plots.

@@ -281,24 +281,62 @@ def sampled_error_fit(values, weights):
 
 # Parameter file
 
-def drawn_array():
-    """Unit and bridge capacitance and relative sigma of the drawn array"""
-    unit, bridge, counts = read_sizes(str(ROOT / "spice" / "cdac.spice"))
-    unit_ff = size_cdac.mim_ff(*unit)
-    bridge_ff = size_cdac.mim_ff(*bridge)
-    return {"unit_ff": unit_ff, "unit_sigma": size_cdac.mim_sigma_pct(*unit) / 100,
-            "bridge_ff": bridge_ff, "bridge_sigma": size_cdac.mim_sigma_pct(*bridge) / 100}
+def cdac_lines(path):
+    """Lines of the cdac subcircuit in the bench's cells, extracted or schematic"""
+    lines, inside = [], False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:2] == [".subckt", "cdac"]:
+                inside = True
+            elif inside and fields and fields[0].lower() == ".ends":
+                return lines
+            elif inside:
+                lines.append(fields)
+    raise ModelBenchError(f"{path}: no complete cdac subcircuit")
 
 
-def array_parameters(weights, lsb_span):
+def bridge_in(lines, side="p"):
+    """Bridge capacitance, its relative sigma and the coupling beside it, in fF
+
+    The bridge is every MIM between the LSB-side node and the top node, as drawn,
+    and the coupling every other capacitor between the two.
+    """
+    ends = {f"lsb_{side}", f"top_{side}"}
+    mims, coupling_ff = [], 0.0
+    for fields in lines:
+        if len(fields) < 4 or set(name.lower() for name in fields[1:3]) != ends:
+            continue
+        if fields[0][0].upper() == "X" and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
+            sizes = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
+            if "w" not in sizes or "l" not in sizes:
+                raise ModelBenchError(f"bridge MIM without W and L: {' '.join(fields)}")
+            mims.append((float(sizes["w"]), float(sizes["l"])))
+        elif fields[0][0].upper() == "C":
+            coupling_ff += size_cdac.spice_value(fields[3]) * 1e15
+    if not mims:
+        raise ModelBenchError(f"no MIM between lsb_{side} and top_{side}")
+    values = [size_cdac.mim_ff(*size) for size in mims]
+    spreads = [value * size_cdac.mim_sigma_pct(*size) / 100 for value, size in zip(values, mims)]
+    bridge_ff = sum(values)
+    return bridge_ff, math.sqrt(sum(spread ** 2 for spread in spreads)) / bridge_ff, coupling_ff
+
+
+def drawn_array(netlist):
+    """Unit capacitance and sigma of the schematic, and the bridge as the bench simulates it"""
+    unit, _, _ = read_sizes(str(ROOT / "spice" / "cdac.spice"))
+    bridge_ff, bridge_sigma, coupling_ff = bridge_in(cdac_lines(netlist))
+    return {"unit_ff": size_cdac.mim_ff(*unit), "unit_sigma": size_cdac.mim_sigma_pct(*unit) / 100,
+            "bridge_ff": bridge_ff, "bridge_sigma": bridge_sigma, "coupling_ff": coupling_ff}
+
+
+def array_parameters(weights, lsb_span, drawn):
     """Bridge node and top node from the measured weights
 
     The LSB group's span in bit-4 units is 15 (Cb + Cc) / C_L, which gives the
     bridge node's other capacitance, and bit 4 is worth 1024 Cu / C_T LSB.
     """
-    drawn = drawn_array()
-    unit_ff, bridge_ff = drawn["unit_ff"], drawn["bridge_ff"]
-    coupling_ff = size_cdac.EXTRACTED["coupling_ff"]
+    unit_ff, bridge_ff, coupling_ff = drawn["unit_ff"], drawn["bridge_ff"], drawn["coupling_ff"]
     span_units = lsb_span / weights[4]
     share = span_units / 15
     lsb_node_ff = (bridge_ff + coupling_ff) / share - 15 * unit_ff - bridge_ff - coupling_ff
@@ -307,7 +345,7 @@ def array_parameters(weights, lsb_span):
     if lsb_node_ff <= 0 or top_node_ff <= 0:
         raise ModelBenchError(f"measured weights give a bridge node of {lsb_node_ff:.2f} fF and a top node "
                               f"of {top_node_ff:.2f} fF besides the units; both must be positive")
-    return dict(drawn, lsb_node_ff=lsb_node_ff, coupling_ff=coupling_ff, top_node_ff=top_node_ff,
+    return dict(drawn, lsb_node_ff=lsb_node_ff, top_node_ff=top_node_ff,
                 top_total_ff=top_total_ff, span_units=span_units)
 
 
@@ -350,7 +388,7 @@ def main():
         held = run_block(folder, "array", array_deck(header, netlist))
         weights = carry_weights(held)
         full_scale = sum(weights) * LSB
-        array = array_parameters(weights, sum(weights[:4]))
+        array = array_parameters(weights, sum(weights[:4]), drawn_array(netlist))
         coefficients, inputs, totals = sampled_error_fit(held, weights)
 
         # measure comparator noise and offset
@@ -435,7 +473,8 @@ def main():
     results += [(f"dnl512_seed_{seed:02d}", figures[2]) for seed, figures in seeds.items()]
     results += [("comparator_offset_mv", offset_mv), ("comparator_noise_mv", noise_mv),
                 ("ktc_noise_mv", ktc_mv), ("unit_sigma_pct", 100 * array["unit_sigma"]),
-                ("lsb_span_units", array["span_units"]), ("lsb_node_ff", array["lsb_node_ff"]),
+                ("lsb_span_units", array["span_units"]), ("bridge_ff", array["bridge_ff"]),
+                ("coupling_ff", array["coupling_ff"]), ("lsb_node_ff", array["lsb_node_ff"]),
                 ("top_node_ff", array["top_node_ff"])]
     results += [(f"weight_b{bit}", weights[bit]) for bit in range(9, -1, -1)]
     results += [(f"sampled_error_lsb_{index}", total / LSB) for index, total in enumerate(totals, start=1)]

@@ -183,7 +183,7 @@ def main():
         # measure the array and the comparator's offset in this converter
         held = model_bench.run_block(folder, "array", model_bench.array_deck(header, netlist))
         weights = model_bench.carry_weights(held)
-        array = model_bench.array_parameters(weights, sum(weights[:4]))
+        array = model_bench.array_parameters(weights, sum(weights[:4]), model_bench.drawn_array(netlist))
         coefficients, _, _ = model_bench.sampled_error_fit(held, weights)
         offset = search_offset(folder / "offset", header, netlist)
 

@@ -66,9 +66,20 @@ def test_sampled_error_sign():
     assert coefficients[0] == pytest.approx(1e-3, abs=1e-9)
 
 
+# the drawn unit and bridge, as Magic writes them
+UNIT_MIM = "sky130_fd_pr__cap_mim_m3_1 l=2.615 w=2.615"
+BRIDGE_MIM = "sky130_fd_pr__cap_mim_m3_1 l=2.615 w=2.685"
+DRAWN = {"unit_ff": bench.size_cdac.mim_ff(2.615, 2.615), "unit_sigma": 0.0017,
+         "bridge_ff": bench.size_cdac.mim_ff(2.685, 2.615), "bridge_sigma": 0.0017, "coupling_ff": 0.398}
+
+
+def cdac_text(*devices):
+    return "\n".join(["* cells", ".subckt cdac top_p top_n lsb_p lsb_n avss", *devices, ".ends", ""])
+
+
 def test_array_parameters_of_the_nominal_span():
     ideal = [2.0 ** bit for bit in range(10)]
-    array = bench.array_parameters(ideal, sum(ideal[:4]))
+    array = bench.array_parameters(ideal, sum(ideal[:4]), DRAWN)
     assert array["span_units"] == pytest.approx(15 / 16)
     assert array["lsb_node_ff"] > 0
 
@@ -76,7 +87,50 @@ def test_array_parameters_of_the_nominal_span():
 def test_array_parameters_refuse_a_long_span():
     ideal = [2.0 ** bit for bit in range(10)]
     with pytest.raises(bench.ModelBenchError):
-        bench.array_parameters(ideal, 16.0 * 1.2)
+        bench.array_parameters(ideal, 16.0 * 1.2, DRAWN)
+
+
+def test_bridge_read_from_the_extraction(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(cdac_text(f"X0 top_p bot_p9 {UNIT_MIM}", f"X139 lsb_p top_p {BRIDGE_MIM}",
+                              "Cw197 lsb_p top_p 3.98e-16", "Cw25 avss top_p 2.0e-14", "Cw21 avss lsb_p 3.0e-15"))
+    bridge_ff, sigma, coupling_ff = bench.bridge_in(bench.cdac_lines(path))
+    assert bridge_ff == pytest.approx(bench.size_cdac.mim_ff(2.685, 2.615))
+    assert sigma == pytest.approx(bench.size_cdac.mim_sigma_pct(2.685, 2.615) / 100)
+    assert coupling_ff == pytest.approx(0.398)
+
+
+def test_bridge_of_two_cells_is_their_sum(tmp_path):
+    # a second MIM across the bridge, in either order of its nodes, doubles it
+    path = tmp_path / "cells.spice"
+    path.write_text(cdac_text(f"X139 lsb_p top_p {BRIDGE_MIM}", f"X207 top_p lsb_p {UNIT_MIM}",
+                              "C1 top_p lsb_p 0.2f", "C2 lsb_p top_p 0.3f"))
+    bridge_ff, sigma, coupling_ff = bench.bridge_in(bench.cdac_lines(path))
+    single = bench.size_cdac.mim_ff(2.685, 2.615)
+    assert bridge_ff == pytest.approx(single + bench.size_cdac.mim_ff(2.615, 2.615))
+    assert sigma < bench.size_cdac.mim_sigma_pct(2.685, 2.615) / 100
+    assert coupling_ff == pytest.approx(0.5)
+
+
+def test_bridge_in_the_schematic(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(cdac_text("XCBP lsb_p top_p sky130_fd_pr__cap_mim_m3_1 W=2.685 L=2.615"))
+    bridge_ff, _, coupling_ff = bench.bridge_in(bench.cdac_lines(path))
+    assert bridge_ff == pytest.approx(bench.size_cdac.mim_ff(2.685, 2.615))
+    assert coupling_ff == 0.0
+
+
+def test_missing_bridge_or_subcircuit_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(cdac_text(f"X0 top_p bot_p9 {UNIT_MIM}", "Cw197 lsb_p top_p 3.98e-16"))
+    with pytest.raises(bench.ModelBenchError):
+        bench.bridge_in(bench.cdac_lines(path))
+    path.write_text(".subckt sampler vinp vinn top_p top_n lsb_p lsb_n\n.ends\n")
+    with pytest.raises(bench.ModelBenchError):
+        bench.cdac_lines(path)
+    path.write_text(cdac_text(f"X139 lsb_p top_p {BRIDGE_MIM}").replace(".ends\n", ""))
+    with pytest.raises(bench.ModelBenchError):
+        bench.cdac_lines(path)
 
 
 def test_params_text_matches_the_ideal_file():

@@ -137,7 +137,9 @@ The first model took its bit weights from the cdac bench, which reads each bit a
 With the DAC summed bit by bit at every latch decision, one seed's transition search took 6.6 s and the control alone took 1.1 s of it. The model now tables the DAC level of every code once per seed, which brings a seed to 1.4 s. The bench searches each transition in a 2 LSB window with seven halvings (0.016 LSB), so the 40 seeds take about 50 s.
 
 ### Doubled bridge does not fit its slot
-The planted fault that sizes the bridge for twice its target draws it 5.52 um wide, and the drawn slot beside the LSB group holds 2.685 um. Magic then shorts top_p to lsb_p and bot_p7 to bot_n7, the extraction stops, and the dnl row gets no value, which is no catch. `make bridge-doubled` runs the model bench at tt on a copy with the patch and the C-DAC simulated from its schematic. There the LSB group spans 1.80 bit-4 units, every seed misses codes (dnl 1 LSB) and the SNDR is 43.7 dB, so the model does see the slip.
+The first planted fault sized the bridge for twice its target, which draws it 5.52 um wide where the slot beside the LSB group holds 2.685 um. Magic then shorted top_p to lsb_p and bot_p7 to bot_n7, the extraction stopped, and the dnl row got no value, which is no catch. The fault now draws the dummy beside the bridge as a live cell joined to it, a slip that fits the drawn array and doubles the bridge (15.68 + 15.31 fF).
+
+That fault showed a second failure. The model bench took the bridge from the schematic's size, so the measured span of the LSB group solved to a bridge node of -111 fF and the bench stopped. The bench now reads the bridge and its coupling from the netlist that it simulates (every MIM and every other capacitor between lsb_p and top_p of the cdac subcircuit), so the extraction's own bridge enters the model. On the patched copy at tt the bench reads a bridge of 30.97 fF and an LSB group of 1.79 bit-4 units, and the dnl row is missed at 1.12 LSB (SNDR 43.6 dB).
 
 ### String comparison in Icarus
 Icarus 13 compared a `string` in a `case` statement against literals of another width and stopped with an operand width error at run time. The model looks its parameter names up with `==` in a loop.
