@@ -105,6 +105,10 @@ Other targets are:
 | `make ripple-coupling` | the one-off ripple run on a copy with 50 fF from dvdd to top_p, whose result the design review table records |
 | `make duty` | the convert testbench at ss_cold with a 40% and a 60% clock duty |
 | `make crossings` | the one-off runs of each block's shortest testbench at the crossings of the specification's ranges, recorded in the document Crossings of the specification's ranges |
+| `make logic` | runs the control's self-checking testbench around the ideal model, with the reset test, in Icarus |
+| `make flow` | runs the control through the stock OpenROAD flow at the slow and fast corners, in build/flow |
+| `make capture-late` | the logic testbench on a copy with the capture taken one clock late, which must fail |
+| `make sndr-noise` | the model's SNDR at ff_hot with the comparator noise forced to 0.6 mV rms, whose result the design review table records |
 | `make generated` | types out every generated file again and fails if it differs from the committed one |
 | `make pending` | prints the pending list |
 
