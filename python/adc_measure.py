@@ -16,13 +16,18 @@ class MeasurementError(ValueError):
     pass
 
 
-def worst_abs(values):
+def worst_signed(values):
+    """The value of largest magnitude, with its sign; the first of equal magnitudes."""
     values = np.asarray(values, dtype=float)
     if values.size == 0:
         raise MeasurementError("no values to take a worst case from")
     if not np.all(np.isfinite(values)):
         raise MeasurementError("a value to take a worst case from is not finite")
-    return float(np.max(np.abs(values)))
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def worst_abs(values):
+    return abs(worst_signed(values))
 
 
 # Waveform files

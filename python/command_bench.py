@@ -1,8 +1,10 @@
 """Shared steps of the command benches"""
 
+import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,3 +61,14 @@ def run_ngspice(folder, deck_name, deck_text):
         if any(pattern.search(line) for pattern in FAILURES):
             raise BenchError(f"ngspice: {line.strip()}, see {folder / 'run.log'}")
     return output
+
+
+def print_figures(bench, results):
+    """Print each (name, value) as a figure line; 1 if any value is not finite, else 0"""
+    for name, value in results:
+        if not math.isfinite(value):
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in results:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0

@@ -479,13 +479,7 @@ def main():
     results += [(f"weight_b{bit}", weights[bit]) for bit in range(9, -1, -1)]
     results += [(f"sampled_error_lsb_{index}", total / LSB) for index, total in enumerate(totals, start=1)]
     results += [(f"sample_c{power}", coefficients[power]) for power in range(4)]
-    for name, number in results:
-        if not math.isfinite(number):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, number in results:
-        print(f"{name} = {number}" if isinstance(number, int) else f"{name} = {number:.6g}")
-    return 0
+    return command_bench.print_figures("model", results)
 
 
 if __name__ == "__main__":

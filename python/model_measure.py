@@ -83,14 +83,7 @@ def spectrum_dbfs(codes, bits=CODE_BITS):
 
 # Linearity over seeds
 
-def worst_signed(values):
-    """The value of largest magnitude, with its sign; the first of equal magnitudes."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise MeasurementError("no values to take a worst case from")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError("a value to take a worst case from is not finite")
-    return float(values[int(np.argmax(np.abs(values)))])
+worst_signed = adc_measure.worst_signed
 
 
 def seed_linearity(transitions):

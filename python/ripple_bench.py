@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Ripple bench with the input placed after the offset"""
 
-import math
 import sys
 from pathlib import Path
 
@@ -54,13 +53,20 @@ def place_input(input_low, lsb, code_low, code_high):
     return int(target), centre + (target - code) * lsb
 
 
-def compose(title, body_path, header, netlist, parameters):
-    """A deck of the bench's body behind the corner's header, cells and top level"""
+def compose(title, body_path, header, netlist, parameters, drop=()):
+    """A deck of the bench's body behind the corner's header, cells and top level
+
+    Lines of the harness that start with a name in drop are left out, so a body
+    can replace a source. No device instance is added or moved, so a sample's
+    mismatch draws are the same in every deck composed here.
+    """
     top = TOP.read_text().replace("$ROOT", str(command_bench.ROOT))
 
     # Resolve the top level's own includes, because the deck runs in another folder
     top = "\n".join(f".include {TOP.parent / line.split()[1]}" if line.lower().startswith(".include ") else line
                     for line in top.splitlines())
+    harness = "\n".join(line for line in HARNESS.read_text().splitlines()
+                        if not any(line.lower().startswith(name + " ") for name in drop))
     lines = [title,
              f".include {header}",
              f".include {netlist}",
@@ -68,9 +74,9 @@ def compose(title, body_path, header, netlist, parameters):
              "* the decks of the project run with this tolerance",
              ".option reltol=1e-4",
              top,
-             HARNESS.read_text()]
+             harness]
     lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
-    body = body_path.read_text().splitlines()[1:]
+    body = body_path.read_text().splitlines()[1:] if isinstance(body_path, Path) else body_path.splitlines()
     lines += [line for line in body if not line.lower().startswith(".include")]
     return "\n".join(lines) + "\n"
 
@@ -112,13 +118,7 @@ def main():
     quiet = int(dict(results)["code_0"])
     results += [("nominal_code", codes[0]), ("nominal_code_half", codes[1]), ("target_code", target),
                 ("input_mv", placed * 1e3), ("quiet_count", quiet % RAMP_COUNTS)]
-    for name, value in results:
-        if not math.isfinite(value):
-            print(f"ripple: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return command_bench.print_figures("ripple", results)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Static bench at the model's code centres"""
 
-import math
 import sys
 from pathlib import Path
 
@@ -31,23 +30,6 @@ SETTLE_PERIODS = 2
 
 class StaticBenchError(Exception):
     pass
-
-
-def compose(title, body, header, netlist, drop=()):
-    """A whole-ADC deck: header, cells, top level and harness, then the body
-
-    Lines of the harness that start with a name in drop are left out, so a body
-    can replace a source. No device instance is added or moved, so a sample's
-    mismatch draws are the same as in every other deck composed here.
-    """
-    top = ripple_bench.TOP.read_text().replace("$ROOT", str(ROOT))
-    top = "\n".join(f".include {ripple_bench.TOP.parent / line.split()[1]}" if line.lower().startswith(".include ")
-                    else line for line in top.splitlines())
-    harness = "\n".join(line for line in ripple_bench.HARNESS.read_text().splitlines()
-                        if not any(line.lower().startswith(name + " ") for name in drop))
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {command_bench.kit_cells()}",
-                      "* the decks of the project run with this tolerance", ".option reltol=1e-4",
-                      top, harness, body]) + "\n"
 
 
 # Comparator offset in the converter
@@ -128,8 +110,8 @@ def search_offset(folder, header, netlist):
         print(f"static: offset search, {name} staircase {low * 1e3:.2f} to {high * 1e3:.2f} mV",
               file=sys.stderr, flush=True)
         output = command_bench.run_ngspice(folder / name, f"{name}.sp",
-                                           compose("Converter offset search in reset", offset_body(levels),
-                                                   header, netlist, drop=("vclk", "vrst")))
+                                           ripple_bench.compose("Converter offset search in reset", offset_body(levels),
+                                                                header, netlist, {}, drop=("vclk", "vrst")))
         low, high = flip(levels, decisions(adc_post.parse_values(output), len(levels)))
 
         # widen the fine staircase by half a coarse step each way
@@ -212,8 +194,8 @@ def main():
         print("static: converting the eight inputs on the transistors", file=sys.stderr, flush=True)
         convert = folder / "convert"
         command_bench.run_ngspice(convert, "static.sp",
-                                  compose("Whole ADC conversions at the model's code centres",
-                                          static_body(inputs, folder), header, netlist))
+                                  ripple_bench.compose("Whole ADC conversions at the model's code centres",
+                                                       static_body(inputs, folder), header, netlist, {}))
         results = adc_post.figures("static", convert)
         transistor_codes = [value for name, value in results if name.startswith("code_")]
         agree = agreement(transistor_codes, model_codes)
@@ -225,13 +207,7 @@ def main():
     results += [("agree_lsb", agree), ("comparator_offset_mv", offset * 1e3)]
     results += [(f"model_code_{index}", int(code)) for index, code in enumerate(model_codes, start=1)]
     results += [(f"input_mv_{index}", value * 1e3) for index, value in enumerate(inputs, start=1)]
-    for name, number in results:
-        if not math.isfinite(number):
-            print(f"static: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, number in results:
-        print(f"{name} = {number}" if isinstance(number, int) else f"{name} = {number:.6g}")
-    return 0
+    return command_bench.print_figures("static", results)
 
 
 if __name__ == "__main__":
