@@ -12,10 +12,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # Logs that carry a bench's printed figures, in the order they are merged
 FIGURE_LOGS = ("run.log", "post.log", "command.log")
 
-# The static bench prints its inputs and LSB in run.log and its codes in post.log.
-# Entries are paths inside the corner's folder, so a transistor run moved to a
-# subfolder by a command bench is one edit here.
-STATIC_LOGS = ("run.log", "post.log")
+# The static bench's transistor run prints its inputs and LSB in convert/run.log,
+# and the bench prints the codes in command.log. Entries are paths inside the
+# corner's folder.
+STATIC_LOGS = ("convert/run.log", "command.log")
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]

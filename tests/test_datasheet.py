@@ -200,7 +200,7 @@ def test_every_plot(case, tmp_path):
 
 
 @pytest.mark.parametrize("plot, damaged", [("spectrum", "model/ss_cold/spectrum.csv"), ("seeds", "model/tt/seeds.csv"),
-                                           ("static", "static/tt/post.log"), ("ripple", "ripple/tt_vdd_1.95/command.log")])
+                                           ("static", "static/tt/command.log"), ("ripple", "ripple/tt_vdd_1.95/command.log")])
 def test_missing_input_fails(case, tmp_path, plot, damaged):
     folder, _, _ = case
     (folder / "adc" / "spec" / damaged).unlink()

@@ -212,6 +212,7 @@ def write_signoff_run(folder):
         path = run / "spec" / name / point
         path.mkdir(parents=True, exist_ok=True)
         for filename, text in files.items():
+            (path / filename).parent.mkdir(parents=True, exist_ok=True)
             (path / filename).write_text(text)
 
     extracted = "* The cells of bench\n* cdac, extracted by Magic\n.subckt cdac a b\n.ends\n"
@@ -221,9 +222,10 @@ def write_signoff_run(folder):
         bend = STATIC_BENDS[corner]
         codes = [code + (bend if 2 <= index <= 5 else 0) for index, code in enumerate(STATIC_CODES)]
         bench("static", corner, {
-            "run.log": "".join(f"input_{index} = {centre(code):.9e}\n" for index, code in enumerate(STATIC_CODES, 1))
+            "convert/run.log": "".join(f"input_{index} = {centre(code):.9e}\n"
+                                       for index, code in enumerate(STATIC_CODES, 1))
             + f"lsb_v = {LSB:.9e}\n",
-            "post.log": "".join(f"code_{index} = {code}\n" for index, code in enumerate(codes, 1)),
+            "command.log": "".join(f"code_{index} = {code}\n" for index, code in enumerate(codes, 1)),
             "cells.spice": extracted})
         for vdd in ("1.65", "1.95"):
             step = 1 if corner == "ss_cold" else 0
