@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3) and of the review of the first whole converter (RV-1 to RV-7) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 43e165c), with the C-DAC simulated from its extraction and every other block from its schematic, unless a row names another run.
+The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3) and of the review of the first whole converter (RV-1 to RV-7) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 0a14ce1), with the C-DAC simulated from its extraction and every other block from its schematic, and model figures from the real-number model with its parameters from those simulations, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - DR-1
      - Driving the P array with the code itself raises top_p when a bit is set. At Vdiff = +0.30 V every bit is kept and the code is 1023.
      - breaks the function
-     - One sign chain: a 1 drives dp high, the inverting driver pulls bot_p to vrefn, top_p falls, and a high comparator output means the input is at or above the DAC. The control drives dn = ~dp.
+     - One sign chain: a 1 drives dp high, the inverting driver pulls bot_p to vrefn, top_p falls, and a high comparator output means the input is at or above the DAC. The control drives dn as the complement of dp, from flip-flops of its own.
      - convert bench at every corner with inputs of both signs (-0.90, -0.30, +0.30, +0.90 V); Icarus bench of the control
    * - DR-2
      - The decision at C = 15 is registered on the edge that loads dout. Read from the capture register, a residue of 14.5 LSB gives L = 15 and code 16 B + 14 never appears.
      - breaks the function and the DNL row
      - dout takes L from the capture logic's next state.
-     - logic bench around the ideal model (row logic_bench): residues of 0.5, 13.5, 14.5, 15.5 and -0.5 LSB from 16 B for B = 0, 32 and 63, and a staircase through every code, with no failure; the planted fault capture_late (dout from the capture register) fails it with 69 wrong conversions, among them residue 14.5 at every B and the 64 codes 16 B + 14; the control's own Icarus bench in ``make test``
+     - logic bench around the ideal model (row logic_bench): residues of 0.5, 13.5, 14.5, 15.5 and -0.5 LSB from 16 B for B = 0, 32 and 63, and a staircase through every code, with no failure; the planted fault capture_late (dout from the capture register) fails it with 69 wrong conversions, among them residue 14.5 at every B and the 64 codes 16 B + 14; the control's own Icarus bench in ``make test``; model.dnl_lsb by a transition search over 40 seeds at every corner (0.38, 0.40 and 0.45 LSB at tt, ss_cold and ff_hot), with the control in the loop; pytest cases in which a late capture and a reversed ramp fail the DNL measurement
    * - DR-3
      - At ss_cold a standard PMOS pair leaves its tail no headroom at 1.62 V, and a standard transmission gate nearly stops conducting near 1 V.
      - breaks the comparator row and the function at ss_cold
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - A DNL budget of 0.65 LSB for mismatch at 2.56 sigma fails about one run in five over 40 seeds.
      - breaks the DNL row by chance
      - Unit sized for 0.17% (2.615 um square, 15.3 fF), with the two halves' averaging counted.
-     - ``make mismatch-check`` shows that every unit draws its own mismatch; model.dnl_lsb over 40 seeds is not built yet
+     - ``make mismatch-check`` shows that every unit draws its own mismatch; row dnl, model.dnl_lsb over 40 seeds with each seed's worst and its DNL at the MSB carry (the step into code 512) printed: worst 0.38, 0.40 and 0.45 LSB at tt, ss_cold and ff_hot, and the carry between -0.40 and +0.17 LSB
    * - DR-5
      - Strapping the LSB group costs 4 to 9 fF on the bridge node, and coupling to the top node counts fifteen times, which gives missing codes.
      - breaks the DNL row
      - The drawn array keeps the LSB group and the bridge compact, with the bridge behind a dummy and its bottom plate on the top node. The extraction gives Cp = 6.53 fF with the sampler junction and Cc = 0.398 fF, so abs(Cp - 15 Cc) = 0.56 fF, and the bridge is solved from the extracted units (15.68 fF).
-     - row lsb_group_span of the C-DAC's own configuration on the extracted array (0.9376, 0.9402 and 0.9343 MSB units at tt, ss_cold and ff_hot, within 0.92813 to 0.94688); model.dnl_lsb is not built yet
+     - row lsb_group_span of the C-DAC's own configuration on the extracted array (0.9376, 0.9402 and 0.9343 MSB units at tt, ss_cold and ff_hot, within 0.92813 to 0.94688); row dnl at every corner, the model taking its weights from carries on the extracted array and its bridge (15.68 fF) and coupling (0.398 fF) from the extraction; the planted fault bridge_doubled (the dummy beside the bridge joined to it, 30.97 fF) fails dnl at 1.08 to 1.16 LSB
    * - DR-6
      - One conversion is exactly 13 periods of the 500 kHz dvdd square, so every conversion sees the same phase and a constant shift reads as zero spread.
      - the ripple row cannot fail on dvdd
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - Agreement between two single quantized conversions reads over 1 LSB for two ideal converters with 0.2% different gain.
      - breaks the agreement row by chance
      - Static inputs sit at code centres, compared with model noise off.
-     - static bench at every corner uses code centres of the ideal transfer; the agreement figure needs the model and is not built yet
+     - row model_agreement: the static command bench places its eight inputs at the code centres of the noise-free model at the corner, which takes the converter's own offset from a search on the converter's netlist, and reads 0 LSB at every corner (0 or 1 LSB in the five mismatch samples of static_error_mismatch); pytest cases with two ideal quantizers of 0.2% different gain, where evenly spread inputs read above 1 LSB and code-centred inputs read within 1 LSB (at codes 51 and 972 the 0.2% is 0.92 LSB, so the codes can still differ by one there)
    * - DR-8
      - A comparator at its 0.6 mV row leaves the SNDR row almost no margin.
      - costs margin
      - Design target 0.40 mV for preamp and latch at every corner.
-     - preamp row at every corner (0.24 to 0.36 mV) and project row comparator_noise, preamp and latch together (0.25 to 0.38 mV, estimates); the SNDR run with forced comparator noise needs the model and is not built yet
+     - preamp row at every corner (0.24 to 0.36 mV) and project row comparator_noise, preamp and latch together (0.25 to 0.38 mV, estimates); row sndr at every corner (59.34, 60.40 and 59.32 dB); ``make sndr-noise`` is listed under Runs below
    * - DR-9
      - 14 uW for the preamp alone rules out the 12 uW stretch row.
      - costs margin
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - The model takes no parameter from the sampler, so settling, injection and droop never reach the SNDR figure.
      - the SNDR row can pass a converter that misses it
      - The model bench will simulate the sampler with the C-DAC at the corner and give the model the sampled error against input.
-     - not built yet, listed with the model's rows
+     - the model bench's array deck samples seven inputs from -1.1 to +1.1 V through the sampler with the C-DAC, the preamp and the latch, holds the two ends to the last decision, and fits the held error as a cubic (-1.16 to +1.20 LSB at tt, -2.18 to +2.26 LSB at ff_hot, mostly a gain term); row sndr takes it at every corner
    * - SR-3
      - The ripple bench had matched halves and an input at L = 0, so ripple cancels and mid-ramp errors stay hidden.
      - the ripple row cannot fail on a mismatched pair
@@ -106,17 +106,17 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - The cdac and sampler benches loaded the top plates with an ideal 10 fF and drove smp and smp_b from two aligned sources through buf_1.
      - bit weights and sampled error miss the preamp's bend
      - Both benches carry the preamp biased from vrefp and loaded by the latch, clocked through clkbuf_2, and drive the sampler gates from one net through buf_2 and inv_2, as adc_top does.
-     - cdac and sampler benches at every corner (sampler_settling at most 0.00015 LSB, sampler_droop at most 0.117 LSB, msb_settling at most 9.7 ns)
+     - cdac and sampler benches at every corner (sampler_settling at most 0.00015 LSB, sampler_droop at most 0.117 LSB, msb_settling at most 9.7 ns); the model bench's array deck, which gives the model its weights and sampled error, carries the same load and gate drive, and reads each weight as a carry with the plates near the common mode
    * - RV-6
      - The preamp's .noise (0.36 mV at ff_hot) took the whole 0.40 mV comparator budget, and the latch's integration noise was estimated nowhere.
      - SNDR margin
      - The preamp bench estimates the latch's integration noise from the .noise of its input pair at the integration-phase bias, integrated up to 1/(2T) and referred by the preamp gain. Preamp and latch together stay under 0.40 mV, so no node capacitance was added.
-     - project row comparator_noise at every corner (0.304, 0.252 and 0.380 mV at tt, ss_cold and ff_hot, estimates); the crossings in doc/crossings.md
+     - project row comparator_noise at every corner (0.304, 0.252 and 0.380 mV at tt, ss_cold and ff_hot, estimates), which the model bench takes as the comparator's noise at its corner; the crossings in doc/crossings.md
    * - RV-7
      - Full scale is under 2.4 Vppd and the raw offset spreads about 10 LSB each way, so a -0.5 dBFS tone of the nominal full scale clips in some parts.
      - SNDR of real parts near full scale
      - A command bench searches the comparator's offset over ten seeds and splits it between preamp and latch. The preamp pair is the larger source but is not enlarged, because its gate charge bends the transfer. The datasheet gives the input span that no sample clips, and the SNDR input is to be set inside it.
-     - project rows comparator_offset (ten seeds at tt, -4.7 to +21.2 mV, within 25 mV) and static_error_mismatch (five seeds at tt, at most 0.86 LSB); the model SNDR is not built yet
+     - project rows comparator_offset (ten seeds at tt, -4.7 to +21.2 mV, within 25 mV) and static_error_mismatch (five seeds at tt, at most 0.56 LSB); row sndr with the tone at 0.98 of the full scale less twice the 25 mV bound (2.212, 2.229 and 2.190 Vppd at tt, ss_cold and ff_hot), amplitude and span printed beside it
 
 Runs
 ----
@@ -133,6 +133,9 @@ Findings covered by one-off runs outside CI are recorded here with their result.
    * - DR-6
      - ``make ripple-coupling``: the ripple bench at tt and 1.65 V, nominal and three mismatch samples, on a copy with 50 fF from dvdd to top_p (tests/faults/dvdd_to_top_coupling.patch), extracted C-DAC, commit 43e165c with the one-off targets mended to build the layout in their copies (the commit after it)
      - The locked ripple row fails at 3 LSB (codes 520, 521, 521, 518, 518), and ripple_spread_mismatch fails at 3 LSB in two of three samples (the third reads 1 LSB). On the first cut, with the input at the ideal centre of code 520 and the schematic array, the locked row read 1 LSB and did not fail.
+   * - DR-8
+     - ``make sndr-noise``: the model bench at ff_hot with the comparator noise forced to 0.6 mV rms, extracted C-DAC, commit a267a94 (the model as in 0a14ce1)
+     - 58.16 dB at a tone of 2.190 Vppd, so a comparator at its 0.6 mV row still meets the 58 dB row, with 0.16 dB to spare. With the comparator's own 0.380 mV the same corner reads 59.32 dB.
    * - RV-4
      - ``make duty``: the convert bench at ss_cold with a 40% and a 60% clock duty, each on a copy, extracted C-DAC, same commit
      - Both read codes 115, 380, 644 and 909 (0.33 LSB), the codes of the 50% run in the sign-off, and neither wrote a time point twice. On the first cut the 40% run wrote 115.4 us twice and the post script refused it.

@@ -282,13 +282,20 @@ def worst_text(configuration, name, unit):
     return f"{number_text(found[1])} {unit} at {found[0]}" if found else "not run"
 
 
+def model_worst_text(adc, key, unit):
+    """The model bench's figure of largest magnitude over the corners, with its corner."""
+    found = [(corner, model_figure(adc, corner, key)) for corner in CORNERS]
+    found = [(corner, value) for corner, value in found if value is not None]
+    if not found:
+        return "not run"
+    corner, value = max(found, key=lambda entry: abs(entry[1]))
+    return f"{number_text(value)} {unit} at {corner}"
+
+
 def budget_table(adc, cdac):
-    inl = [(corner, model_figure(adc, corner, "inl_lsb")) for corner in CORNERS]
-    inl = [(corner, value) for corner, value in inl if value is not None]
-    inl_text = "not run"
-    if inl:
-        corner, value = max(inl, key=lambda entry: abs(entry[1]))
-        inl_text = f"{number_text(value)} LSB worst, at {corner}"
+    inl_text = model_worst_text(adc, "inl_lsb", "LSB worst,")
+    ktc_text = model_worst_text(adc, "ktc_noise_mv", "mV rms")
+    held_text = model_worst_text(adc, "sampled_error_lsb_7", "LSB")
 
     span_text_ = "not run"
     if cdac and cdac.entries("lsb_group_span"):
@@ -302,11 +309,11 @@ def budget_table(adc, cdac):
         "| source | budget | from the run | made by |",
         "|---|---|---|---|",
         "| quantization, 1 LSB / sqrt(12) | 0.676 mV rms | | exact |",
-        "| kT/C, 2 kT over the 0.96 pF switched array at 85 C | 0.10 mV rms | | computed |",
+        f"| kT/C, 2 kT over the 0.96 pF switched array at 85 C | 0.10 mV rms | {ktc_text} | model bench, 2 kT over the measured array |",
         f"| comparator, preamp and latch | 0.40 mV rms | {worst_text(adc, 'comparator_noise', 'mV rms')} | schematic, .noise estimate |",
         f"| INL from capacitor mismatch | 0.20 mV rms | {inl_text} | model |",
         f"| bridge sawtooth after compensation | 0.10 mV rms | {span_text_} | extracted C-DAC |",
-        f"| sampler nonlinearity and charge injection | 0.20 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'} | extracted C-DAC, schematic blocks |",
+        f"| sampler nonlinearity and charge injection | 0.20 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'}, held error at +1.1 V {held_text} | extracted C-DAC, schematic blocks |",
         f"| total, against the SNDR | {BUDGET_TOTAL_MV} mV rms, {BUDGET_SNDR_DB} dB | {worst_text(adc, 'sndr', 'dB')} | model |",
         f"| DNL, worst of 40 seeds | 0.90 LSB | {worst_text(adc, 'dnl', 'LSB')} | model |",
     ]

@@ -20,6 +20,7 @@ RIPPLE_SUPPLIES = ("1.65", "1.95")
 STATIC_LIMIT_LSB = 1.5
 DNL_LIMIT_LSB = 0.9
 WIDTH, HEIGHT, DPI = 6.0, 3.4, 100
+SPECTRUM_FLOOR_DB = -140
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 
 
@@ -182,6 +183,10 @@ def spectrum_plot(run, run_name, output):
 
     figure, axis = plt.subplots(figsize=(WIDTH, HEIGHT))
     axis.plot(frequency, power, linewidth=0.6, color="#1f77b4")
+
+    # Scale to the noise floor
+    # The record's mean is removed, so the DC bin lies hundreds of dB down.
+    axis.set_ylim(SPECTRUM_FLOOR_DB, 5)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("power (dBFS)")
     axis.set_title(f"Spectrum at {corner}, the worst corner: SNDR {sndr[corner]:.2f} dB")
