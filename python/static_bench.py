@@ -14,6 +14,7 @@ import command_bench  # noqa: E402
 import model_bench  # noqa: E402
 import model_measure  # noqa: E402
 import ripple_bench  # noqa: E402
+from pwl_text import wrap  # noqa: E402
 
 ROOT = command_bench.ROOT
 STATIC_DECK = ROOT / "benches" / "static.sp"
@@ -61,8 +62,8 @@ def offset_body(levels):
         "vdvdd dvdd_src 0 {dvdd}",
         f"vclk clk_src 0 pulse(0 {{vlogic}} 0 2n 2n {PERIOD_NS // 2 - 2}n {PERIOD_NS}n)",
         "vrst rst_src 0 0",
-        *ripple_bench_wrap("vinp vinp_src 0", points_p),
-        *ripple_bench_wrap("vinn vinn_src 0", points_n),
+        *wrap("vinp vinp_src 0", points_p),
+        *wrap("vinn vinn_src 0", points_n),
         f".tran 1n {end}n 0 1n",
         ".control",
         "set num_threads=1",
@@ -73,11 +74,6 @@ def offset_body(levels):
         "quit",
         ".endc",
     ])
-
-
-def ripple_bench_wrap(name, points):
-    from pwl_text import wrap
-    return wrap(name, points)
 
 
 def decisions(values, count):
@@ -146,7 +142,7 @@ def agreement(transistor_codes, model_codes):
     return int(np.max(np.abs(transistor_codes - model_codes)))
 
 
-def static_body(inputs, folder):
+def static_body(inputs):
     """The static deck's own stimulus with its inputs replaced by the placed ones"""
     lines = []
     for line in STATIC_DECK.read_text().splitlines()[1:]:
@@ -195,7 +191,7 @@ def main():
         convert = folder / "convert"
         command_bench.run_ngspice(convert, "static.sp",
                                   ripple_bench.compose("Whole ADC conversions at the model's code centres",
-                                                       static_body(inputs, folder), header, netlist, {}))
+                                                       static_body(inputs), header, netlist, {}))
         results = adc_post.figures("static", convert)
         transistor_codes = [value for name, value in results if name.startswith("code_")]
         agree = agreement(transistor_codes, model_codes)

@@ -111,7 +111,7 @@ def test_decisions_refuse_a_missing_one():
 
 
 def test_static_body_places_inputs():
-    body = static.static_body([0.001 * index for index in range(1, 9)], None)
+    body = static.static_body([0.001 * index for index in range(1, 9)])
     assert ".param vd3=3.000000000e-03" in body
     assert "(51-512+0.5)" not in body
     assert ".include" not in body

@@ -117,7 +117,7 @@ Other targets are:
 
 ## Tools
 
-You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Magic, KLayout and Netgen for the C-DAC's DRC, LVS and extraction, OpenROAD and Yosys for the control's flow, python3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`.
+You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Magic, KLayout and Netgen for the C-DAC's DRC, LVS and extraction, OpenROAD, Yosys and the stock OpenROAD flow scripts under `$FLOW_HOME` for the control's flow, python3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`.
 
 `signoff` is the sign-off command that judges every row of the specification and every check of a configuration. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in the pending list (signoff/pending) with its reason, and CI prints that list.
 
