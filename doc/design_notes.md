@@ -146,3 +146,9 @@ Icarus 13 compared a `string` in a `case` statement against literals of another 
 
 ### The static bench's offset
 In a mismatch sample the comparator offset search of python/comparator_offset.py draws other parts than the converter, because its netlist holds other devices. The static bench therefore finds the offset on the converter's own netlist. It holds the control in reset, clocks the latch at 5 MHz and steps the input in two staircases of 25 levels (4 mV, then 0.33 mV). Only sources change between this deck and the conversion deck, so the draws are the same. The first fine staircase ran between the two coarse levels around the flip, and at ff_hot the latch repeated its decision at the lower end, so no flip was found and the run gave no value. The fine staircase now starts and ends half a coarse step outside them.
+
+## Sign-off run time
+
+### Faults ran in two rounds
+With the model, logic and flow benches added, `.ci/run` took 29.3 minutes on 8 cores on commit 0a14ce1 and 31.2 minutes on c43f4b8, against the 30 minutes that CI aims at. The faults took 481 and 581 s of it. signoff gives each planted fault an even share of its cores, 2 of 8 with three faults, so the swapped-input fault ran the comparator bench (about 5 minutes a corner) in two rounds. `.ci/run` now rounds the cores up to a multiple of three (9 on 8 cores), so each fault runs its three corners at once.
+
