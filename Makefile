@@ -4,12 +4,26 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic capture-late flow signoff pending clean
+.PHONY: all build rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic capture-late flow signoff pending clean
 
-all: rtl generated layout
+all: build generated
+
+# What the configurations simulate: the compiled control and the drawn array
+build: rtl layout
 
 # Compile the control for d_cosim
+# ngspice lower-cases the sim_args of a d_cosim model, so a checkout path with a
+# capital letter would name a missing file and hang or kill the control. The
+# compiled control is therefore copied to a lower-case folder named after a hash
+# of this checkout's path, and the include written here names that copy.
+STAGE := /tmp/ocarina-slope-$(shell printf '%s' "$(CURDIR)" | sha1sum | cut -c1-16)
+
 rtl: build/rtl/adc_ctrl.vvp
+	mkdir -p $(STAGE)
+	cp build/rtl/adc_ctrl.vvp $(STAGE)/adc_ctrl.vvp
+	printf '%s\n' '* d_cosim model of the control, written by make rtl' \
+	  '.model adc_ctrl d_cosim simulation="ivlng" sim_args=["$(STAGE)/adc_ctrl.vvp"]' \
+	  > build/rtl/adc_ctrl_cosim.spice
 
 build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
@@ -25,45 +39,45 @@ layout-plot: layout
 
 # Sweep the kit's devices into gm/ID tables
 gmid:
-	$(PYTHON) python/gmid_tables.py --corner $(CORNER)
+	$(PYTHON) sizing/gmid_tables.py --corner $(CORNER)
 
 # Type out the generated files again and check them against the committed ones
 GENERATED := spice/cdac.spice benches/sampler.sp benches/cdac.sp tests/cases
 
 generated:
-	$(PYTHON) python/cdac_netlist.py
-	$(PYTHON) python/sampler_bench.py
-	$(PYTHON) python/cdac_bench_code.py
+	$(PYTHON) spice/cdac_netlist.py
+	$(PYTHON) benches/sampler_bench.py
+	$(PYTHON) benches/cdac_bench_code.py
 	$(PYTHON) tests/cases/make_cases.py
 	git diff --exit-code $(GENERATED)
 
 # Show that every MIM unit draws its own mismatch
 mismatch-check:
-	$(PYTHON) python/cdac_netlist.py --check-mismatch
+	$(PYTHON) spice/cdac_netlist.py --check-mismatch
 
 # Print the block sizes from the gm/ID tables
 sizing: gmid
-	$(PYTHON) python/size_preamp.py
-	$(PYTHON) python/size_latch.py
-	$(PYTHON) python/size_sampler.py
-	$(PYTHON) python/size_cdac.py
-	$(PYTHON) python/size_cdac_drv.py
+	$(PYTHON) sizing/size_preamp.py
+	$(PYTHON) sizing/size_latch.py
+	$(PYTHON) sizing/size_sampler.py
+	$(PYTHON) sizing/size_cdac.py
+	$(PYTHON) sizing/size_cdac_drv.py
 
 # Unit tests: measurement code and the control's Icarus bench
 test:
 	$(PYTHON) -m pytest -v tests
 
 # One whole-ADC conversion bench at one corner
-convert: rtl
+convert: build
 	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
 
 # Any bench at one corner, e.g. make bench BENCH=comparator CORNER=ss_cold
-bench: rtl
+bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Control around the ideal model in Icarus, with the reset test
 logic:
-	$(PYTHON) python/logic_bench.py
+	$(PYTHON) benches/logic_bench.py
 
 # One-off: the logic bench on a copy with the late capture must fail
 capture-late:
@@ -79,7 +93,7 @@ flow:
 	bash flow/run_flow.sh
 
 # Whole sign-off, every bench at every corner
-signoff: rtl generated
+signoff: build generated
 	signoff run $(CONFIG)
 
 # One-off: the ripple bench on a copy with 50 fF from dvdd to top_p must fail
@@ -113,7 +127,7 @@ duty-%:
 CROSSINGS := ss_cold_passives_low ff_hot_low_supply ss_hot ff_cold
 CROSSING_BENCHES := comparator preamp sampler cdac convert
 
-crossings: rtl
+crossings: build
 	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \
@@ -128,7 +142,7 @@ crossings: rtl
 
 # One-off: the model's SNDR at ff_hot with the comparator noise forced to 0.6 mV rms
 # Only this target sets the variable, so the model bench of CI takes the preamp bench's noise.
-sndr-noise: rtl layout
+sndr-noise: build
 	mkdir -p build/sndr_noise
 	MODEL_FORCE_COMPARATOR_NOISE_MV=0.6 signoff sim $(CONFIG) model --corner ff_hot \
 	  --out build/sndr_noise/run > build/sndr_noise/model.log 2>&1; \

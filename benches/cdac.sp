@@ -22,7 +22,7 @@ rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
 * sampling net and DAC code, one toggle per bit, then two full ramps
-* Typed out by python/cdac_bench_code.py: edit the script and rerun it.
+* Typed out by benches/cdac_bench_code.py: edit the script and rerun it.
 vsmp smp_src 0 pwl(
 + 0 {dvdd} 4.0000u {dvdd} 4.0010u 0 10.5000u 0 10.5010u {dvdd} 14.5000u {dvdd} 14.5010u 0
 + 20.0000u 0 20.0010u {dvdd} 24.0000u {dvdd} 24.0010u 0)

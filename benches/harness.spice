@@ -7,6 +7,14 @@ vclk clk_src 0 pulse(0 {vlogic} 0 2n 2n 498n 1u)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 1.3u 0 1.302u {vlogic})
 rrst rst_src rst_n 1k
+
+* Ramp select, held for the whole run
+* 0 is the specified 4-bit ramp; a row's at = {rsel = N} sets another.
+.param rsel=0
+vrsel1 rsel1_src 0 {vlogic*floor(rsel/2)}
+rrsel1 rsel1_src rsel1 1k
+vrsel0 rsel0_src 0 {vlogic*(rsel-2*floor(rsel/2))}
+rrsel0 rsel0_src rsel0 1k
 vvrefp vrefp_src 0 1.2
 rvrefp vrefp_src vrefp 10
 vvrefn vrefn_src 0 0
@@ -31,6 +39,6 @@ cout1 dout1 0 20f
 cout0 dout0 0 20f
 cdone done 0 20f
 
-xdut vinp vinn vrefp vrefn clk rst_n
+xdut vinp vinn vrefp vrefn clk rst_n rsel1 rsel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
 + avdd 0 dvdd 0 adc_top vlogic={vlogic}

@@ -9,7 +9,7 @@ Sampler settling and droop
 .include ../spice/latch.spice
 .param vdd=1.8 dvdd=1.8
 
-* Typed out by python/sampler_bench.py: edit the script and rerun it.
+* Typed out by benches/sampler_bench.py: edit the script and rerun it.
 
 * supplies and reference rails
 vavdd avdd 0 {vdd}

@@ -245,6 +245,7 @@ endmodule
 module adc_model (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic [1:0] rsel,
   input  real        vinp,
   input  real        vinn,
   output logic [9:0] dout,
@@ -255,6 +256,6 @@ module adc_model (
   logic [9:0] dp, dn;
 
   adc_analog analog (.clk, .smp, .dp, .dn, .vinp, .vinn, .comp);
-  adc_ctrl   ctrl   (.clk, .rst_n, .comp, .smp, .dp, .dn, .dout, .done);
+  adc_ctrl   ctrl   (.clk, .rst_n, .comp, .rsel, .smp, .dp, .dn, .dout, .done);
 
 endmodule

@@ -15,7 +15,9 @@ module model_bench;
   logic [9:0] dout;
   logic       done;
 
-  adc_model dut (.clk, .rst_n, .vinp, .vinn, .dout, .done);
+  logic [1:0] rsel = 2'b00;
+
+  adc_model dut (.clk, .rst_n, .rsel, .vinp, .vinn, .dout, .done);
 
   always #(PERIOD / 2) clk = ~clk;
 

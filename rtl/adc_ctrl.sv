@@ -5,6 +5,7 @@ module adc_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       comp,
+  input  logic [1:0] rsel,
   output logic       smp,
   output logic [9:0] dp,
   output logic [9:0] dn,
@@ -12,16 +13,12 @@ module adc_ctrl (
   output logic       done
 );
 
-  // Split between SAR and ramp
-  // Keep this split in one place, because a shorter ramp moves bits to the SAR.
   localparam int CODE_BITS     = 10;
-  localparam int RAMP_BITS     = 4;
-  localparam int SAR_BITS      = CODE_BITS - RAMP_BITS;
+  localparam int COUNT_BITS    = 4;
   localparam int SAMPLE_CLOCKS = 4;
   localparam int TIMER_BITS    = $clog2(SAMPLE_CLOCKS);
 
-  localparam logic [SAR_BITS-1:0]   SAR_RESET  = {1'b1, {(SAR_BITS-1){1'b0}}};
-  localparam logic [RAMP_BITS-1:0]  RAMP_FULL  = {RAMP_BITS{1'b1}};
+  localparam logic [CODE_BITS-1:0]  RESET_CODE = {1'b1, {(CODE_BITS-1){1'b0}}};
   localparam logic [TIMER_BITS-1:0] TIMER_LAST = TIMER_BITS'(SAMPLE_CLOCKS - 1);
 
   typedef enum logic [1:0] {
@@ -30,20 +27,35 @@ module adc_ctrl (
     RAMP   = 2'd2
   } phase_t;
 
-  phase_t                phase;
-  logic [TIMER_BITS-1:0] timer;
-  logic [SAR_BITS-1:0]   sar;
-  logic [SAR_BITS-1:0]   trial;
-  logic [RAMP_BITS-1:0]  count;
-  logic                  found;
-  logic [RAMP_BITS-1:0]  capture;
+  // Ramp lengths of the select
+  // 00 and 11 give the 4-bit ramp, 01 the 3-bit and 10 the 2-bit one. The
+  // mask marks the code bits that the counter drives; the SAR resolves the rest.
+  function automatic logic [COUNT_BITS-1:0] ramp_mask_of(input logic [1:0] select);
+    case (select)
+      2'b01:   return 4'b0111;
+      2'b10:   return 4'b0011;
+      default: return 4'b1111;
+    endcase
+  endfunction
 
-  logic                  found_next;
-  logic [RAMP_BITS-1:0]  capture_next;
-  logic [RAMP_BITS-1:0]  lsb_next;
-  logic                  ramp_done;
-  logic [SAR_BITS-1:0]   sar_next;
-  logic [RAMP_BITS-1:0]  count_next;
+  phase_t                  phase;
+  logic [TIMER_BITS-1:0]   timer;
+  logic [CODE_BITS-1:0]    code;
+  logic [CODE_BITS-1:0]    trial;
+  logic [COUNT_BITS-1:0]   count;
+  logic [COUNT_BITS-1:0]   ramp_mask;
+  logic                    found;
+  logic [COUNT_BITS-1:0]   capture;
+
+  logic                    found_next;
+  logic [COUNT_BITS-1:0]   capture_next;
+  logic [COUNT_BITS-1:0]   lsb_next;
+  logic                    ramp_done;
+  logic                    last_trial;
+  logic [CODE_BITS-1:0]    code_next;
+  logic [CODE_BITS-COUNT_BITS-1:0] code_high;
+  logic [COUNT_BITS-1:0]   code_low;
+  logic [COUNT_BITS-1:0]   count_next;
 
   // Synchronise reset release
   logic [1:0] reset_sync;
@@ -55,6 +67,23 @@ module adc_ctrl (
   end
 
   assign reset_n = reset_sync[1];
+
+  // Synchronise the ramp select
+  // rsel comes from another clock domain, so it passes two flip-flops and is
+  // taken only on the edge that starts a sample phase. The conversion that runs
+  // keeps its length, and the first conversion after reset uses the 4-bit ramp.
+  logic [1:0] rsel_meta;
+  logic [1:0] rsel_sync;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      rsel_meta <= 2'b00;
+      rsel_sync <= 2'b00;
+    end else begin
+      rsel_meta <= rsel;
+      rsel_sync <= rsel_meta;
+    end
+  end
 
   // Form capture next state
   // comp feeds the SAR and capture logic without a synchroniser, because the SR
@@ -73,25 +102,35 @@ module adc_ctrl (
   // so the capture register itself is one clock too old there.
   always_comb begin
     if (!found_next)
-      lsb_next = RAMP_FULL;
+      lsb_next = ramp_mask;
     else if (capture_next == '0)
       lsb_next = '0;
     else
       lsb_next = capture_next - 1'b1;
   end
 
-  assign ramp_done = &count;
+  assign ramp_done  = &(count | ~ramp_mask);
+  assign code_high  = code[CODE_BITS-1:COUNT_BITS];
+  assign code_low   = code[COUNT_BITS-1:0];
+  assign last_trial = trial[COUNT_BITS:0] == {1'b0, ramp_mask} + 1'b1;
 
   // Form the DAC code's next state
-  // Keep or clear the bit under test, then set the next one.
+  // Keep or clear the bit under test, then set the next one. The counter steps
+  // only the active low bits. The code that ends a ramp is held through the
+  // first sample clock, and the DAC returns to its reset code only once the
+  // sampler holds the top plates, so the step cannot kick a floating plate.
   always_comb begin
-    sar_next   = sar;
+    code_next  = code;
     count_next = count;
     case (phase)
-      SEARCH: sar_next = (sar & ~trial) | (comp ? trial : '0) | (trial >> 1);
+      SAMPLE: code_next = RESET_CODE;
+      SEARCH: code_next = (code & ~trial) | (comp ? trial : '0) | (last_trial ? '0 : trial >> 1);
       RAMP: begin
-        count_next = count + 1'b1;
-        if (ramp_done) sar_next = SAR_RESET;
+        count_next = (count + 1'b1) & ramp_mask;
+        if (ramp_done)
+          count_next = '0;
+        else
+          code_next = {code_high, (code_low & ~ramp_mask) | count_next};
       end
       default: ;
     endcase
@@ -100,21 +139,22 @@ module adc_ctrl (
   // Step the sequence
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      phase   <= SAMPLE;
-      smp     <= 1'b1;
-      timer   <= '0;
-      sar     <= SAR_RESET;
-      trial   <= SAR_RESET;
-      count   <= '0;
-      dn      <= ~{SAR_RESET, {RAMP_BITS{1'b0}}};
-      found   <= 1'b0;
-      capture <= '0;
-      dout    <= '0;
-      done    <= 1'b0;
+      phase     <= SAMPLE;
+      smp       <= 1'b1;
+      timer     <= '0;
+      code      <= RESET_CODE;
+      trial     <= RESET_CODE;
+      count     <= '0;
+      ramp_mask <= ramp_mask_of(2'b00);
+      dn        <= ~RESET_CODE;
+      found     <= 1'b0;
+      capture   <= '0;
+      dout      <= '0;
+      done      <= 1'b0;
     end else begin
-      sar   <= sar_next;
+      code  <= code_next;
       count <= count_next;
-      dn    <= ~{sar_next, count_next};
+      dn    <= ~code_next;
       done  <= 1'b0;
       case (phase)
         SAMPLE: begin
@@ -127,21 +167,22 @@ module adc_ctrl (
 
         SEARCH: begin
           trial <= trial >> 1;
-          if (trial[0]) phase <= RAMP;
+          if (last_trial) phase <= RAMP;
         end
 
         RAMP: begin
           found   <= found_next;
           capture <= capture_next;
           if (ramp_done) begin
-            dout    <= {sar, lsb_next};
-            done    <= 1'b1;
-            phase   <= SAMPLE;
-            smp     <= 1'b1;
-            timer   <= '0;
-            trial   <= SAR_RESET;
-            found   <= 1'b0;
-            capture <= '0;
+            dout      <= {code_high, (code_low & ~ramp_mask) | lsb_next};
+            done      <= 1'b1;
+            phase     <= SAMPLE;
+            smp       <= 1'b1;
+            timer     <= '0;
+            trial     <= RESET_CODE;
+            ramp_mask <= ramp_mask_of(rsel_sync);
+            found     <= 1'b0;
+            capture   <= '0;
           end
         end
 
@@ -154,9 +195,9 @@ module adc_ctrl (
   end
 
   // Drive the DAC
-  // smp and dn are flip-flops loaded with their next state above, and dp is the
-  // SAR and count registers themselves. None is decoded or inverted after a
-  // flip-flop, so no skew between register bits can glitch the sampler or a plate.
-  assign dp = {sar, count};
+  // smp, dp and dn are flip-flops loaded with their next state above. None is
+  // decoded or inverted after a flip-flop, so no skew between register bits can
+  // glitch the sampler or a plate.
+  assign dp = code;
 
 endmodule

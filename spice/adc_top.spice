@@ -2,20 +2,24 @@
 
 .include cdac_route.spice
 
-.subckt adc_top vinp vinn vrefp vrefn clk rst_n
+* Compiled control for d_cosim, written by make rtl
+* ngspice lower-cases the strings of a .model card, so the include names a copy
+* of the compiled control under a lower-case path unique to the checkout.
+.include ../build/rtl/adc_ctrl_cosim.spice
+
+.subckt adc_top vinp vinn vrefp vrefn clk rst_n rsel1 rsel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
 + avdd avss dvdd dvss params: vlogic=1.8
 
 * Control in Icarus
 * Thresholds sit at half the DC logic supply, so dvdd ripple does not move them.
-aclkin [clk rst_n comp] [d_clk d_rst_n d_comp] to_logic
+aclkin [clk rst_n comp rsel1 rsel0] [d_clk d_rst_n d_comp d_rsel1 d_rsel0] to_logic
 .model to_logic adc_bridge in_low={0.5*vlogic} in_high={0.5*vlogic}
 
-actrl [d_clk d_rst_n d_comp]
+actrl [d_clk d_rst_n d_comp d_rsel1 d_rsel0]
 + [d_smp d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 +  d_out9 d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0 d_done] adc_ctrl
-.model adc_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"]
 
 adrive [d_smp d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0

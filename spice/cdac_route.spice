@@ -2,7 +2,7 @@
 
 * Estimated until the level above is drawn: 40 um of met4 from each top plate to the
 * sampler and preamp at 0.06 fF/um, and 3 fF from each bottom plate to its driver
-* (python/size_cdac.py). The array's own wiring comes from its extraction.
+* (sizing/size_cdac.py). The array's own wiring comes from its extraction.
 .subckt cdac_route top_p top_n bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 avss
 
 * top plates

@@ -31,6 +31,7 @@ module tb_adc_ctrl;
     .clk  (clk),
     .rst_n(rst_n),
     .comp (comp),
+    .rsel (2'b00),
     .smp  (smp),
     .dp   (dp),
     .dn   (dn),
@@ -53,6 +54,7 @@ module tb_adc_ctrl;
   int   smp_clocks = 0;
   bit   armed      = 1'b0;
   logic done_last  = 1'b0;
+  logic smp_last   = 1'b0;
   logic [9:0] dout_last = '0;
 
   task automatic timing_error(input string what);
@@ -71,7 +73,10 @@ module tb_adc_ctrl;
     end else begin
       if ($isunknown({smp, dp, dn, dout, done})) timing_error("unknown output");
       if (dn !== ~dp) timing_error("dn is not the complement of dp");
-      if (smp === 1'b1 && dp !== RESET_CODE) timing_error("dp is not the reset code while sampling");
+      // The last code is held for the first sample clock, so the plates are
+      // held by the sampler when the DAC returns to its reset code
+      if (smp === 1'b1 && smp_last === 1'b1 && dp !== RESET_CODE)
+        timing_error("dp is not the reset code after the first sample clock");
 
       clocks++;
       if (done === 1'b1 && done_last !== 1'b1) begin
@@ -94,6 +99,7 @@ module tb_adc_ctrl;
       done_last = done;
       dout_last = dout;
     end
+    smp_last = smp;
   end
 
   // Check that smp moves only on a rising clk edge

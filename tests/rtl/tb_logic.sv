@@ -17,7 +17,9 @@ module tb_logic;
   logic [9:0] dout;
   logic       done;
 
-  adc_model dut (.clk, .rst_n, .vinp, .vinn, .dout, .done);
+  logic [1:0] rsel = 2'b00;
+
+  adc_model dut (.clk, .rst_n, .rsel, .vinp, .vinn, .dout, .done);
 
   always #(PERIOD / 2.0) clk = ~clk;
 

@@ -5,7 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+for folder in ("benches", "python", "sizing", "layout"):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / folder))
 
 from pwl_text import wrap  # noqa: E402
 
@@ -83,7 +84,7 @@ def main():
     if START not in lines or END not in lines:
         sys.exit(f"{DECK} lacks the lines '{START}' and '{END}'")
     first, last = lines.index(START) + 1, lines.index(END)
-    wanted = ["* Typed out by python/cdac_bench_code.py: edit the script and rerun it."] + block() + [""]
+    wanted = ["* Typed out by benches/cdac_bench_code.py: edit the script and rerun it."] + block() + [""]
     DECK.write_text("\n".join(lines[:first] + wanted + lines[last:]))
     print(f"wrote the sampling and code sources of {DECK}")
 

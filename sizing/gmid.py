@@ -16,7 +16,7 @@ class Table:
     def __init__(self, path):
         if not os.path.exists(path):
             raise FileNotFoundError(
-                f"{path} is missing; run python3 python/gmid_tables.py --corner CORNER first")
+                f"{path} is missing; run python3 sizing/gmid_tables.py --corner CORNER first")
         with open(path) as handle:
             rows = list(csv.DictReader(handle))
         if not rows:

@@ -33,7 +33,7 @@ BOTTOM_ROUTE_FF = 3.0
 # Drawn array, P half, from Magic's capacitance extraction of build/gds/cdac.gds with the
 # bridge below (the N half is its mirror image and extracts the same):
 #   make layout && signoff extract signoff/cdac.toml cdac
-#   python3 python/size_cdac.py --extracted build/extracted/cdac.spice
+#   python3 sizing/size_cdac.py --extracted build/extracted/cdac.spice
 EXTRACTED = {
     "lsb_ff": 6.042,
     "coupling_ff": 0.398,

@@ -4,7 +4,8 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+for folder in ("benches", "python", "sizing", "layout"):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / folder))
 
 import adc_measure  # noqa: E402
 import adc_post  # noqa: E402

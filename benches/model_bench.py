@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+for folder in ("benches", "python", "sizing", "layout"):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / folder))
 
 import adc_measure  # noqa: E402
 import adc_post  # noqa: E402

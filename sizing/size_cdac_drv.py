@@ -50,7 +50,7 @@ def table_path(device, corner):
     path = os.path.join(TABLE_DIR, f"{device}_{corner}.csv")
     if not os.path.exists(path):
         print(f"making {path}", flush=True)
-        subprocess.run([sys.executable, os.path.join(ROOT, "python", "gmid_tables.py"),
+        subprocess.run([sys.executable, os.path.join(ROOT, "sizing", "gmid_tables.py"),
                         "--corner", corner, "--device", device, "--out", TABLE_DIR],
                        check=True, cwd=ROOT)
     return path

@@ -5,7 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+for folder in ("benches", "python", "sizing", "layout"):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / folder))
 
 from pwl_text import wrap as wrap_lines  # noqa: E402
 
@@ -101,7 +102,7 @@ def deck():
 .include ../spice/latch.spice
 .param vdd=1.8 dvdd=1.8
 
-* Typed out by python/sampler_bench.py: edit the script and rerun it.
+* Typed out by benches/sampler_bench.py: edit the script and rerun it.
 
 * supplies and reference rails
 vavdd avdd 0 {{vdd}}

@@ -125,13 +125,14 @@ You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `python/cdac_netlist.py`, the estimated wiring around the array (`cdac_route.spice`), and the top level |
+| spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `spice/cdac_netlist.py`, the estimated wiring around the array (`cdac_route.spice`), and the top level |
 | layout/ | the gdstk script that draws the C-DAC array |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
 | model/ | the real-number model of the converter, `adc_model.sv` |
 | flow/ | the control's OpenROAD flow |
-| benches/ | ngspice decks and command testbenches of the whole converter and of each block, and the crossing corners (crossings.toml); sampler.sp and the code sources of cdac.sp are typed out by `python/sampler_bench.py` and `python/cdac_bench_code.py` |
-| python/ | gm/ID tables, sizing scripts, the C-DAC generator, the measurement code, and the datasheet's plots (`plot_datasheet.py`, `plot_layout.py`) and tables (`datasheet_tables.py`) |
+| benches/ | ngspice decks of the whole converter and of each block, the command testbenches that compose their own decks (static, ripple, model, comparator offset, logic), and the crossing corners (crossings.toml); sampler.sp and the code sources of cdac.sp are typed out by `benches/sampler_bench.py` and `benches/cdac_bench_code.py` |
+| sizing/ | the gm/ID tables and each block's sizing script |
+| python/ | the measurement code, the flow's report reader, and the datasheet's plots (`plot_datasheet.py`, `plot_layout.py`) and tables (`datasheet_tables.py`) |
 | tests/ | pytest cases, the control's Icarus testbench, test inputs in tests/cases (typed out by `tests/cases/make_cases.py`) and planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the converter (adc.toml) and the drawn C-DAC (cdac.toml), the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the design review table, the design notes and the record of the crossing runs |

@@ -178,7 +178,7 @@ The decision time is measured from the plate step. Each of 27 channels (0.55, 0.
 
 The held-node rows (top_p, top_n, lsb_p and lsb_n, lowest and highest) bound each top plate and each bridge node over four conversions and a warm-up, switching transients included. The lower bound is 0.2 V below the grounded gate of the sampler nfet that holds the node, and the upper bound is 0.2 V above the gate and well of its pfet at the lowest supply.
 
-The comparator offset is the differential input at which the decision of preamp, latch and kit buffer flips, with the top plates behind the array's capacitance. The offset search (`python/comparator_offset.py`) finds it by bisection inside one ngspice run, so each run keeps the mismatch of its sample, and splits it into the preamp's own input offset and the latch's share. A mismatch seed does not name the same part in two testbenches, so only the spread over the samples can be compared between them.
+The comparator offset is the differential input at which the decision of preamp, latch and kit buffer flips, with the top plates behind the array's capacitance. The offset search (`benches/comparator_offset.py`) finds it by bisection inside one ngspice run, so each run keeps the mismatch of its sample, and splits it into the preamp's own input offset and the latch's share. A mismatch seed does not name the same part in two testbenches, so only the spread over the samples can be compared between them.
 
 Analog power is avdd times its current plus vrefp times its current, averaged over three whole conversions after a warm-up, at tt, 1.8 V and an input at the centre of code 640. dvdd power covers the kit buffers only, because the control is simulated in Icarus.
 

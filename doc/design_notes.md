@@ -44,7 +44,7 @@ A capture one clock late moves every code by at most one LSB, which endpoint cor
 
 ## Drawn C-DAC
 
-Figures in this part come from Magic's capacitance extraction of the drawn array (`signoff extract signoff/cdac.toml cdac`, read by `python3 python/size_cdac.py --extracted build/extracted/cdac.spice`) or, where a bit weight or span is quoted, from `signoff sim signoff/cdac.toml cdac --corner CORNER` on the extracted array.
+Figures in this part come from Magic's capacitance extraction of the drawn array (`signoff extract signoff/cdac.toml cdac`, read by `python3 sizing/size_cdac.py --extracted build/extracted/cdac.spice`) or, where a bit weight or span is quoted, from `signoff sim signoff/cdac.toml cdac --corner CORNER` on the extracted array.
 
 ### Ideal wire loads refused by LVS
 The first LVS run refused the schematic because it still held the wire estimates as ideal capacitors (CWPTOP and 27 more). The generator now types out the MIMs alone, and the estimates of the wiring outside the array moved to spice/adc_top.spice.
@@ -65,7 +65,7 @@ Moving the bridge's tie away from its top plate lowered Cc from 0.37 to 0.33 fF,
 With the bridge inside the 4 x 4 LSB group, its met3 bottom plate faced three LSB bottom plates across 1.2 um, and the extraction gave 0.49 fF straight from the bit-2 and bit-3 bottom plates to the top node. That is half an LSB added to two LSB bits, which no bridge size can take back. The bridge now sits beside the group, behind a dummy, and the direct coupling is 0.13 fF.
 
 ### The plain bridge formula misses the span
-Cu + (Cp - 15 Cc)/15 assumes bare units, while Magic puts the coupling above on every unit. On the drawing with 0.66 fF on an average LSB unit and 0.50 fF on the bit-4 unit, the span formula of python/size_cdac.py gave 0.921 bit-4 units for the plain bridge (15.42 fF), below the 0.92813 of the row. This figure is computed, not simulated. The bridge is therefore solved from the span formula with the extracted units (now 15.68 fF, W 2.685 um), and the cdac bench on the extracted array gives 0.9376 at tt, 0.9401 at ss_cold and 0.9343 at ff_hot.
+Cu + (Cp - 15 Cc)/15 assumes bare units, while Magic puts the coupling above on every unit. On the drawing with 0.66 fF on an average LSB unit and 0.50 fF on the bit-4 unit, the span formula of sizing/size_cdac.py gave 0.921 bit-4 units for the plain bridge (15.42 fF), below the 0.92813 of the row. This figure is computed, not simulated. The bridge is therefore solved from the span formula with the extracted units (now 15.68 fF, W 2.685 um), and the cdac bench on the extracted array gives 0.9376 at tt, 0.9401 at ss_cold and 0.9343 at ff_hot.
 
 ## Repairs to the first cut
 
@@ -89,7 +89,7 @@ The first fix lengthened each nfet (L 0.85 to 2) until its edge matched the pfet
 The cdac and sampler benches loaded each top plate with 10 fF in place of the preamp, whose gate charge bends the transfer, and drove smp and smp_b from two aligned sources through buf_1, where adc_top drives them from one net through buf_2 and inv_2. Both benches now carry the preamp biased from vrefp and loaded by the latch, whose clock comes through clkbuf_2, and drive the sampler gates as adc_top does. The latch clock of the cdac bench rises 20 ns before each code step and falls just after the step's measure, so each weight is read in the reset phase, where the converter senses the plates. With the balanced drivers, the rows read 6.5, 8.9 and 4.1 ns of MSB settling, 0.0003 LSB of sampler settling at worst, and 0.0037, 0.0015 and 0.125 LSB of droop, at tt, ss_cold and ff_hot. The LSB group spans 0.9374 MSB units at tt (0.9375 ideal).
 
 ### Bench edits lost to the bench writer
-The sampling drive and the latch clock were first added to the cdac bench between the lines that `python/cdac_bench_code.py` types out, so the writer removed them. The sampler gates were left floating, ngspice reported a singular matrix at smp_b, and msb_settling read 171 ns at tt. They now sit after the code buffers, outside the typed-out block.
+The sampling drive and the latch clock were first added to the cdac bench between the lines that `benches/cdac_bench_code.py` types out, so the writer removed them. The sampler gates were left floating, ngspice reported a singular matrix at smp_b, and msb_settling read 171 ns at tt. They now sit after the code buffers, outside the typed-out block.
 
 ### A comparison read as a file name
 In ngspice's `let`, `<` and `>` are taken as redirections, so every comparator channel first read as wrong. The bench uses `lt` and `gt`.
@@ -145,7 +145,7 @@ That fault showed a second failure. The model bench took the bridge from the sch
 Icarus 13 compared a `string` in a `case` statement against literals of another width and stopped with an operand width error at run time. The model looks its parameter names up with `==` in a loop.
 
 ### The static bench's offset
-In a mismatch sample the comparator offset search of python/comparator_offset.py draws other parts than the converter, because its netlist holds other devices. The static bench therefore finds the offset on the converter's own netlist. It holds the control in reset, clocks the latch at 5 MHz and steps the input in two staircases of 25 levels (4 mV, then 0.33 mV). Only sources change between this deck and the conversion deck, so the draws are the same. The first fine staircase ran between the two coarse levels around the flip, and at ff_hot the latch repeated its decision at the lower end, so no flip was found and the run gave no value. The fine staircase now starts and ends half a coarse step outside them.
+In a mismatch sample the comparator offset search of benches/comparator_offset.py draws other parts than the converter, because its netlist holds other devices. The static bench therefore finds the offset on the converter's own netlist. It holds the control in reset, clocks the latch at 5 MHz and steps the input in two staircases of 25 levels (4 mV, then 0.33 mV). Only sources change between this deck and the conversion deck, so the draws are the same. The first fine staircase ran between the two coarse levels around the flip, and at ff_hot the latch repeated its decision at the lower end, so no flip was found and the run gave no value. The fine staircase now starts and ends half a coarse step outside them.
 
 ## Sign-off run time
 

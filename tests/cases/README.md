@@ -6,4 +6,4 @@ The run folders here (run.log and codes.txt) are typed out by `make_cases.py` be
 
 The files in `flow/` are not generated. They are short excerpts of what the control's flow leaves (the timing log of `flow/report_timing.tcl`, the detailed routing log and gate-level netlists), typed in with known answers for `python/flow_report.py`, together with a garbled and an incomplete copy of each.
 
-The files in `logic/` are typed in the same way: what the logic bench prints, for `python/logic_bench.py`, with a missing, a garbled and a repeated figure line, and a source that does not compile.
+The files in `logic/` are typed in the same way: what the logic bench prints, for `benches/logic_bench.py`, with a missing, a garbled and a repeated figure line, and a source that does not compile.
