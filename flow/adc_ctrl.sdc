@@ -19,6 +19,13 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports comp]
 # relation to clk.
 set_false_path -from [get_ports rst_n]
 
+# Ramp select
+# The pins come from another clock domain and pass a two-flop synchroniser, and
+# the control takes them only once a third flip-flop agrees, so rsel has no
+# timing relation to clk. The flow report checks that the first synchroniser
+# flip-flop is the only load of each pin.
+set_false_path -from [get_ports {rsel[*]}]
+
 # Sampler gate and C-DAC code
 # The bottom plates must settle within 50 ns of the rising edge (the architecture,
 # section Budgets), and the kit buffer and driver take up to 10 ns of it, so the
@@ -34,4 +41,4 @@ set_output_delay -clock clk -min 0.0 [get_ports {dout[*] done}]
 
 # Load each pin with a kit buffer and its wire
 set_load 0.01 [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {comp rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {comp rst_n rsel[*]}]

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 ANALOG_PORTS = ("smp", "dp", "dn")
+SYNCHRONISED_PORTS = ("rsel",)
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK"}
 FLOP = re.compile(r"^sky130_fd_sc_hd__(df|edf|sdf|sedf)\w*$")
 BUFFER = re.compile(r"^sky130_fd_sc_hd__(buf|clkbuf|dlygate|dlymetal|clkdlybuf)\w*$")
@@ -150,6 +151,55 @@ def unregistered_outputs(text, names=ANALOG_PORTS):
     return misses
 
 
+def unsynchronised_inputs(text, names=SYNCHRONISED_PORTS):
+    """Port bits of names that reach anything but the D pin of one flip-flop.
+
+    These ports are false paths in the constraints, which holds only while the
+    first synchroniser flip-flop is their single load.
+    """
+    ports, assigns, drivers, cells = parse_netlist(text)
+    loads = {}
+    for instance, (cell, connections) in cells.items():
+        for pin, net in connections.items():
+            if pin not in OUTPUT_PINS and net:
+                loads.setdefault(net, []).append((instance, pin))
+    assigned = {}
+    for target, value in assigns.items():
+        assigned.setdefault(value, []).append(target)
+
+    misses = []
+    for name in names:
+        if name not in ports:
+            raise ReportError(f"no port {name} in the netlist")
+        direction, bits = ports[name]
+        if direction != "input":
+            raise ReportError(f"port {name} is an {direction}")
+        for bit in bits:
+            # Follow assignments and buffers to the first other cell pins
+            ends = []
+            seen = set()
+            nets = [bit]
+            while nets:
+                net = nets.pop()
+                if net in seen:
+                    continue
+                seen.add(net)
+                nets.extend(assigned.get(net, []))
+                for instance, pin in loads.get(net, []):
+                    cell, connections = cells[instance]
+                    if BUFFER.match(cell) and pin == "A":
+                        nets.append(connections.get("X", ""))
+                    else:
+                        ends.append((cell, instance, pin))
+            flops = [end for end in ends if FLOP.match(end[0]) and end[2] == "D"]
+            if not ends:
+                misses.append(f"{bit}: drives no cell")
+            elif len(ends) > 1 or not flops:
+                pins = ", ".join(f"{cell} {instance} pin {pin}" for cell, instance, pin in ends)
+                misses.append(f"{bit}: drives {pins}")
+    return misses
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():
@@ -172,11 +222,22 @@ def main():
 
         # Count ports that miss in any netlist once
         missed = set()
+        unsynchronised = []
         for netlist in args.netlist:
-            misses = unregistered_outputs(read(netlist))
+            text = read(netlist)
+            misses = unregistered_outputs(text)
             for line in misses:
                 print(f"unregistered in {Path(netlist).name}: {line}")
             missed.update(line.split(":")[0] for line in misses)
+            for line in unsynchronised_inputs(text):
+                unsynchronised.append(f"{Path(netlist).name}: {line}")
+
+        # Refuse timing that rests on a false path the netlist does not honour
+        if unsynchronised:
+            for line in unsynchronised:
+                print(f"unsynchronised in {line}")
+            raise ReportError("an asynchronous input reaches more than its synchroniser, "
+                              "so its false path hides a timed path")
     except ReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1

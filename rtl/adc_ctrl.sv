@@ -72,18 +72,28 @@ module adc_ctrl (
   // rsel comes from another clock domain, so it passes two flip-flops and is
   // taken only on the edge that starts a sample phase. The conversion that runs
   // keeps its length, and the first conversion after reset uses the 4-bit ramp.
+  // The two pins can be caught on different edges and pass through a value that
+  // was never selected (01 to 10 through 11 or 00), so a new select is taken only
+  // once a third flip-flop agrees with the synchronised value. Until then the
+  // mode register keeps its old mode for one more conversion.
   logic [1:0] rsel_meta;
   logic [1:0] rsel_sync;
+  logic [1:0] rsel_last;
+  logic       rsel_steady;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       rsel_meta <= 2'b00;
       rsel_sync <= 2'b00;
+      rsel_last <= 2'b00;
     end else begin
       rsel_meta <= rsel;
       rsel_sync <= rsel_meta;
+      rsel_last <= rsel_sync;
     end
   end
+
+  assign rsel_steady = rsel_sync == rsel_last;
 
   // Form capture next state
   // comp feeds the SAR and capture logic without a synchroniser, because the SR
@@ -116,21 +126,22 @@ module adc_ctrl (
 
   // Form the DAC code's next state
   // Keep or clear the bit under test, then set the next one. The counter steps
-  // only the active low bits. The code that ends a ramp is held through the
-  // first sample clock, and the DAC returns to its reset code only once the
-  // sampler holds the top plates, so the step cannot kick a floating plate.
+  // only the active low bits, and the DAC returns to its reset code on the edge
+  // that ends the ramp, while the sampler is still open. The plates then fall
+  // back to the input that they hold before the sampler reconnects them.
   always_comb begin
     code_next  = code;
     count_next = count;
     case (phase)
-      SAMPLE: code_next = RESET_CODE;
       SEARCH: code_next = (code & ~trial) | (comp ? trial : '0) | (last_trial ? '0 : trial >> 1);
       RAMP: begin
         count_next = (count + 1'b1) & ramp_mask;
-        if (ramp_done)
+        if (ramp_done) begin
           count_next = '0;
-        else
+          code_next  = RESET_CODE;
+        end else begin
           code_next = {code_high, (code_low & ~ramp_mask) | count_next};
+        end
       end
       default: ;
     endcase
@@ -180,7 +191,7 @@ module adc_ctrl (
             smp       <= 1'b1;
             timer     <= '0;
             trial     <= RESET_CODE;
-            ramp_mask <= ramp_mask_of(rsel_sync);
+            if (rsel_steady) ramp_mask <= ramp_mask_of(rsel_sync);
             found     <= 1'b0;
             capture   <= '0;
           end

@@ -42,6 +42,7 @@ BALANCE_CORNER = "tt"
 # reads slower than at its own 1.98 V.
 CHECK_CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.8}
 NFET_WIDTH = 0.42
+HOLD_SCALE = {9: 4, 8: 2}
 WIDTH_GRID = 0.05
 SWING_FROM = 0.1
 
@@ -171,8 +172,13 @@ def main():
     if power > POWER_LIMIT_W:
         sys.exit("reference power over budget")
 
+    # scale the MSB drivers so their plates hold while the rest of the array swings
+    print(f"bits {', '.join(str(bit) for bit in HOLD_SCALE)} are scaled "
+          f"{', '.join(f'{scale}x' for scale in HOLD_SCALE.values())} in both devices, "
+          "checked on the convert testbench at full scale", flush=True)
     for bit in loads:
-        pw, nw = balanced[bit], NFET_WIDTH
+        scale = HOLD_SCALE.get(bit, 1)
+        pw, nw = round(balanced[bit] * scale, 2), round(NFET_WIDTH * scale, 2)
         area_p, area_n = pw * DIFFUSION_UM, nw * DIFFUSION_UM
         print(f"bit {bit}: {PFET[0]} W={pw:g} L={PFET[1]} ad={area_p:.4f} pd={2 * (pw + DIFFUSION_UM):.2f}, "
               f"{NFET[0]} W={nw} L={NFET[1]} ad={area_n:.4f} pd={2 * (nw + DIFFUSION_UM):.2f}")

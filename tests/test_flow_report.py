@@ -77,6 +77,26 @@ def test_netlist_refuses_missing_port_and_garbled_line():
         flow_report.unregistered_outputs(text("garbled.v"))
 
 
+def test_select_reaches_one_flop():
+    assert flow_report.unsynchronised_inputs(text("registered.v")) == []
+    assert flow_report.unsynchronised_inputs(text("inverted.v")) == []
+
+
+def test_select_beyond_its_synchroniser_counted():
+    misses = flow_report.unsynchronised_inputs(text("unsynchronised.v"))
+    assert [line.split(":")[0] for line in misses] == ["rsel[0]", "rsel[1]"]
+    assert "nor2" in misses[1]
+
+
+def test_select_refuses_missing_port_and_garbled_line():
+    with pytest.raises(flow_report.ReportError):
+        flow_report.unsynchronised_inputs(text("registered.v"), names=("scan_in",))
+    with pytest.raises(flow_report.ReportError):
+        flow_report.unsynchronised_inputs(text("registered.v"), names=("dp",))
+    with pytest.raises(flow_report.ReportError):
+        flow_report.unsynchronised_inputs(text("garbled.v"))
+
+
 def test_command_prints_figures():
     result = run()
     assert result.returncode == 0
@@ -93,6 +113,14 @@ def test_command_counts_misses_in_either_netlist():
         result = run(netlists=order)
         assert result.returncode == 0
         assert figures(result.stdout)["unregistered_outputs"] == 2
+
+
+def test_command_refuses_select_beyond_its_synchroniser():
+    for order in (("registered.v", "unsynchronised.v"), ("unsynchronised.v", "registered.v")):
+        result = run(netlists=order)
+        assert result.returncode != 0
+        assert "setup_slack_ns" not in result.stdout
+        assert "unsynchronised in unsynchronised.v: rsel[1]" in result.stdout
 
 
 def test_command_fails_without_inputs():

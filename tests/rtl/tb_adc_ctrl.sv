@@ -6,6 +6,7 @@ module tb_adc_ctrl;
   localparam real PERIOD            = 1000.0;
   localparam int  CONVERSION_CLOCKS = 26;
   localparam int  SAMPLE_CLOCKS     = 4;
+  localparam int  CODE_BITS         = 10;
   localparam int  RELEASE_CLOCKS    = 2;
   localparam int  WAIT_LIMIT        = 40;
   localparam logic [9:0] RESET_CODE = 10'b10_0000_0000;
@@ -13,6 +14,7 @@ module tb_adc_ctrl;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       comp = 1'b0;
+  logic [1:0] rsel = 2'b00;
   logic       smp;
   logic [9:0] dp;
   logic [9:0] dn;
@@ -31,7 +33,7 @@ module tb_adc_ctrl;
     .clk  (clk),
     .rst_n(rst_n),
     .comp (comp),
-    .rsel (2'b00),
+    .rsel (rsel),
     .smp  (smp),
     .dp   (dp),
     .dn   (dn),
@@ -40,6 +42,26 @@ module tb_adc_ctrl;
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
+
+  // Conversion length of each select value
+  // 00 and 11 give the 4-bit ramp, 01 the 3-bit and 10 the 2-bit one, and the
+  // SAR takes the bits that the ramp leaves.
+  function automatic int ramp_bits(input logic [1:0] select);
+    case (select)
+      2'b01:   return 3;
+      2'b10:   return 2;
+      default: return 4;
+    endcase
+  endfunction
+
+  function automatic int length_of(input logic [1:0] select);
+    return SAMPLE_CLOCKS + CODE_BITS - ramp_bits(select) + (1 << ramp_bits(select));
+  endfunction
+
+  // Mode of the running conversion, kept by the stimulus
+  // rsel changes only while reset is asserted, so the first conversion after a
+  // release uses the 4-bit ramp and every later one the select.
+  int length = CONVERSION_CLOCKS;
 
   // Ideal comparator
   // The decision changes only in the low phase, as the latch and SR latch do,
@@ -54,7 +76,6 @@ module tb_adc_ctrl;
   int   smp_clocks = 0;
   bit   armed      = 1'b0;
   logic done_last  = 1'b0;
-  logic smp_last   = 1'b0;
   logic [9:0] dout_last = '0;
 
   task automatic timing_error(input string what);
@@ -73,17 +94,14 @@ module tb_adc_ctrl;
     end else begin
       if ($isunknown({smp, dp, dn, dout, done})) timing_error("unknown output");
       if (dn !== ~dp) timing_error("dn is not the complement of dp");
-      // The last code is held for the first sample clock, so the plates are
-      // held by the sampler when the DAC returns to its reset code
-      if (smp === 1'b1 && smp_last === 1'b1 && dp !== RESET_CODE)
-        timing_error("dp is not the reset code after the first sample clock");
+      if (smp === 1'b1 && dp !== RESET_CODE) timing_error("dp is not the reset code while sampling");
 
       clocks++;
       if (done === 1'b1 && done_last !== 1'b1) begin
         if (armed) begin
           conversions++;
-          if (clocks != CONVERSION_CLOCKS)
-            timing_error($sformatf("conversion took %0d clocks", clocks));
+          if (clocks != length)
+            timing_error($sformatf("conversion took %0d clocks, expected %0d", clocks, length));
           if (smp_clocks != SAMPLE_CLOCKS)
             timing_error($sformatf("sampled for %0d clocks", smp_clocks));
         end
@@ -99,7 +117,6 @@ module tb_adc_ctrl;
       done_last = done;
       dout_last = dout;
     end
-    smp_last = smp;
   end
 
   // Check that smp moves only on a rising clk edge
@@ -196,13 +213,15 @@ module tb_adc_ctrl;
     int expected;
     expected = expected_code(level);
     convert(level, code, edges);
-    report(code == expected && edges == CONVERSION_CLOCKS,
-           $sformatf("%s: u = %0.2f LSB, code %0d, expected %0d, %0d clocks",
-                     name, level, code, expected, edges));
+    report(code == expected && edges == length,
+           $sformatf("%s: u = %0.2f LSB, code %0d, expected %0d, %0d clocks of %0d",
+                     name, level, code, expected, edges, length));
   endtask
 
   // Check reset and the first conversion after it
-  task automatic check_reset(input string name, input real level);
+  // The select is changed while reset is asserted. The first conversion after
+  // the release uses the 4-bit ramp whatever the select, and later ones the select.
+  task automatic check_reset(input string name, input logic [1:0] select, input real level);
     int code;
     int edges;
     int unknowns;
@@ -210,6 +229,7 @@ module tb_adc_ctrl;
 
     #(PERIOD * 0.37);
     rst_n = 1'b0;
+    rsel  = select;
     #5;
     unknowns  = count_unknowns();
     values_ok = at_reset_values();
@@ -239,6 +259,7 @@ module tb_adc_ctrl;
     report(code == expected_code(level) && edges == RELEASE_CLOCKS + CONVERSION_CLOCKS,
            $sformatf("%s: first conversion code %0d, expected %0d, done %0d clocks after release, expected %0d",
                      name, code, expected_code(level), edges, RELEASE_CLOCKS + CONVERSION_CLOCKS));
+    length = length_of(select);
   endtask
 
   // Sweep every code centre
@@ -249,43 +270,61 @@ module tb_adc_ctrl;
     misses = 0;
     for (int k = 0; k < 1024; k++) begin
       convert(real'(k) + 0.5, code, edges);
-      if (code != k || edges != CONVERSION_CLOCKS) begin
+      if (code != k || edges != length) begin
         misses++;
         if (misses <= 5) $display("  code centre %0d.5 read %0d in %0d clocks", k, code, edges);
       end
     end
-    report(misses == 0, $sformatf("sweep of 1024 code centres: %0d wrong", misses));
+    report(misses == 0, $sformatf("sweep of 1024 code centres in %0d clocks each: %0d wrong", length, misses));
   endtask
 
-  real residues[4] = '{13.5, 14.5, 15.5, -0.5};
-  int  words[3]    = '{0, 32, 63};
+  // Convert the cases of one select value
+  // Residue span - 1.5 first inverts at the last count of the ramp.
+  task automatic run_mode(input logic [1:0] select);
+    int  span;
+    int  words [3];
+    real residues [4];
+
+    span     = 1 << ramp_bits(select);
+    words    = '{0, 512 / span, 1024 / span - 1};
+    residues = '{span - 2.5, span - 1.5, span - 0.5, -0.5};
+    $display("rsel %b", select);
+    check_reset($sformatf("reset to rsel %b", select), select, 600.5 - 64.0 * select);
+
+    // Convert the ramp-edge cases
+    foreach (words[w]) begin
+      foreach (residues[r]) begin
+        run_case($sformatf("rsel %b, B = %0d, residue %0.1f", select, words[w], residues[r]),
+                 real'(span * words[w]) + residues[r]);
+      end
+    end
+
+    // Convert beyond full scale
+    run_case($sformatf("rsel %b, below zero", select), -3.0);
+    run_case($sformatf("rsel %b, above full scale", select), 1030.0);
+    run_case($sformatf("rsel %b, midscale transition", select), 512.0);
+
+    sweep();
+  endtask
 
   initial begin
     // Start with a power-on reset
     rst_n = 1'b1;
     #10;
     $display("reset at power-on");
-    check_reset("power-on reset", 600.5);
+    check_reset("power-on reset", 2'b00, 600.5);
+    run_case("after power-on", 611.5);
 
-    // Convert the ramp-edge cases
-    foreach (words[w]) begin
-      foreach (residues[r]) begin
-        run_case($sformatf("B = %0d, residue %0.1f", words[w], residues[r]),
-                 16.0 * words[w] + residues[r]);
-      end
-    end
-
-    // Convert beyond full scale
-    run_case("below zero", -3.0);
-    run_case("above full scale", 1030.0);
-    run_case("midscale transition", 512.0);
-
-    sweep();
+    // Every select value
+    run_mode(2'b00);
+    run_mode(2'b01);
+    run_mode(2'b10);
+    run_mode(2'b11);
 
     // Reset in the middle of a ramp
     repeat (12) @(posedge clk);
     $display("reset during a conversion");
-    check_reset("reset during ramp", 300.5);
+    check_reset("reset during ramp", 2'b01, 300.5);
 
     run_case("after reset", 700.25);
 
@@ -294,7 +333,7 @@ module tb_adc_ctrl;
                      smp_off_edge, glitches));
 
     report(timing_errors == 0 && conversions > 1000,
-           $sformatf("timing: %0d conversions of 26 clocks, done one clock wide, dout loads only with done, %0d errors",
+           $sformatf("timing: %0d conversions of their mode's length, done one clock wide, dout loads only with done, %0d errors",
                      conversions, timing_errors));
 
     $display("failures = %0d", failed);
@@ -305,7 +344,7 @@ module tb_adc_ctrl;
 
   // Stop a hung run
   initial begin
-    #(PERIOD * 40000.0);
+    #(PERIOD * 200000.0);
     $display("FAIL time-out");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish(0);
