@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all build rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic capture-late flow signoff pending clean
+.PHONY: all build rtl layout layout-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic logic-fault capture-late flow signoff pending clean
 
 all: build generated
 
@@ -16,6 +16,9 @@ build: rtl layout
 # capital letter would name a missing file and hang or kill the control. The
 # compiled control is therefore copied to a lower-case folder named after a hash
 # of this checkout's path, and the include written here names that copy.
+# The model card is staged beside the copy, because Icarus can hang when its
+# program is missing: a run whose staging folder is gone then stops at once on
+# the missing include, with the path in its error.
 STAGE := /tmp/ocarina-slope-$(shell printf '%s' "$(CURDIR)" | sha1sum | cut -c1-16)
 
 rtl: build/rtl/adc_ctrl.vvp
@@ -23,6 +26,9 @@ rtl: build/rtl/adc_ctrl.vvp
 	cp build/rtl/adc_ctrl.vvp $(STAGE)/adc_ctrl.vvp
 	printf '%s\n' '* d_cosim model of the control, written by make rtl' \
 	  '.model adc_ctrl d_cosim simulation="ivlng" sim_args=["$(STAGE)/adc_ctrl.vvp"]' \
+	  > $(STAGE)/adc_ctrl_cosim.spice
+	printf '%s\n' '* Staged d_cosim model of the control, written by make rtl' \
+	  '.include $(STAGE)/adc_ctrl_cosim.spice' \
 	  > build/rtl/adc_ctrl_cosim.spice
 
 build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
@@ -79,14 +85,20 @@ bench: build
 logic:
 	$(PYTHON) benches/logic_bench.py
 
-# One-off: the logic bench on a copy with the late capture must fail
+# One-off: the logic bench on a copy with a planted control fault must fail
+# make logic-fault FAULT=done_all_counter_bits picks the other one.
+FAULT ?= capture_late
+
+logic-fault:
+	rm -rf build/logic_fault
+	mkdir -p build/logic_fault
+	rsync -a --exclude build --exclude .git ./ build/logic_fault/
+	cd build/logic_fault && patch -p1 < tests/faults/$(FAULT).patch
+	$(MAKE) -C build/logic_fault rtl
+	cd build/logic_fault && signoff sim $(CONFIG) logic
+
 capture-late:
-	rm -rf build/capture_late
-	mkdir -p build/capture_late
-	rsync -a --exclude build --exclude .git ./ build/capture_late/
-	cd build/capture_late && patch -p1 < tests/faults/capture_late.patch
-	$(MAKE) -C build/capture_late rtl
-	cd build/capture_late && signoff sim $(CONFIG) logic
+	$(MAKE) logic-fault FAULT=capture_late
 
 # OpenROAD flow of the control at the slow and fast corners, in build/flow
 flow:

@@ -22,6 +22,9 @@ FAILURES = (
     re.compile(r"already run and can not be reused", re.IGNORECASE),
 )
 
+RAMP_SELECTS = (0, 1, 2, 3)
+COSIM_PROGRAM = re.compile(r'(?i)\bsim_args\s*=\s*\[\s*"([^"]+)"')
+
 
 class BenchError(Exception):
     pass
@@ -33,6 +36,43 @@ def environment():
     if missing:
         raise BenchError(f"{', '.join(missing)} not set")
     return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def ramp_select():
+    """Ramp select of the row's point, from SIGNOFF_RSEL; 0 where no row sets it"""
+    text = os.environ.get("SIGNOFF_RSEL", "").strip()
+    if not text:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RSEL = '{text}' is not a number") from None
+    if value not in RAMP_SELECTS:
+        raise BenchError(f"SIGNOFF_RSEL = '{text}' is not one of {', '.join(map(str, RAMP_SELECTS))}")
+    return int(value)
+
+
+def staged_control(path):
+    """Compiled control that a netlist reaches through its includes
+
+    ngspice hangs or runs on with a dead control when a d_cosim program is
+    missing, so every include and program is checked before any run. Returns
+    the programs found.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such include, so the compiled control is missing (run make rtl)")
+    programs = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            included = Path(words[1].strip("\"'"))
+            programs += staged_control(included if included.is_absolute() else path.parent / included)
+        for program in COSIM_PROGRAM.findall(line):
+            if not Path(program).is_file():
+                raise BenchError(f"{path}: the compiled control {program} is missing (run make rtl)")
+            programs.append(Path(program))
+    return programs
 
 
 def kit_cells():

@@ -1,4 +1,4 @@
-Whole ADC converting four DC inputs
+Whole ADC converting four DC inputs, then full-scale and over-range inputs
 
 .include ../spice/adc_top.spice
 .include harness.spice
@@ -16,18 +16,45 @@ Whole ADC converting four DC inputs
 .csparam input_3={vd3}
 .csparam input_4={vd4}
 
+* Full-scale and over-range inputs, in the specified mode only
+* The other modes stop after the four DC inputs to save CPU. Each input has the
+* opposite sign of the one before, so the DAC swings between its end codes.
+.param range_count={rsel == 0 ? 4 : 0}
+.param vd5=1.2
+.param vd6=-1.2
+.param vd7=1.3
+.param vd8=-1.3
+.csparam range_count={range_count}
+.csparam range_1={vd5}
+.csparam range_2={vd6}
+.csparam range_3={vd7}
+.csparam range_4={vd8}
+
 * Step the input as each sample phase opens
 vavdd avdd_src 0 {vdd}
 vdvdd dvdd_src 0 {dvdd}
-vinp vinp_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6+vd1/2} 55.02u {0.6+vd1/2} 55.03u {0.6+vd2/2}
-+ 81.02u {0.6+vd2/2} 81.03u {0.6+vd3/2} 107.02u {0.6+vd3/2} 107.03u {0.6+vd4/2})
-vinn vinn_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6-vd1/2} 55.02u {0.6-vd1/2} 55.03u {0.6-vd2/2}
-+ 81.02u {0.6-vd2/2} 81.03u {0.6-vd3/2} 107.02u {0.6-vd3/2} 107.03u {0.6-vd4/2})
+vinp vinp_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6+vd1/2}
++ {29.02u+clocks*1u} {0.6+vd1/2} {29.03u+clocks*1u} {0.6+vd2/2}
++ {29.02u+2*clocks*1u} {0.6+vd2/2} {29.03u+2*clocks*1u} {0.6+vd3/2}
++ {29.02u+3*clocks*1u} {0.6+vd3/2} {29.03u+3*clocks*1u} {0.6+vd4/2}
++ {29.02u+4*clocks*1u} {0.6+vd4/2} {29.03u+4*clocks*1u} {0.6+vd5/2}
++ {29.02u+5*clocks*1u} {0.6+vd5/2} {29.03u+5*clocks*1u} {0.6+vd6/2}
++ {29.02u+6*clocks*1u} {0.6+vd6/2} {29.03u+6*clocks*1u} {0.6+vd7/2}
++ {29.02u+7*clocks*1u} {0.6+vd7/2} {29.03u+7*clocks*1u} {0.6+vd8/2})
+vinn vinn_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6-vd1/2}
++ {29.02u+clocks*1u} {0.6-vd1/2} {29.03u+clocks*1u} {0.6-vd2/2}
++ {29.02u+2*clocks*1u} {0.6-vd2/2} {29.03u+2*clocks*1u} {0.6-vd3/2}
++ {29.02u+3*clocks*1u} {0.6-vd3/2} {29.03u+3*clocks*1u} {0.6-vd4/2}
++ {29.02u+4*clocks*1u} {0.6-vd4/2} {29.03u+4*clocks*1u} {0.6-vd5/2}
++ {29.02u+5*clocks*1u} {0.6-vd5/2} {29.03u+5*clocks*1u} {0.6-vd6/2}
++ {29.02u+6*clocks*1u} {0.6-vd6/2} {29.03u+6*clocks*1u} {0.6-vd7/2}
++ {29.02u+7*clocks*1u} {0.6-vd7/2} {29.03u+7*clocks*1u} {0.6-vd8/2})
 
-.tran 5n 134.5u 0 20n
+* End half a clock after the DAC returns to its reset code from the last conversion
+.tran 5n {(29+clocks*(4+range_count)+1.5)*1u} 0 20n
 
-* Residue left on the top plates by the last SAR step
-.meas tran residue_mv find par('1000*(v(xdut.top_p)-v(xdut.top_n))') at=116.9u
+* Residue left on the top plates by the last SAR step of the fourth input
+.meas tran residue_mv find par('1000*(v(xdut.top_p)-v(xdut.top_n))') at={(29+4*clocks-ramp_counts-0.1)*1u}
 
 .control
 set num_threads=1
@@ -41,26 +68,31 @@ let lsb_v = 2*vrefp_v/1024
 print lsb_v
 echo "warmup = 1"
 print input_1 input_2 input_3 input_4
+print range_count
+if range_count > 0
+  print range_1 range_2 range_3 range_4
+end
 
 * Find the extremes of the held nodes over every conversion
 * Switching transients count, because a dip of a few ns past a rail already turns
-* on the gate that holds the node. A failed measure leaves a value that fails its row.
+* on the gate that holds the node. The windows run to the end of the transient.
+* A failed measure leaves a value that fails its row.
 let top_p_min = -1000
 let top_p_max = 1000
-meas tran top_p_min min v(xdut.top_p) from=3u to=134.5u
-meas tran top_p_max max v(xdut.top_p) from=3u to=134.5u
+meas tran top_p_min min v(xdut.top_p) from=3u
+meas tran top_p_max max v(xdut.top_p) from=3u
 let top_n_min = -1000
 let top_n_max = 1000
-meas tran top_n_min min v(xdut.top_n) from=3u to=134.5u
-meas tran top_n_max max v(xdut.top_n) from=3u to=134.5u
+meas tran top_n_min min v(xdut.top_n) from=3u
+meas tran top_n_max max v(xdut.top_n) from=3u
 let lsb_p_min = -1000
 let lsb_p_max = 1000
-meas tran lsb_p_min min v(xdut.lsb_p) from=3u to=134.5u
-meas tran lsb_p_max max v(xdut.lsb_p) from=3u to=134.5u
+meas tran lsb_p_min min v(xdut.lsb_p) from=3u
+meas tran lsb_p_max max v(xdut.lsb_p) from=3u
 let lsb_n_min = -1000
 let lsb_n_max = 1000
-meas tran lsb_n_min min v(xdut.lsb_n) from=3u to=134.5u
-meas tran lsb_n_max max v(xdut.lsb_n) from=3u to=134.5u
+meas tran lsb_n_min min v(xdut.lsb_n) from=3u
+meas tran lsb_n_max max v(xdut.lsb_n) from=3u
 print top_p_min top_p_max top_n_min top_n_max lsb_p_min lsb_p_max lsb_n_min lsb_n_max
 wrdata codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 rusage everything

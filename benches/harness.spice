@@ -1,8 +1,9 @@
 * Whole-ADC testbench harness
 
 * Clock, reset and references
-* Rising clk edges fall on whole microseconds, so conversion k samples from
-* 3 + 26 k us and its code loads at 29 + 26 k us.
+* Rising clk edges fall on whole microseconds. The warm-up conversion after
+* reset always takes 26 clocks and loads its code at 29 us. Conversion k >= 1
+* then samples from 29 + clocks (k - 1) us and loads at 29 + clocks k us.
 vclk clk_src 0 pulse(0 {vlogic} 0 2n 2n 498n 1u)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 1.3u 0 1.302u {vlogic})
@@ -11,6 +12,8 @@ rrst rst_src rst_n 1k
 * Ramp select, held for the whole run
 * 0 is the specified 4-bit ramp; a row's at = {rsel = N} sets another.
 .param rsel=0
+.param ramp_counts={rsel == 1 ? 8 : rsel == 2 ? 4 : 16}
+.param clocks={rsel == 1 ? 19 : rsel == 2 ? 16 : 26}
 vrsel1 rsel1_src 0 {vlogic*floor(rsel/2)}
 rrsel1 rsel1_src rsel1 1k
 vrsel0 rsel0_src 0 {vlogic*(rsel-2*floor(rsel/2))}

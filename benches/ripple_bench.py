@@ -11,9 +11,10 @@ import adc_measure  # noqa: E402
 import adc_post  # noqa: E402
 import command_bench  # noqa: E402
 
-RAMP_COUNTS = 16
-MID_RAMP = 8
 CODES = 1024
+
+# Counts of the ramp at each ramp select
+RAMP_COUNTS = {0: 16, 1: 8, 2: 4, 3: 16}
 
 FIND_DECK = command_bench.ROOT / "benches" / "ripple_find.sp"
 RIPPLE_DECK = command_bench.ROOT / "benches" / "ripple.sp"
@@ -25,8 +26,8 @@ class PlacementError(Exception):
     pass
 
 
-def place_input(input_low, lsb, code_low, code_high):
-    """Input at the centre of the nearest code whose ramp count is 8
+def place_input(input_low, lsb, code_low, code_high, ramp_counts=16):
+    """Input at the centre of the nearest code whose ramp count is at mid-ramp
 
     code_low is the code at input_low and code_high the code half an LSB
     above it. Equal codes put the centre a quarter LSB above input_low; a code
@@ -35,6 +36,8 @@ def place_input(input_low, lsb, code_low, code_high):
     uses the nominal LSB, so a 3.6% gain error adds at most 0.3 LSB.
     Returns (target code, input).
     """
+    if ramp_counts not in RAMP_COUNTS.values():
+        raise PlacementError(f"a ramp of {ramp_counts} counts is not one of the modes")
     if not lsb > 0:
         raise PlacementError(f"LSB {lsb:g} is not positive")
     for code in (code_low, code_high):
@@ -48,9 +51,10 @@ def place_input(input_low, lsb, code_low, code_high):
         raise PlacementError(f"codes {code_low} and {code_high} half an LSB apart: "
                              "the transfer does not rise by at most one code")
 
-    word = round((code - MID_RAMP) / RAMP_COUNTS)
-    word = min(max(word, 0), CODES // RAMP_COUNTS - 1)
-    target = RAMP_COUNTS * word + MID_RAMP
+    middle = ramp_counts // 2
+    word = round((code - middle) / ramp_counts)
+    word = min(max(word, 0), CODES // ramp_counts - 1)
+    target = ramp_counts * word + middle
     return int(target), centre + (target - code) * lsb
 
 
@@ -59,15 +63,23 @@ def compose(title, body_path, header, netlist, parameters, drop=()):
 
     Lines of the harness that start with a name in drop are left out, so a body
     can replace a source. No device instance is added or moved, so a sample's
-    mismatch draws are the same in every deck composed here.
+    mismatch draws are the same in every deck composed here. The ramp select
+    comes from SIGNOFF_RSEL unless parameters name it.
     """
+    parameters = {"rsel": command_bench.ramp_select()} | dict(parameters)
+    command_bench.staged_control(TOP)
     top = TOP.read_text().replace("$ROOT", str(command_bench.ROOT))
 
     # Resolve the top level's own includes, because the deck runs in another folder
     top = "\n".join(f".include {TOP.parent / line.split()[1]}" if line.lower().startswith(".include ") else line
                     for line in top.splitlines())
+
+    # Leave out the harness's defaults of the parameters given here
+    # ngspice can lose track of a parameter that is defined twice.
+    defaults = tuple(f".param{name.lower()}=" for name in parameters)
     harness = "\n".join(line for line in HARNESS.read_text().splitlines()
-                        if not any(line.lower().startswith(name + " ") for name in drop))
+                        if not any(line.lower().startswith(name + " ") for name in drop)
+                        and not line.lower().replace(" ", "").startswith(defaults))
     lines = [title,
              f".include {header}",
              f".include {netlist}",
@@ -91,17 +103,20 @@ def codes_of(folder):
 def main():
     try:
         folder, header, netlist = command_bench.environment()
+        select = command_bench.ramp_select()
+        counts = RAMP_COUNTS[select]
 
         # find the code at the nominal input and half an LSB above it
-        print("ripple: converting at the nominal input", file=sys.stderr, flush=True)
+        print(f"ripple: ramp select {select}, converting at the nominal input", file=sys.stderr, flush=True)
         find = folder / "find"
-        command_bench.run_ngspice(find, "find.sp", compose("Ripple input search", FIND_DECK, header, netlist, {}))
+        command_bench.run_ngspice(find, "find.sp", compose("Ripple input search", FIND_DECK, header, netlist,
+                                                           {"rsel": select}))
         codes, values = codes_of(find)
         if len(codes) < 2:
             raise PlacementError(f"{len(codes)} conversions after the warm-up, two needed")
         lsb = adc_post.required(values, "lsb_v")
         nominal = adc_post.required(values, "input_1")
-        target, placed = place_input(nominal, lsb, codes[0], codes[1])
+        target, placed = place_input(nominal, lsb, codes[0], codes[1], counts)
         print(f"ripple: codes {codes[0]} and {codes[1]}, input placed at code {target}",
               file=sys.stderr, flush=True)
 
@@ -109,7 +124,7 @@ def main():
         rippled = folder / "ripple"
         command_bench.run_ngspice(rippled, "ripple.sp",
                                   compose("Ripple at the placed input", RIPPLE_DECK, header, netlist,
-                                          {"vd_placed": placed}))
+                                          {"rsel": select, "vd_placed": placed}))
         results = adc_post.figures("ripple", rippled)
     except (command_bench.BenchError, PlacementError, adc_post.PostError,
             adc_measure.MeasurementError, OSError) as error:
@@ -118,7 +133,7 @@ def main():
 
     quiet = int(dict(results)["code_0"])
     results += [("nominal_code", codes[0]), ("nominal_code_half", codes[1]), ("target_code", target),
-                ("input_mv", placed * 1e3), ("quiet_count", quiet % RAMP_COUNTS)]
+                ("input_mv", placed * 1e3), ("quiet_count", quiet % counts)]
     return command_bench.print_figures("ripple", results)
 
 

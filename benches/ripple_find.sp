@@ -7,19 +7,19 @@ Whole ADC code at the nominal ripple input
 .param vlogic={vdd}
 .param lsb={2*1.2/1024}
 
-* Centre of ideal code 520, then half an LSB above it
-.param vd1={(520-512+0.5)*lsb}
+* Centre of the ideal mid-ramp code above midscale, then half an LSB above it
+.param vd1={(ramp_counts/2+0.5)*lsb}
 .param vd2={vd1+0.5*lsb}
 .csparam input_1={vd1}
 .csparam input_2={vd2}
 
-* Step the input as the third sample phase opens
+* Step the input as the second sample phase after the warm-up opens
 vavdd avdd_src 0 {vdd}
 vdvdd dvdd_src 0 {vdd}
-vinp vinp_src 0 pwl(0 {0.6+vd1/2} 55.02u {0.6+vd1/2} 55.03u {0.6+vd2/2})
-vinn vinn_src 0 pwl(0 {0.6-vd1/2} 55.02u {0.6-vd1/2} 55.03u {0.6-vd2/2})
+vinp vinp_src 0 pwl(0 {0.6+vd1/2} {29.02u+clocks*1u} {0.6+vd1/2} {29.03u+clocks*1u} {0.6+vd2/2})
+vinn vinn_src 0 pwl(0 {0.6-vd1/2} {29.02u+clocks*1u} {0.6-vd1/2} {29.03u+clocks*1u} {0.6-vd2/2})
 
-.tran 5n 82.5u 0 20n
+.tran 5n {(29+2*clocks+1.5)*1u} 0 20n
 
 .control
 set num_threads=1

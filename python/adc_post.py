@@ -14,6 +14,8 @@ import adc_measure  # noqa: E402
 MODES = ("convert", "static", "ripple")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INPUT = re.compile(r"^input_(\d+)$")
+RANGE = re.compile(r"^range_(\d+)$")
+FULL_CODE = 1023
 
 
 class PostError(Exception):
@@ -48,13 +50,39 @@ def required(values, name):
     return value
 
 
-def read_inputs(values):
-    numbers = sorted(int(INPUT.match(name).group(1)) for name in values if INPUT.match(name))
-    if not numbers:
-        raise PostError("run.log has no line 'input_1 = number'")
+def numbered(values, pattern, prefix):
+    numbers = sorted(int(pattern.match(name).group(1)) for name in values if pattern.match(name))
     if numbers != list(range(1, len(numbers) + 1)):
-        raise PostError(f"inputs are not numbered 1 to {len(numbers)}: {numbers}")
-    return [required(values, f"input_{number}") for number in numbers]
+        raise PostError(f"{prefix} lines are not numbered 1 to {len(numbers)}: {numbers}")
+    return [required(values, f"{prefix}_{number}") for number in numbers]
+
+
+def read_inputs(values):
+    inputs = numbered(values, INPUT, "input")
+    if not inputs:
+        raise PostError("run.log has no line 'input_1 = number'")
+    return inputs
+
+
+def read_range_inputs(values):
+    """Full-scale and over-range inputs converted after the DC inputs, if any"""
+    count = required(values, "range_count")
+    if count < 0 or count != int(count):
+        raise PostError(f"range_count = {count:g} is not a count of inputs")
+    inputs = numbered(values, RANGE, "range")
+    if len(inputs) != count:
+        raise PostError(f"{len(inputs)} range inputs printed, range_count = {int(count)}")
+    for number, value in enumerate(inputs, start=1):
+        if value == 0:
+            raise PostError(f"range_{number} = 0 has no sign, so no end code")
+    return inputs
+
+
+def range_code_errors(inputs, codes):
+    """Count of conversions whose code is not 0 below zero input and 1023 above it"""
+    if len(codes) != len(inputs):
+        raise PostError(f"{len(codes)} codes against {len(inputs)} range inputs")
+    return sum(code != (FULL_CODE if value > 0 else 0) for value, code in zip(inputs, codes))
 
 
 def read_warmup(values):
@@ -95,12 +123,19 @@ def figures(mode, folder):
 
     inputs = read_inputs(values)
     lsb = required(values, "lsb_v")
-    codes = take(codes, len(inputs))
-    error, offset, gain = adc_measure.static_error(inputs, lsb, codes)
+    ranges = read_range_inputs(values) if mode == "convert" else []
+    codes = take(codes, len(inputs) + len(ranges))
+    dc_codes, range_codes = codes[:len(inputs)], codes[len(inputs):]
+
+    # Take the static error from the DC inputs alone
+    error, offset, gain = adc_measure.static_error(inputs, lsb, dc_codes)
     results.append(("abs_err_lsb", error))
     if mode == "static":
         results += [("offset_lsb", offset), ("gain_err_pct", gain)]
-    results += [(f"code_{index}", code) for index, code in enumerate(codes, start=1)]
+    results += [(f"code_{index}", code) for index, code in enumerate(dc_codes, start=1)]
+    if ranges:
+        results.append(("range_code_errors", range_code_errors(ranges, range_codes)))
+        results += [(f"range_code_{index}", code) for index, code in enumerate(range_codes, start=1)]
     return results
 
 

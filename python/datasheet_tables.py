@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import adc_measure  # noqa: E402
 from run_folder import CORNERS, Run, RunError  # noqa: E402
 
 SCRIPT = "python/datasheet_tables.py"
@@ -56,6 +57,11 @@ BENCH_FIGURES = [
     ("model", "dnl_lsb", "DNL, worst of 40 seeds", "LSB", "corners"),
     ("model", "inl_lsb", "INL, worst of 40 seeds", "LSB", "corners"),
 ]
+
+
+# Ramp-select modes: select value, ramp bits, clocks a conversion
+MODES = [(0, 4, 26), (1, 3, 19), (2, 2, 16)]
+CLOCK_HZ = 1e6
 
 
 class TableError(Exception):
@@ -363,6 +369,51 @@ def figures_table(adc):
     return lines
 
 
+def mode_point(run, bench, corner, select):
+    """Run folder name of a bench at a corner in one mode, or None when the run has none."""
+    if select == 0:
+        return corner if run.bench(bench, corner).is_dir() else None
+    found = sorted(path.name for path in (run.folder / "spec" / bench).glob(f"{corner}_rsel_{select}*")
+                   if "_vdd_" not in path.name and "_sample_" not in path.name)
+    return found[0] if found else None
+
+
+def mode_figure(run, bench, corner, select, key):
+    name = mode_point(run, bench, corner, select)
+    if name is None:
+        return None
+    try:
+        return run.figure(bench, name, key)
+    except RunError:
+        return None
+
+
+def modes_table(adc):
+    """Each mode's rate, SNDR, DNL, analog power and Walden figure of merit at tt."""
+    lines = ["| rsel | ramp bits | SAR bits | clocks | rate (kS/s) | SNDR at tt (dB) | worst DNL (LSB) "
+             "| analog power at tt (uW) | figure of merit at tt (fJ/step) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for select, ramp_bits, clocks in MODES:
+        rate = CLOCK_HZ / clocks
+        sndr = mode_figure(adc.run, "model", "tt", select, "sndr_db")
+        power = mode_figure(adc.run, "power", "tt", select, "analog_uw")
+        dnl = [mode_figure(adc.run, "model", corner, select, "dnl_lsb") for corner in CORNERS]
+        dnl = [value for value in dnl if value is not None]
+        merit = "not run"
+        if sndr is not None and power is not None:
+            merit = number_text(adc_measure.walden_fj(power, sndr, rate))
+        cells = [f"{select:02b}", str(ramp_bits), str(10 - ramp_bits), str(clocks), f"{rate / 1e3:.2f}",
+                 "not run" if sndr is None else number_text(sndr),
+                 f"{number_text(max(dnl))} over {len(dnl)} corners" if dnl else "not run",
+                 "not run" if power is None else number_text(power), merit]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "SNDR and DNL come from the model, with parameters from block simulations at the corner. "
+              "Analog power comes from the power testbench on the extracted C-DAC and the schematic blocks. "
+              "The figure of merit is power / (2^ENOB x rate) with ENOB = (SNDR - 1.76) / 6.02, "
+              "from those two figures at tt."]
+    return lines
+
+
 def model_plots(adc):
     if not adc.entries("sndr") and not adc.entries("dnl"):
         return ["The model bench gave no figure in this run, so there are no model plots."]
@@ -403,6 +454,7 @@ def sections(configurations, commit):
         "range": [sentence, "", *range_table(adc)],
         "figures": [sentence, "", *figures_table(adc)],
         "model plots": model_plots(adc),
+        "modes": [sentence, "", *modes_table(adc)],
     }
     readme = {"results": [sentence, "", *summary_table(configurations)]}
     return datasheet, readme

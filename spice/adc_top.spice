@@ -3,8 +3,10 @@
 .include cdac_route.spice
 
 * Compiled control for d_cosim, written by make rtl
-* ngspice lower-cases the strings of a .model card, so the include names a copy
-* of the compiled control under a lower-case path unique to the checkout.
+* ngspice lower-cases the strings of a .model card, so make rtl copies the
+* compiled control and its model card to a lower-case path unique to the
+* checkout, and this include names that card. A run whose copy is gone stops on
+* the missing include instead of hanging in Icarus.
 .include ../build/rtl/adc_ctrl_cosim.spice
 
 .subckt adc_top vinp vinn vrefp vrefn clk rst_n rsel1 rsel0

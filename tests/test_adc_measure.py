@@ -546,3 +546,88 @@ def test_post_ripple_needs_rippled_codes(tmp_path):
     edit_log(folder, "warmup = 2", "warmup = 6")
     result = post("ripple", folder)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# Full-scale and over-range codes
+
+RANGE_FIGURES = ["abs_err_lsb = 0.666667",
+                 "code_1 = 128", "code_2 = 385", "code_3 = 640", "code_4 = 897",
+                 "range_code_errors = 0",
+                 "range_code_1 = 1023", "range_code_2 = 0", "range_code_3 = 1023", "range_code_4 = 0"]
+
+
+def test_post_range_codes_right():
+    print("codes 1023, 0, 1023 and 0 at +1.2, -1.2, +1.3 and -1.3 V read no error")
+    result = post("convert", CASES / "post_range")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == RANGE_FIGURES
+
+
+@pytest.mark.parametrize("range_codes, errors", [
+    ([1022, 0, 1023, 0], 1),
+    ([1023, 1, 1023, 0], 1),
+    ([1023, 0, 1023, 1], 1),
+    ([1, 1022, 1023, 0], 2),
+    ([0, 1023, 0, 1023], 4),
+])
+def test_post_range_code_errors(tmp_path, range_codes, errors):
+    print(f"range codes {range_codes} hold {errors} errors")
+    folder = copy_case(tmp_path, "post_range")
+    write_wrdata(folder / "codes.txt", [700, 128, 385, 640, 897] + range_codes)
+    result = post("convert", folder)
+    assert result.returncode == 0
+    assert f"range_code_errors = {errors}" in result.stdout.splitlines()
+    assert "abs_err_lsb = 0.666667" in result.stdout.splitlines()
+
+
+def test_post_range_dc_error_ignores_range_codes(tmp_path):
+    print("the DC error stays that of the four DC inputs whatever the range codes")
+    folder = copy_case(tmp_path, "post_range")
+    write_wrdata(folder / "codes.txt", [700, 128, 385, 640, 897, 512, 512, 512, 512])
+    result = post("convert", folder)
+    assert result.returncode == 0
+    assert "abs_err_lsb = 0.666667" in result.stdout.splitlines()
+    assert "range_code_errors = 4" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("kind", ["missing conversion", "zero input", "gap in range inputs", "unparsed range input"])
+def test_post_range_rejects(tmp_path, kind):
+    folder = copy_case(tmp_path, "post_range")
+    if kind == "missing conversion":
+        write_wrdata(folder / "codes.txt", [700, 128, 385, 640, 897, 1023, 0, 1023])
+    elif kind == "zero input":
+        edit_log(folder, "range_2 = -1.200000000e+00", "range_2 = 0")
+    elif kind == "gap in range inputs":
+        edit_log(folder, "range_3 =", "range_5 =")
+    elif kind == "unparsed range input":
+        edit_log(folder, "range_4 = -1.300000000e+00", "range_4 = -1.3OOe+00")
+    result = post("convert", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "adc_post" in result.stderr
+
+
+def test_range_code_errors_known_answers():
+    import adc_post
+    assert adc_post.range_code_errors([1.2, -1.2], [1023, 0]) == 0
+    assert adc_post.range_code_errors([-1.2, 1.2], [0, 1023]) == 0
+    assert adc_post.range_code_errors([1.2, -1.2], [0, 1023]) == 2
+    assert adc_post.range_code_errors([1.3], [1022]) == 1
+    assert adc_post.range_code_errors([-1.3], [1]) == 1
+    with pytest.raises(adc_post.PostError):
+        adc_post.range_code_errors([1.2, -1.2], [1023])
+
+
+@pytest.mark.parametrize("kind", ["no range_count", "fractional range_count", "fewer range inputs than range_count"])
+def test_post_range_needs_its_count(tmp_path, kind):
+    folder = copy_case(tmp_path, "post_range")
+    if kind == "no range_count":
+        edit_log(folder, "range_count = 4", "")
+    elif kind == "fractional range_count":
+        edit_log(folder, "range_count = 4", "range_count = 3.5")
+    else:
+        edit_log(folder, "range_count = 4", "range_count = 5")
+    result = post("convert", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "adc_post" in result.stderr

@@ -11,7 +11,7 @@ from run_folder import Run, RunError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "datasheet_run"
-SECTIONS = ("results", "budget", "range", "figures", "model plots")
+SECTIONS = ("results", "budget", "range", "figures", "model plots", "modes")
 
 
 @pytest.fixture
@@ -222,3 +222,24 @@ def test_garbled_linearity_fails(case, tmp_path):
 def test_missing_run_folder():
     with pytest.raises(RunError, match="no such run folder"):
         Run(ROOT / "tests" / "cases" / "no_run")
+
+
+def test_modes_table(case):
+    folder, datasheet, readme = case
+    spec = folder / "adc" / "spec"
+    print("adding power runs in modes 0 and 2 and a model run in mode 2 at tt")
+    for bench, name, text in (("power", "tt", "analog_uw = 4\n"), ("power", "tt_rsel_2", "analog_uw = 8\n"),
+                              ("model", "tt_rsel_2", "sndr_db = 61.96\ndnl_lsb = 0.5\n")):
+        (spec / bench / name).mkdir(parents=True)
+        (spec / bench / name / ("run.log" if bench == "power" else "command.log")).write_text(text)
+    text, _ = generate(folder, datasheet, readme)
+
+    # 4 uW at 59.5 dB and 38.46 kS/s; 8 uW at 61.96 dB (ENOB 10) and 62.5 kS/s is 125 fJ
+    first = table_row(text, "00")
+    assert first[:5] == ["00", "4", "6", "26", "38.46"]
+    assert first[5] == "59.5" and first[7] == "4"
+    enob = (59.5 - 1.76) / 6.02
+    assert float(first[8]) == pytest.approx(4e-6 / (2 ** enob * 1e6 / 26) * 1e15, rel=1e-3)
+    last = table_row(text, "10")
+    assert last[5:] == ["61.96", "0.5 over 1 corners", "8", "125"]
+    assert table_row(text, "01")[5:] == ["not run", "not run", "not run", "not run"]

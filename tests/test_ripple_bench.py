@@ -69,11 +69,67 @@ def test_ends_of_the_range_stay_inside():
     assert ripple.place_input(0.0, LSB, 1021, 1021)[0] == 1016
 
 
-def test_decks_compose(tmp_path):
+@pytest.mark.parametrize("counts", [16, 8, 4])
+@pytest.mark.parametrize("offset_lsb", [-6.8, -0.2, 0.4, 4.6])
+def test_placed_input_lands_mid_ramp_in_every_mode(counts, offset_lsb):
+    print(f"ramp of {counts} counts, converter with {offset_lsb} LSB of offset")
+    code = converter(offset_lsb)
+    nominal = (counts // 2 + 0.5) * LSB
+    target, placed = ripple.place_input(nominal, LSB, code(nominal), code(nominal + 0.5 * LSB), counts)
+    assert target % counts == counts // 2
+    assert code(placed) == target
+    position = placed / LSB + 512 + offset_lsb
+    assert abs(position - (target + 0.5)) <= 0.25 + 1e-9
+
+
+def test_short_ramps_take_their_own_middle():
+    print("code 521 moves to 524 with 8 counts and to 522 with 4")
+    assert ripple.place_input(0.0, LSB, 521, 521, 8)[0] == 524
+    assert ripple.place_input(0.0, LSB, 521, 521, 4)[0] == 522
+    assert ripple.place_input(0.0, LSB, 519, 519, 8)[0] == 516
+    assert ripple.place_input(0.0, LSB, 519, 519, 4)[0] == 518
+    assert ripple.place_input(0.0, LSB, 1023, 1023, 4)[0] == 1022
+    assert ripple.place_input(0.0, LSB, 0, 0, 8)[0] == 4
+
+
+@pytest.mark.parametrize("counts", [0, 2, 12, 32])
+def test_unknown_ramp_fails(counts):
+    with pytest.raises(ripple.PlacementError):
+        ripple.place_input(0.0, LSB, 520, 520, counts)
+
+
+def fake_top(tmp_path, monkeypatch, program=True):
+    """A top level whose include chain reaches a staged control, as make rtl writes it"""
+    spice = tmp_path / "checkout" / "spice"
+    rtl = tmp_path / "checkout" / "build" / "rtl"
+    stage = tmp_path / "stage"
+    for folder in (spice, rtl, stage):
+        folder.mkdir(parents=True)
+    (spice / "cdac_route.spice").write_text("* route\n")
+    if program:
+        (stage / "adc_ctrl.vvp").write_text("#! vvp\n")
+    (stage / "adc_ctrl_cosim.spice").write_text(
+        f'.model adc_ctrl d_cosim simulation="ivlng" sim_args=["{stage}/adc_ctrl.vvp"]\n')
+    (rtl / "adc_ctrl_cosim.spice").write_text(f".include {stage}/adc_ctrl_cosim.spice\n")
+    top = spice / "adc_top.spice"
+    top.write_text("* top\n.include cdac_route.spice\n.include ../build/rtl/adc_ctrl_cosim.spice\n"
+                   ".subckt adc_top a\n.ends\n")
+    monkeypatch.setattr(ripple, "TOP", top)
+    return stage
+
+
+def corner_files(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
+    return header, netlist
+
+
+def test_decks_compose(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RSEL", raising=False)
+    fake_top(tmp_path, monkeypatch)
+    header, netlist = corner_files(tmp_path)
     deck = ripple.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"vd_placed": 0.0193})
     assert deck.startswith("Title\n")
     assert "$ROOT" not in deck
@@ -82,3 +138,49 @@ def test_decks_compose(tmp_path):
     assert deck.index(".param vd_placed") < deck.index(".param vd1={vd_placed}")
     assert f".include {ripple.TOP.parent / 'cdac_route.spice'}" in deck
     assert ".include cdac_route.spice" not in deck
+    assert f".include {ripple.TOP.parent / '../build/rtl/adc_ctrl_cosim.spice'}" in deck
+
+
+@pytest.mark.parametrize("environment, select", [(None, 0), ("1", 1), ("2", 2), ("2.0", 2)])
+def test_compose_passes_the_ramp_select(tmp_path, monkeypatch, environment, select):
+    print(f"SIGNOFF_RSEL {environment} gives .param rsel={select} once")
+    if environment is None:
+        monkeypatch.delenv("SIGNOFF_RSEL", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RSEL", environment)
+    fake_top(tmp_path, monkeypatch)
+    header, netlist = corner_files(tmp_path)
+    deck = ripple.compose("Title", ripple.FIND_DECK, header, netlist, {})
+    lines = [line.replace(" ", "") for line in deck.splitlines()]
+    assert [line for line in lines if line.startswith(".paramrsel=")] == [f".paramrsel={select}"]
+    assert ".paramclocks={rsel==1?19:rsel==2?16:26}" in lines
+
+
+def test_compose_takes_a_given_select(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RSEL", "1")
+    fake_top(tmp_path, monkeypatch)
+    header, netlist = corner_files(tmp_path)
+    deck = ripple.compose("Title", ripple.FIND_DECK, header, netlist, {"rsel": 2})
+    lines = [line.replace(" ", "") for line in deck.splitlines()]
+    assert [line for line in lines if line.startswith(".paramrsel=")] == [".paramrsel=2"]
+
+
+@pytest.mark.parametrize("missing", ["program", "stage", "include"])
+def test_compose_refuses_a_missing_control(tmp_path, monkeypatch, missing):
+    print(f"a missing staged {missing} stops the bench before ngspice runs")
+    monkeypatch.delenv("SIGNOFF_RSEL", raising=False)
+    stage = fake_top(tmp_path, monkeypatch, program=missing != "program")
+    if missing == "stage":
+        (stage / "adc_ctrl_cosim.spice").unlink()
+    elif missing == "include":
+        (ripple.TOP.parent.parent / "build" / "rtl" / "adc_ctrl_cosim.spice").unlink()
+    header, netlist = corner_files(tmp_path)
+    with pytest.raises(ripple.command_bench.BenchError, match="make rtl"):
+        ripple.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"vd_placed": 0.0})
+
+
+def test_ramp_counts_follow_the_harness():
+    print("the bench's ramp lengths are those of the harness")
+    harness = ripple.HARNESS.read_text().replace(" ", "")
+    assert ".paramramp_counts={rsel==1?8:rsel==2?4:16}" in harness
+    assert ripple.RAMP_COUNTS == {0: 16, 1: 8, 2: 4, 3: 16}

@@ -65,9 +65,15 @@ def main():
     convert_codes = [128, 385, 640, 897]
     lines = (["warmup = 1.000000e+00"]
              + [f"input_{index} = {centre(code):.9e}" for index, code in enumerate(convert_inputs, 1)]
-             + [f"lsb_v = {LSB:.9e}", "dvdd = 1.800000e+00"])
+             + [f"lsb_v = {LSB:.9e}", "dvdd = 1.800000e+00", "range_count = 0"])
     write("post_convert", lines, wrdata([700] + convert_codes))
     write("post_garbled", lines, wrdata([700] + convert_codes, garble=(3, 4, 0.9)))
+
+    # write the convert case with its full-scale and over-range inputs
+    ranges = [1.2, -1.2, 1.3, -1.3]
+    range_lines = [line for line in lines if not line.startswith("range_count")] + ["range_count = 4"]
+    range_lines += [f"range_{index} = {value:.9e}" for index, value in enumerate(ranges, 1)]
+    write("post_range", range_lines, wrdata([700] + convert_codes + [1023, 0, 1023, 0]))
 
     # write the static case, inputs out of order
     static_inputs = [576, 64, 960, 192, 832, 320, 704, 448]

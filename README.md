@@ -1,6 +1,6 @@
 # ocarina-slope: 10-bit hybrid SAR/single-slope ADC for SKY130
 
-ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY130 wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock, within the specification's 25 uW of analog power. A transmission-gate switch samples the input onto the top plates of a split C-DAC. A 6-bit SAR resolves the MSBs on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The comparator therefore sees a digital ramp that starts at the SAR residue, and the count is captured on the clock where its decision inverts. A conversion takes 26 clocks (4 sample, 6 SAR, 16 ramp). The technique follows Kang and Yoon, "A reconfigurable hybrid SAR/single-slope ADC for bio-signal processing", Journal of Semiconductor Technology and Science, vol. 23, no. 3 (2023), section II (proposed architecture).
+ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY130 wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock, within the specification's 25 uW of analog power. A transmission-gate switch samples the input onto the top plates of a split C-DAC. A 6-bit SAR resolves the MSBs on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The comparator therefore sees a digital ramp that starts at the SAR residue, and the count is captured on the clock where its decision inverts. A conversion takes 26 clocks (4 sample, 6 SAR, 16 ramp). The technique follows Kang and Yoon, "A reconfigurable hybrid SAR/single-slope ADC for bio-signal processing", Journal of Semiconductor Technology and Science, vol. 23, no. 3 (2023), section II (proposed architecture). Two select pins (rsel[1:0]) shorten the ramp to 3 or 2 bits, and the SAR then resolves the freed bits, so the code stays 10 bits at 52.6 or 62.5 kS/s.
 
 ```
  vinp ──┐                      top_p  ┌────────┐ pre_p ┌──────────┐ q   ┌─────────┐
@@ -23,6 +23,18 @@ ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY
  rst_n ►│                                                                                │
         └────────────────────────────────────────────────────────────────────────────────┘
 ```
+
+## Views
+
+| view | where | made by |
+|---|---|---|
+| schematic netlists | spice/ (one subcircuit a block, the top level adc_top.spice) | hand-written; spice/cdac.spice by `python3 spice/cdac_netlist.py` |
+| C-DAC layout | build/gds/cdac.gds | `make layout` |
+| C-DAC extraction | build/signoff/cdac/cells/cdac/ | `signoff run signoff/cdac.toml` (capacitance only) |
+| real-number model | model/adc_model.sv | hand-written; run by `signoff sim signoff/adc.toml model` |
+| control RTL | rtl/adc_ctrl.sv | hand-written; compiled for ngspice by `make rtl` |
+| routed control | build/flow/orfs/results/sky130hd/adc_ctrl/base/ | `make flow` |
+| datasheet | doc/datasheet.md and doc/img | `make datasheet RUN=build/signoff/adc` |
 
 ## Results
 
@@ -111,6 +123,7 @@ Other targets are:
 | `make logic` | runs the control's self-checking testbench around the ideal model, with the reset test, in Icarus |
 | `make flow` | runs the control through the stock OpenROAD flow at the slow and fast corners, in build/flow |
 | `make capture-late` | the logic testbench on a copy with the capture taken one clock late, which must fail |
+| `make logic-fault FAULT=done_all_counter_bits` | the logic testbench on a copy with a planted control fault from tests/faults (Done from all four counter bits here), which must fail |
 | `make sndr-noise` | the model's SNDR at ff_hot with the comparator noise forced to 0.6 mV rms, whose result the design review table records |
 | `make generated` | types out every generated file again and fails if it differs from the committed one |
 | `make pending` | prints the pending list |

@@ -1,6 +1,6 @@
 # ocarina-slope datasheet
 
-ocarina-slope is a fully differential 10-bit ADC for SKY130, delivered as hard IP for a wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock. The input is sampled on the top plates of a split C-DAC, a 6-bit SAR resolves the upper bits on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The code is 16 B + L, where B is the SAR word and L is the number of ramp counts for which the comparator still finds the input at or above the DAC.
+ocarina-slope is a fully differential 10-bit ADC for SKY130, delivered as hard IP for a wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock, or at 52.6 and 62.5 kS/s with a shorter ramp. The input is sampled on the top plates of a split C-DAC, a 6-bit SAR resolves the upper bits on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The code is 16 B + L, where B is the SAR word and L is the number of ramp counts for which the comparator still finds the input at or above the DAC. The ramp select (rsel) shortens the ramp to 3 or 2 bits, and the SAR then resolves the freed bits on the LSB array, so the code keeps its 10 bits and its form in every mode.
 
 The C-DAC array is drawn, and every testbench of the converter simulates its capacitance extraction. The sampler, the C-DAC drivers, the preamp, the latch and the kit buffers are simulated from their schematics with junction areas and estimated wire loads, and so is the wiring between the array and the blocks around it. Linearity and SNDR come from the real-number model (model/adc_model.sv), whose parameters are taken from block simulations at the same corner. Every table of figures below names the run that made it, and every row names its source.
 
@@ -14,6 +14,7 @@ The C-DAC array is drawn, and every testbench of the converter simulates its cap
 | vinp, vinn | input | 0 to 1.2 V each, common mode 0.6 V | differential input, 2.4 Vppd nominal full scale |
 | clk | input | dvdd | 1 MHz, 50% duty |
 | rst_n | input | dvdd | asynchronous assert, synchronous release (two clocks) |
+| rsel[1:0] | input | dvdd | ramp select, asynchronous to clk: 00 and 11 the 4-bit ramp, 01 the 3-bit ramp, 10 the 2-bit ramp |
 | dout[9:0] | output | dvdd | offset-binary code, loaded at the end of each conversion |
 | done | output | dvdd | high for one clock after dout loads |
 
@@ -33,7 +34,27 @@ dout loads on the edge that ends clock 25, done is asserted for the following cl
 
 While rst_n is low, dout and done are held at 0. Reset is released through a two-stage synchroniser, and the first conversion samples from the third rising edge after the release. In the testbenches conversion k therefore samples from 3 + 26 k us, and its code loads at 29 + 26 k us.
 
-The converter has one mode, with 6 SAR bits and a 16-count ramp. A two-pin select that shortens the ramp to 2, 3 or 4 bits is planned for a later release and is not built. It stays open in the project's pending list. The control keeps the split between SAR and ramp in one parameter, so that the later mode changes one place.
+### Ramp select
+
+rsel sets the length of the ramp, and with it the conversion rate. The C-DAC and the analog blocks are the same in every mode. The SAR tests the upper bits of the LSB array with the same binary steps that the counter would take, the counter steps only the active low bits, and Done is the AND of the active counter bits.
+
+| rsel | ramp bits | SAR bits | clocks: sample, SAR, ramp | rate at 1 MHz |
+|---|---|---|---|---|
+| 00 | 4 | 6 | 26: 4, 6, 16 | 38.46 kS/s |
+| 01 | 3 | 7 | 19: 4, 7, 8 | 52.63 kS/s |
+| 10 | 2 | 8 | 16: 4, 8, 4 | 62.50 kS/s |
+| 11 | 4 | 6 | 26: 4, 6, 16 | 38.46 kS/s |
+
+rsel 11 selects the specified 4-bit ramp, the same as 00, so a select that is left floating high on both pins still gives the specified converter.
+
+Both pins pass a two-stage synchroniser and a third flip-flop, and the control takes a new select only on the edge that starts a sample phase, and only when the third flip-flop agrees with the synchronised value. A conversion that is running therefore never changes its length. A change made in clock j of an N-clock conversion applies from the next conversion if j is at most N - 4, and one conversion later otherwise. If the two pins change in different clocks, the later one sets j, so a change from 01 to 10 never runs a conversion in a mode that was not selected. After reset the first conversion always uses the 4-bit ramp, and the select applies from the second one.
+
+The first conversion after reset loads its code at 29 us in the testbenches, and conversion k then loads at 29 + N k us for a conversion of N clocks.
+
+### Modes
+
+<!-- begin generated modes -->
+<!-- end generated modes -->
 
 ## Input range
 
