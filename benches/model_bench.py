@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -31,10 +32,16 @@ LSB = 2 * VREF / 1024
 RESET_CODE = 512
 BOLTZMANN = 1.380649e-23
 
-# Sine record: 107 cycles (prime) in 4096 conversions, 1004.7 Hz at 38.46 kS/s
-SAMPLE_RATE = 1e6 / 26
+# Clocks a conversion of each ramp select, at 1 MHz
+CLOCK_HZ = 1e6
+SAMPLE_CLOCKS = 4
+CONVERSION_CLOCKS = {0: 26, 1: 19, 2: 16, 3: 26}
+
+# Sine record: a prime number of cycles in 4096 conversions, near 1 kHz at each rate
+# 107 cycles give 1004.7 Hz at 38.46 kS/s, 79 give 1015.1 Hz at 52.63 kS/s and
+# 67 give 1022.3 Hz at 62.5 kS/s.
 SINE_COUNT = 4096
-SINE_CYCLES = 107
+SINE_CYCLES = {26: 107, 19: 79, 16: 67}
 NOISE_SEED = 1
 SINE_SEED = 1
 
@@ -62,7 +69,7 @@ SEGMENTS = [
 ]
 CARRIES = {0: 513, 1: 514, 2: 516, 3: 520, 4: 528, 5: 544, 6: 448, 7: 640, 8: 256, 9: 512}
 
-# The two ends hold for a whole conversion, to the last decision 21.5 us after the sample
+# The two ends hold for a whole conversion, past its last decision (21.5 us after the sample with the 4-bit ramp)
 SAMPLE_TIME = 4.0
 LONG_HOLD = 22.0
 
@@ -72,6 +79,11 @@ FORCE_NOISE = "MODEL_FORCE_COMPARATOR_NOISE_MV"
 
 class ModelBenchError(Exception):
     pass
+
+
+def hold_time(clocks):
+    """Hold of the two long segments in us, from the end of one sample phase to the start of the next"""
+    return float(clocks - SAMPLE_CLOCKS)
 
 
 # Block decks
@@ -110,11 +122,18 @@ def value(values, name):
         raise ModelBenchError(str(error)) from error
 
 
+def block_offset_mv(folder, header, netlist):
+    """Offset of the preamp, latch and buffer at this corner and sample, from the comparator offset deck"""
+    search = command_bench.run_ngspice(folder, "offset.sp",
+                                       comparator_offset.deck_text(header, netlist, command_bench.kit_cells()))
+    return dict(comparator_offset.figures(search))["offset_mv"]
+
+
 def code_of(vdiff):
     return int(min(max(math.floor(vdiff / LSB + RESET_CODE), 0), 1023))
 
 
-def array_deck(header, netlist):
+def array_deck(header, netlist, long_hold=LONG_HOLD):
     """Sample each input, step the DAC through its codes and read the top plates"""
     vinp = Wave(0.6 + SEGMENTS[0][0] / 2)
     vinn = Wave(0.6 - SEGMENTS[0][0] / 2)
@@ -138,7 +157,7 @@ def array_deck(header, netlist):
             measures.append((f"residue_{index}_{code}", hold + step + 0.45))
         end = hold + len(states) + 1
         if not codes:
-            end = hold + LONG_HOLD
+            end = hold + long_hold
             measures.append((f"late_{index}", end - 0.55))
         for bit, wave in enumerate(bits):
             wave.set(end + 0.02, RESET_CODE >> bit & 1)
@@ -375,6 +394,14 @@ def run_model(program, params, out, arguments):
     output = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in output or "model_bench: done" not in output:
         raise ModelBenchError(f"model run {' '.join(arguments)} failed: {output.strip()[-800:]}")
+    return output
+
+
+def check_clocks(output, clocks):
+    """The model's conversions must take the clocks of the chosen ramp"""
+    found = re.findall(r"^model_bench: conversion of (\d+) clocks$", output, re.M)
+    if found != [str(clocks)]:
+        raise ModelBenchError(f"the model reports conversions of {found or 'no'} clocks, the ramp select gives {clocks}")
 
 
 def main():
@@ -383,9 +410,14 @@ def main():
         temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
         if not math.isfinite(temperature):
             raise ModelBenchError("SIGNOFF_TEMP is not set")
+        select = command_bench.ramp_select()
+        clocks = CONVERSION_CLOCKS[select]
+        sample_rate = CLOCK_HZ / clocks
+        cycles = SINE_CYCLES[clocks]
+        print(f"model: ramp select {select}, {clocks} clocks a conversion", file=sys.stderr, flush=True)
 
         # measure the bit weights and the held error against input on the array
-        held = run_block(folder, "array", array_deck(header, netlist))
+        held = run_block(folder, "array", array_deck(header, netlist, hold_time(clocks)))
         weights = carry_weights(held)
         full_scale = sum(weights) * LSB
         array = array_parameters(weights, sum(weights[:4]), drawn_array(netlist))
@@ -395,9 +427,7 @@ def main():
         preamp = run_block(folder, "preamp", block_deck(ROOT / "benches" / "preamp.sp", header, netlist))
         noise_mv = value(preamp, "comparator_noise_mv")
         print("model: searching the comparator offset", file=sys.stderr, flush=True)
-        search = command_bench.run_ngspice(folder / "offset", "offset.sp",
-                                           comparator_offset.deck_text(header, netlist, command_bench.kit_cells()))
-        offset_mv = dict(comparator_offset.figures(search))["offset_mv"]
+        offset_mv = block_offset_mv(folder / "offset", header, netlist)
 
         # write the parameter files
         ktc_mv = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / (array["top_total_ff"] * 1e-15)) * 1e3
@@ -420,19 +450,20 @@ def main():
         amplitude = TONE_SHARE * noclip
         print(f"model: sine of {amplitude:.4f} Vppd", file=sys.stderr, flush=True)
         sine_path = folder / "sine_codes.txt"
-        run_model(program, noisy, sine_path,
-                  ["+mode=sine", f"+sine_count={SINE_COUNT}", f"+sine_cycles={SINE_CYCLES}",
-                   f"+sine_amplitude={amplitude / 2:.9f}", f"+model_seed={SINE_SEED}",
-                   f"+model_noise_seed={NOISE_SEED}"])
+        output = run_model(program, noisy, sine_path,
+                           ["+mode=sine", f"+sine_count={SINE_COUNT}", f"+sine_cycles={cycles}",
+                            f"+sine_amplitude={amplitude / 2:.9f}", f"+model_seed={SINE_SEED}",
+                            f"+model_noise_seed={NOISE_SEED}", f"+rsel={select}"])
+        check_clocks(output, clocks)
         codes = model_measure.read_codes(sine_path, SINE_COUNT)
         sndr, signal_bin = adc_measure.sndr_db(codes)
-        if signal_bin != SINE_CYCLES:
-            raise ModelBenchError(f"the largest tone is in bin {signal_bin}, not {SINE_CYCLES}")
+        if signal_bin != cycles:
+            raise ModelBenchError(f"the largest tone is in bin {signal_bin}, not {cycles}")
         power = model_measure.spectrum_dbfs(codes)
         with open(folder / "spectrum.csv", "w") as handle:
             handle.write("bin,frequency_hz,power_dbfs\n")
             for index, level in enumerate(power):
-                handle.write(f"{index},{index * SAMPLE_RATE / SINE_COUNT:.4f},{level:.3f}\n")
+                handle.write(f"{index},{index * sample_rate / SINE_COUNT:.4f},{level:.3f}\n")
 
         # search the transitions of every seed
         seeds = {}
@@ -441,8 +472,9 @@ def main():
             print(f"model: seed {seed}, transition search", file=sys.stderr, flush=True)
             path = folder / "transitions" / f"seed_{seed:02d}.txt"
             path.parent.mkdir(exist_ok=True)
-            run_model(program, quiet, path, ["+mode=transitions", f"+search_steps={SEARCH_STEPS}",
-                                             f"+model_seed={seed}"])
+            output = run_model(program, quiet, path, ["+mode=transitions", f"+search_steps={SEARCH_STEPS}",
+                                                      f"+model_seed={seed}", f"+rsel={select}"])
+            check_clocks(output, clocks)
             dnl, inl = model_measure.seed_linearity(model_measure.read_transitions(path))
             # The step into code 512 is code 511's width, and holds the MSB carry
             seeds[seed] = (model_measure.worst_signed(dnl), model_measure.worst_signed(inl),
@@ -463,7 +495,9 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    results = [("sndr_db", sndr), ("amplitude_vppd", amplitude), ("noclip_range_vppd", noclip),
+    results = [("sndr_db", sndr), ("ramp_select", select), ("conversion_clocks", clocks),
+               ("sample_rate_ksps", sample_rate / 1e3), ("tone_hz", cycles * sample_rate / SINE_COUNT),
+               ("amplitude_vppd", amplitude), ("noclip_range_vppd", noclip),
                ("full_scale_vppd", full_scale),
                ("dnl_lsb", max(abs(figures[0]) for figures in seeds.values())),
                ("inl_lsb", max(abs(figures[1]) for figures in seeds.values())),

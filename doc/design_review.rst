@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3) and of the review of the first whole converter (RV-1 to RV-7) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 0a14ce1), with the C-DAC simulated from its extraction and every other block from its schematic, and model figures from the real-number model with its parameters from those simulations, unless a row names another run.
+The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3), of the review of the first whole converter (RV-1 to RV-7) and of the review of the signed-off converter (RV-8 to RV-11) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 0a14ce1), with the C-DAC simulated from its extraction and every other block from its schematic, and model figures from the real-number model with its parameters from those simulations, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - A 2-bit ramp behind a 6-bit SAR covers only 3 of the 16 LSB of residue, and Done never fires.
      - breaks the later mode
      - In the later release the SAR takes the freed bits and Done is formed from the active counter bits. The control keeps the split in one parameter.
-     - the logic bench's staircase through all 1024 codes covers the present 4-bit ramp; the select values 2 and 3 wait for the later release, which stays on the pending list (ramp_select)
+     - logic bench around the ideal model (row logic_bench) for every select value: a staircase through all 1024 codes with each conversion's length (26, 19, 16 and 26 clocks), the ramp ends of every mode, select changes in every phase and resets in every mode; the planted fault done_all_counter_bits (Done from all four counter bits) fails it; rows function_modes, sndr_modes and dnl_modes at every corner
    * - DR-11
      - The LSB-side bridge node connects only to capacitors, so no operating point exists and its charge is undefined in silicon.
      - breaks every whole-ADC deck
@@ -117,6 +117,26 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - SNDR of real parts near full scale
      - A command bench searches the comparator's offset over ten seeds and splits it between preamp and latch. The preamp pair is the larger source but is not enlarged, because its gate charge bends the transfer. The datasheet gives the input span that no sample clips, and the SNDR input is to be set inside it.
      - project rows comparator_offset (ten seeds at tt, -4.7 to +21.2 mV, within 25 mV) and static_error_mismatch (five seeds at tt, at most 0.56 LSB); row sndr with the tone at 0.98 of the full scale less twice the 25 mV bound (2.212, 2.229 and 2.190 Vppd at tt, ss_cold and ff_hot), amplitude and span printed beside it
+   * - RV-8
+     - static.agree_lsb was the largest whole-code difference at the model's code centres, so any disagreement from 0.5 to 1.5 LSB read 1 and met the 1 LSB row. The model of that bench took its offset from the converter, not from the comparator block.
+     - the agreement row cannot resolve its own limit
+     - The static bench finds the converter's transition next to the model's at each of the eight inputs to 0.125 LSB, in decks that convert all eight inputs at once, and prints the largest endpoint-corrected difference as static.agree_lsb. Its model takes the comparator offset from the block simulation that the model bench uses, and the converter's own searched offset is printed beside it. The mismatch samples run a bench of their own (static_mismatch) without the search.
+     - row model_agreement at every corner (AGREE); pytest cases of the endpoint-corrected difference and of each step of the search
+   * - RV-9
+     - Inputs stopped at +-0.9 V. At the sample edge after a full-scale conversion top_n reached -0.197 V against the -0.2 V row, because the DAC's return to its reset code pulled the MSB plate, which held still, along with the rest of the array.
+     - a held-node row 3 mV from failing at the end of the input range
+     - The convert deck adds +1.2, -1.2, +1.3 and -1.3 V, and row range_codes holds their codes at 1023 and 0. Returning the DAC once the sampler was on made it worse (top_n -0.25 V, bridge nodes 2.19 and -0.77 V on the +-0.9 V deck at tt), so the DAC still returns on the ramp's last edge, and the drivers of bits 9 and 8 are four and two inverters wide so their plates hold. At +1.3 V top_n went from -0.249 V to -0.061 V at tt.
+     - rows range_codes and the eight held-node rows (top_p_low to lsb_n_high) at every corner over the new inputs (HELD)
+   * - RV-10
+     - ngspice lower-cases d_cosim's sim_args, so from a checkout path with a capital letter every whole-converter run named a missing control and hung or ran with the control dead.
+     - a new user's first run hangs
+     - make rtl copies the compiled control and its model card to /tmp/ocarina-slope-HASH, a lower-case folder named by a hash of the checkout's path, and adc_top.spice includes the card through build/rtl. A run whose copy is gone stops on the missing include with the path in its error, and the command benches check the copy before they simulate.
+     - tests/test_checkout_path.py copies the tracked files into a folder named Mixed-Case/Ocarina, runs make rtl layout there and converts once with a time limit
+   * - RV-11
+     - make convert on a fresh clone failed on every row, because it built the control but not the C-DAC layout that the configuration names.
+     - the README's main job fails
+     - Every target that simulates depends on make build (control and layout).
+     - .ci/run runs make convert first on its fresh clone, before any other build step
 
 Runs
 ----

@@ -16,10 +16,22 @@ module model_bench;
   logic       done;
 
   logic [1:0] rsel = 2'b00;
+  integer     ramp_select;
 
   adc_model dut (.clk, .rst_n, .rsel, .vinp, .vinn, .dout, .done);
 
   always #(PERIOD / 2) clk = ~clk;
+
+  // Report the length of the first conversion after the one let pass
+  realtime last_done = 0.0;
+  integer  done_count = 0;
+
+  always @(posedge done) begin
+    done_count++;
+    if (done_count == 2)
+      $display("model_bench: conversion of %0d clocks", $rtoi(($realtime - last_done) / PERIOD + 0.5));
+    last_done = $realtime;
+  end
 
   string  mode, out_path, in_path;
   integer out_file, in_file;
@@ -103,6 +115,14 @@ module model_bench;
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_bench: no +out=PATH");
     out_file = $fopen(out_path, "w");
     if (out_file == 0) $fatal(1, "model_bench: cannot write %s", out_path);
+
+    // Hold the ramp select from time 0
+    // The first conversion after reset still runs the 4-bit ramp, and it is the
+    // one let pass below.
+    if (!$value$plusargs("rsel=%d", ramp_select)) ramp_select = 0;
+    if (ramp_select < 0 || ramp_select > 3) $fatal(1, "model_bench: +rsel=%0d is not 0 to 3", ramp_select);
+    rsel = ramp_select[1:0];
+    $display("model_bench: ramp select %0d", ramp_select);
 
     // Release reset and let one conversion pass
     #(3.3 * PERIOD) rst_n = 1'b1;

@@ -195,6 +195,33 @@ def corrected_errors(inputs, lsb, codes):
     return error - line, float(offset), float(100.0 * slope)
 
 
+def transition_differences(model_levels, converter_levels, lsb):
+    """Return each converter transition's endpoint-corrected difference from the model's, in LSB.
+
+    The line through the differences at the lowest and highest model transitions
+    is removed, so a gain and offset difference alone reads 0 everywhere.
+    """
+    model_levels = np.asarray(model_levels, dtype=float)
+    converter_levels = np.asarray(converter_levels, dtype=float)
+    if model_levels.ndim != 1 or model_levels.shape != converter_levels.shape:
+        raise MeasurementError(f"{model_levels.size} model transitions against {converter_levels.size} converter ones")
+    if model_levels.size < 2:
+        raise MeasurementError("the endpoint line needs at least two transitions")
+    if not (np.all(np.isfinite(model_levels)) and np.all(np.isfinite(converter_levels))):
+        raise MeasurementError("a transition is not finite")
+    if not lsb > 0:
+        raise MeasurementError(f"LSB {lsb} is not positive")
+
+    difference = (converter_levels - model_levels) / lsb
+    low = int(np.argmin(model_levels))
+    high = int(np.argmax(model_levels))
+    span = model_levels[high] - model_levels[low]
+    if span <= 0:
+        raise MeasurementError("the lowest and highest model transitions are equal")
+    slope = (difference[high] - difference[low]) / span
+    return difference - (difference[low] + slope * (model_levels - model_levels[low]))
+
+
 # Ripple bench
 
 def ripple_figures(codes):
@@ -295,3 +322,19 @@ def transition_linearity(transitions):
     if np.any(widths < 0):
         raise MeasurementError("transitions are not in order")
     return linearity_from_widths(widths)
+
+
+# Figure of merit
+
+def walden_fj(power_uw, sndr_db, rate_sps):
+    """Walden figure of merit in fJ a conversion step, P / (2^ENOB f_s) with ENOB = (SNDR - 1.76) / 6.02."""
+    def is_number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+    for name, value in (("power", power_uw), ("rate", rate_sps)):
+        if not (is_number(value) and value > 0):
+            raise MeasurementError(f"{name} {value!r} is not a positive number")
+    if not is_number(sndr_db):
+        raise MeasurementError(f"SNDR {sndr_db!r} is not a finite number")
+    enob = (sndr_db - 1.76) / 6.02
+    return power_uw * 1e-6 / (2.0 ** enob * rate_sps) * 1e15

@@ -32,16 +32,25 @@ def convert(program, folder, inputs, params=IDEAL, extra=()):
     return [int(line) for line in out.read_text().split()], output
 
 
-def test_ideal_model_codes_at_transitions(program, tmp_path):
-    # just below and just above the transition into each code
-    targets = [1, 15, 16, 17, 255, 256, 511, 512, 513, 767, 1008, 1023]
+@pytest.mark.parametrize("select, clocks", [(0, 26), (1, 19), (2, 16), (3, 26)])
+def test_ideal_model_codes_at_transitions(program, tmp_path, select, clocks):
+    # just below and just above the transition into each code, in every mode
+    targets = [1, 3, 4, 7, 8, 15, 16, 17, 255, 256, 511, 512, 513, 767, 1008, 1023]
     inputs = []
     for code in targets:
         inputs += [(code - 512) * LSB - 0.01 * LSB, (code - 512) * LSB + 0.01 * LSB]
-    codes, output = convert(program, tmp_path, inputs)
+    codes, output = convert(program, tmp_path, inputs, extra=[f"+rsel={select}"])
     assert codes is not None, output
+    print(f"ramp select {select}: {output.splitlines()[1]}")
+    assert f"model_bench: conversion of {clocks} clocks" in output
     for index, code in enumerate(targets):
         assert codes[2 * index:2 * index + 2] == [code - 1, code]
+
+
+def test_ramp_select_out_of_range_fails(program, tmp_path):
+    codes, output = convert(program, tmp_path, [0.0], extra=["+rsel=4"])
+    assert codes is None
+    assert "not 0 to 3" in output
 
 
 def test_ideal_model_clips_at_both_ends(program, tmp_path):

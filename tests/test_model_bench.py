@@ -145,3 +145,34 @@ def test_code_of_clips():
     assert bench.code_of(-LSB / 10) == 511
     assert bench.code_of(-2.0) == 0
     assert bench.code_of(2.0) == 1023
+
+
+# Ramp select
+
+def test_every_ramp_select_has_its_clocks():
+    assert sorted(bench.CONVERSION_CLOCKS) == sorted(bench.command_bench.RAMP_SELECTS)
+    assert bench.CONVERSION_CLOCKS == {0: 26, 1: 19, 2: 16, 3: 26}
+
+
+@pytest.mark.parametrize("select, rate, tone", [(0, 38461.5, 1004.7), (1, 52631.6, 1015.1), (2, 62500.0, 1022.3),
+                                                (3, 38461.5, 1004.7)])
+def test_sine_is_coherent_near_1_khz(select, rate, tone):
+    clocks = bench.CONVERSION_CLOCKS[select]
+    cycles = bench.SINE_CYCLES[clocks]
+    assert bench.CLOCK_HZ / clocks == pytest.approx(rate, abs=0.1)
+    assert cycles * bench.CLOCK_HZ / clocks / bench.SINE_COUNT == pytest.approx(tone, abs=0.1)
+    assert all(cycles % divisor for divisor in range(2, cycles))
+
+
+def test_long_hold_reaches_the_last_decision():
+    assert bench.hold_time(26) == bench.LONG_HOLD == 22.0
+    assert bench.hold_time(19) == 15.0
+    assert bench.hold_time(16) == 12.0
+
+
+def test_model_clocks_are_checked():
+    bench.check_clocks("model_bench: ramp select 1\nmodel_bench: conversion of 19 clocks\nmodel_bench: done\n", 19)
+    for output in ("model_bench: conversion of 26 clocks\n", "model_bench: done\n",
+                   "model_bench: conversion of 19 clocks\nmodel_bench: conversion of 19 clocks\n"):
+        with pytest.raises(bench.ModelBenchError):
+            bench.check_clocks(output, 19)
