@@ -165,3 +165,6 @@ With the DAC returned on the last edge, the +1.3 V input still took top_n to -0.
 
 ### Device bypass
 The sign-off with the ramp select runs about 60% more whole-converter simulation than before, and a run of the earlier sign-off already used 286 core-minutes while other simulations shared the machine. Device evaluation took 160 s of a 225 s convert run at tt. With ngspice's device bypass (`bypass=1` in the configurations' `[spice]` options) the convert deck at tt took 149 s instead of 249 s, with the same number of iterations, the same codes and the same held-node extremes within 0.1 mV. A looser reltol of 1e-3 was tried as well. It ran in 139 s, but it moved the peak of top_p by 0.18 V, so it was not taken.
+
+### Sign-off run time with the ramp select
+`.ci/run` on a clean clone of commit 06ff6af took 50 min 9 s of real time and 333 core-minutes of user time on 8 cores with 12 jobs, against the 30 minutes and 200 core-minutes that CI aims at. Every row that got a value was met and all four planted faults were caught, but the static bench at ff_hot had not finished after its 30-minute time-out, so static_error and model_agreement had no value there and the run ended SIGNOFF FAIL. The transition search adds two decks of eight conversions to each corner's static run (about 990 CPU seconds at tt), and the mode rows add about 40 whole-converter runs. The static bench now has a 75-minute time-out. The run time itself is not mended: the whole-converter runs of the ripple, static and convert benches are the long poles, and the budget needs either fewer of them or a faster deck.
