@@ -16,10 +16,12 @@ Whole ADC converting four DC inputs, then full-scale and over-range inputs
 .csparam input_3={vd3}
 .csparam input_4={vd4}
 
-* Full-scale and over-range inputs, in the specified mode only
-* The other modes stop after the four DC inputs to save CPU. Each input has the
-* opposite sign of the one before, so the DAC swings between its end codes.
-.param range_count={rsel == 0 ? 4 : 0}
+* Full-scale and over-range inputs, in the specified mode at nominal devices only
+* The other modes and the mismatch samples (where the kit's MC_MM_SWITCH is 1)
+* stop after the four DC inputs to save CPU, because no row of theirs reads these
+* codes. Each input has the opposite sign of the one before, so the DAC swings
+* between its end codes.
+.param range_count={rsel == 0 && MC_MM_SWITCH == 0 ? 4 : 0}
 .param vd5=1.2
 .param vd6=-1.2
 .param vd7=1.3

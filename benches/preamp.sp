@@ -65,6 +65,10 @@ let bandwidth = f3db / 1e6
 echo "bandwidth_mhz = $&bandwidth"
 set gain_value = $&gain_dc
 
+* signed DC gain, so an inverted pair reads negative
+let gain_in_phase = real(v(outp) - v(outn))
+meas ac gain_vv find gain_in_phase at=1
+
 * output noise from 1 Hz to 1 GHz, referred by the DC gain
 noise v(outp,outn) Vd dec 20 1 1e9 1
 let noise_mv = onoise_total / $gain_value * 1e3
