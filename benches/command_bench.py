@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "adc_top.spice"
+HARNESS = ROOT / "benches" / "harness.spice"
 
 SPICEINIT = """set ng_nomodcheck
 set norefvalue
@@ -80,6 +82,42 @@ def kit_cells():
     if not path.is_file():
         raise BenchError(f"{path}: no kit cell netlist")
     return path
+
+
+def compose(title, body_path, header, netlist, parameters, drop=()):
+    """A deck of the bench's body behind the corner's header, cells and top level
+
+    Lines of the harness that start with a name in drop are left out, so a body
+    can replace a source. No device instance is added or moved, so a sample's
+    mismatch draws are the same in every deck composed here. The ramp select
+    comes from SIGNOFF_RSEL unless parameters name it.
+    """
+    parameters = {"rsel": ramp_select()} | dict(parameters)
+    staged_control(TOP)
+    top = TOP.read_text().replace("$ROOT", str(ROOT))
+
+    # Resolve the top level's own includes, because the deck runs in another folder
+    top = "\n".join(f".include {TOP.parent / line.split()[1]}" if line.lower().startswith(".include ") else line
+                    for line in top.splitlines())
+
+    # Leave out the harness's defaults of the parameters given here
+    # ngspice can lose track of a parameter that is defined twice.
+    defaults = tuple(f".param{name.lower()}=" for name in parameters)
+    harness = "\n".join(line for line in HARNESS.read_text().splitlines()
+                        if not any(line.lower().startswith(name + " ") for name in drop)
+                        and not line.lower().replace(" ", "").startswith(defaults))
+    lines = [title,
+             f".include {header}",
+             f".include {netlist}",
+             f".include {kit_cells()}",
+             "* the decks of the project run with this tolerance",
+             ".option reltol=1e-4",
+             top,
+             harness]
+    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    body = body_path.read_text().splitlines()[1:] if isinstance(body_path, Path) else body_path.splitlines()
+    lines += [line for line in body if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
 
 
 def run_ngspice(folder, deck_name, deck_text):

@@ -5,10 +5,9 @@ Whole ADC midscale code under supply ripple
 
 * Both supplies sit at the row's DC value, so the logic levels follow vdd here.
 .param vlogic={vdd}
-.param lsb={2*1.2/1024}
 
-* Input placed by the ripple command at the centre of this sample's code whose
-* ramp count is at mid-ramp, so the ramp stops mid-way whatever the offset
+* Input placed by the ripple command at the converter's own offset plus the centre
+* of the ideal mid-ramp code above midscale, so the ramp stops mid-way whatever the offset
 .param vd1={vd_placed}
 .csparam input_1={vd1}
 vinp vinp_src 0 {0.6+vd1/2}

@@ -13,22 +13,14 @@ for folder in ("benches", "python", "sizing", "layout"):
 import adc_measure  # noqa: E402
 import adc_post  # noqa: E402
 import command_bench  # noqa: E402
+import converter_offset  # noqa: E402
 import model_bench  # noqa: E402
 import model_measure  # noqa: E402
-import ripple_bench  # noqa: E402
 from pwl_text import wrap  # noqa: E402
 
 ROOT = command_bench.ROOT
 STATIC_DECK = ROOT / "benches" / "static.sp"
 CODES = [51, 183, 314, 446, 578, 709, 841, 972]
-
-# Offset search on the converter's own netlist, held in reset
-# The clock runs at 5 MHz so each decision takes 200 ns, and the input steps
-# at the start of each period while the sampler tracks it.
-PERIOD_NS = 200
-STEPS = 25
-COARSE_SPAN = 0.096
-SETTLE_PERIODS = 2
 
 # Transition search on the converter
 # Probes lie on a grid of quarter LSBs from the model's transition, and a
@@ -47,91 +39,6 @@ FIRST_CODE_US = 29
 
 class StaticBenchError(Exception):
     pass
-
-
-# Comparator offset in the converter
-
-def staircase(levels):
-    """PWL points of a differential staircase, one level each period, around 0.6 V"""
-    points_p, points_n = [], []
-    for index, level in enumerate(levels):
-        start = index * PERIOD_NS
-        for time in ([0.0] if index == 0 else [start, start + 1.0]):
-            value = levels[index - 1] if time == start and index else level
-            points_p.append(f"{time:g}n {0.6 + value / 2:.7f}")
-            points_n.append(f"{time:g}n {0.6 - value / 2:.7f}")
-    return points_p, points_n
-
-
-def offset_body(levels):
-    """Hold the converter in reset and read one latch decision a level"""
-    levels = [levels[0]] * SETTLE_PERIODS + list(levels)
-    points_p, points_n = staircase(levels)
-    measures = []
-    for index in range(SETTLE_PERIODS, len(levels)):
-        at = index * PERIOD_NS + PERIOD_NS - 10
-        measures.append(f"meas tran comp_{index - SETTLE_PERIODS} find v(xdut.comp) at={at}n")
-    end = len(levels) * PERIOD_NS
-    return "\n".join([
-        ".param vlogic={dvdd}",
-        "vavdd avdd_src 0 {vdd}",
-        "vdvdd dvdd_src 0 {dvdd}",
-        f"vclk clk_src 0 pulse(0 {{vlogic}} 0 2n 2n {PERIOD_NS // 2 - 2}n {PERIOD_NS}n)",
-        "vrst rst_src 0 0",
-        *wrap("vinp vinp_src 0", points_p),
-        *wrap("vinn vinn_src 0", points_n),
-        f".tran 1n {end}n 0 1n",
-        ".control",
-        "set num_threads=1",
-        "save v(xdut.comp) v(dvdd)",
-        "run",
-        "meas tran dvdd_v find v(dvdd) at=10n",
-        *measures,
-        "quit",
-        ".endc",
-    ])
-
-
-def decisions(values, count):
-    dvdd = adc_post.required(values, "dvdd_v")
-    found = []
-    for index in range(count):
-        level = adc_post.required(values, f"comp_{index}")
-        if 0.2 * dvdd < level < 0.8 * dvdd:
-            raise StaticBenchError(f"decision {index} at {level:.3f} V is neither 0 nor 1")
-        found.append(level >= 0.8 * dvdd)
-    return found
-
-
-def flip(levels, found):
-    """The two neighbouring levels between which the decisions go from low to high"""
-    if found[0] or not found[-1]:
-        raise StaticBenchError(f"the decisions do not flip between {levels[0] * 1e3:.2f} and "
-                               f"{levels[-1] * 1e3:.2f} mV")
-    first_high = found.index(True)
-    if not all(found[first_high:]) or any(found[:first_high]):
-        raise StaticBenchError("the decisions are not monotonic in the input")
-    return levels[first_high - 1], levels[first_high]
-
-
-def search_offset(folder, header, netlist):
-    """Input at which the converter's comparator flips, in two staircases"""
-    low, high = -COARSE_SPAN / 2, COARSE_SPAN / 2
-    for name in ("coarse", "fine"):
-        levels = list(np.linspace(low, high, STEPS))
-        print(f"static: offset search, {name} staircase {low * 1e3:.2f} to {high * 1e3:.2f} mV",
-              file=sys.stderr, flush=True)
-        output = command_bench.run_ngspice(folder / name, f"{name}.sp",
-                                           ripple_bench.compose("Converter offset search in reset", offset_body(levels),
-                                                                header, netlist, {}, drop=("vclk", "vrst")))
-        low, high = flip(levels, decisions(adc_post.parse_values(output), len(levels)))
-
-        # widen the fine staircase by half a coarse step each way
-        # Near its flip the latch can repeat its last decision, so the fine run
-        # must start and end clear of it.
-        margin = (high - low) / 2
-        low, high = low - margin, high + margin
-    return (low + high) / 2
 
 
 # Inputs at the model's code centres
@@ -339,7 +246,7 @@ def main(arguments=None):
         coefficients, _, _ = model_bench.sampled_error_fit(held, weights)
         print("static: searching the comparator block's offset", file=sys.stderr, flush=True)
         block_mv = model_bench.block_offset_mv(folder / "block_offset", header, netlist)
-        converter_mv = search_offset(folder / "offset", header, netlist) * 1e3
+        converter_mv = converter_offset.search_offset(folder / "offset", header, netlist, "static") * 1e3
 
         # write the noise-free model of this corner and sample
         # In a mismatch sample the block deck draws its devices apart from the
@@ -374,8 +281,8 @@ def main(arguments=None):
         print("static: converting the eight inputs on the transistors", file=sys.stderr, flush=True)
         convert = folder / "convert"
         command_bench.run_ngspice(convert, "static.sp",
-                                  ripple_bench.compose("Whole ADC conversions at the model's code centres",
-                                                       static_body(inputs), header, netlist, {}))
+                                  command_bench.compose("Whole ADC conversions at the model's code centres",
+                                                        static_body(inputs), header, netlist, {}))
         results = adc_post.figures("static", convert)
         centre_codes = [int(value) for name, value in results if name.startswith("code_")]
         lsb = adc_post.required(adc_post.read_log(convert / "run.log"), "lsb_v")
@@ -393,16 +300,17 @@ def main(arguments=None):
                 print(f"static: transition search, deck {len(runs)} with {len(values)} conversions",
                       file=sys.stderr, flush=True)
                 command_bench.run_ngspice(deck, "search.sp",
-                                          ripple_bench.compose("Whole ADC conversions beside the model's transitions",
-                                                               probe_body(values), header, netlist, {}))
+                                          command_bench.compose("Whole ADC conversions beside the model's transitions",
+                                                                probe_body(values), header, netlist, {}))
                 return probe_codes(deck, len(values))
 
             brackets, decks = search_transitions(model_levels, CODES,
                                                  [[(value, code)] for value, code in zip(inputs, centre_codes)],
                                                  convert_probes, step)
             agree, per_input = transition_figures(model_levels, brackets, lsb, step)
-    except (command_bench.BenchError, model_bench.ModelBenchError, StaticBenchError, adc_post.PostError,
-            adc_measure.MeasurementError, OSError, ValueError) as error:
+    except (command_bench.BenchError, model_bench.ModelBenchError, StaticBenchError,
+            converter_offset.ConverterOffsetError, adc_post.PostError, adc_measure.MeasurementError, OSError,
+            ValueError) as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
 

@@ -80,7 +80,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - SR-3
      - The ripple bench had matched halves and an input at L = 0, so ripple cancels and mid-ramp errors stay hidden.
      - the ripple row cannot fail on a mismatched pair
-     - The ripple bench is a command bench of two runs. The first finds the sample's own code near 520, and the second converts at the centre of the nearest code with L = 8, once on quiet supplies and four times under ripple. A project row repeats the bench with fixed-seed mismatch in every block, and the dvdd square slips by half a period after two rippled conversions (DR-6).
+     - The ripple bench is a command bench. It searches the sample's own comparator offset with the converter held in reset, places the input at that offset plus the centre of code 520 (L = 8), and converts it once on quiet supplies and four times under ripple. A project row repeats the bench with fixed-seed mismatch in every block, and the dvdd square slips by half a period after two rippled conversions (DR-6).
      - project row ripple_spread_mismatch, three samples at tt and both supplies (nominal codes 523, 520 and 517, placed on 520, spread 0 LSB in each)
    * - RV-1
      - smp was decoded from the two-bit phase. From SEARCH (01) to RAMP (10) skew between the bits can pulse smp and reconnect the input after the SAR.

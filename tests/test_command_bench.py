@@ -101,6 +101,6 @@ def test_project_top_reaches_the_staged_control():
     include = command_bench.ROOT / "build" / "rtl" / "adc_ctrl_cosim.spice"
     if not include.is_file():
         pytest.fail(f"{include} is missing: run make rtl before the tests")
-    programs = command_bench.staged_control(ripple_bench.TOP)
+    programs = command_bench.staged_control(command_bench.TOP)
     assert len(programs) == 1
     assert str(programs[0]) == str(programs[0]).lower()

@@ -4,98 +4,82 @@ import math
 
 import pytest
 
+import command_bench
 import ripple_bench as ripple
 
 LSB = 2.4 / 1024
+OFFSETS_LSB = [-10.3, -6.8, -3.7, -0.2, 0.0, 0.4, 3.7, 6.8, 10.3]
 
 
-def converter(offset_lsb, gain=1.0):
-    """Code of an ideal converter with the given offset and gain"""
+def converter(offset, gain=1.0):
+    """Code of an ideal converter whose comparator flips at offset, with the given gain"""
     def code(vin):
-        return int(min(max(math.floor(gain * vin / LSB + 512 + offset_lsb), 0), 1023))
+        return int(min(max(math.floor(gain * (vin - offset) / LSB + 512), 0), 1023))
     return code
 
 
-@pytest.mark.parametrize("offset_lsb", [-10.3, -6.8, -0.2, 0.0, 0.4, 4.6, 7.9])
-def test_placed_input_lands_mid_code_mid_ramp(offset_lsb):
-    print(f"converter with {offset_lsb} LSB of offset")
-    code = converter(offset_lsb)
-    nominal = (520 - 512 + 0.5) * LSB
-    target, placed = ripple.place_input(nominal, LSB, code(nominal), code(nominal + 0.5 * LSB))
-    assert target % 16 == 8
-    assert code(placed) == target
-    # within a quarter LSB of the code centre
-    position = placed / LSB + 512 + offset_lsb
-    assert abs(position - (target + 0.5)) <= 0.25 + 1e-9
-
-
-def test_nearest_mid_ramp_code_is_taken():
-    print("code 510 is nearer 504 than 520, code 514 nearer 520")
-    nominal = 0.0
-    assert ripple.place_input(nominal, LSB, 510, 510)[0] == 504
-    assert ripple.place_input(nominal, LSB, 514, 514)[0] == 520
-
-
-def test_shift_has_the_right_sign():
-    print("a code 5 above the target moves the input down by 5 LSB")
-    target, placed = ripple.place_input(0.0, LSB, 525, 525)
-    assert target == 520
-    assert placed == pytest.approx((0.25 - 5) * LSB)
-    target, placed = ripple.place_input(0.0, LSB, 514, 515)
-    assert target == 520
-    assert placed == pytest.approx((0.75 + 5) * LSB)
-
-
-def test_gain_error_keeps_the_code():
-    code = converter(-9.6, gain=1.036)
-    nominal = (520 - 512 + 0.5) * LSB
-    target, placed = ripple.place_input(nominal, LSB, code(nominal), code(nominal + 0.5 * LSB))
-    assert code(placed) == target
-
-
-@pytest.mark.parametrize("low, high", [(520, 519), (520, 522), (1030, 1030), (520.5, 520.5)])
-def test_bad_codes_fail(low, high):
-    with pytest.raises(ripple.PlacementError):
-        ripple.place_input(0.0, LSB, low, high)
-
-
-def test_bad_lsb_fails():
-    with pytest.raises(ripple.PlacementError):
-        ripple.place_input(0.0, 0.0, 520, 520)
-
-
-def test_ends_of_the_range_stay_inside():
-    assert ripple.place_input(0.0, LSB, 2, 2)[0] == 8
-    assert ripple.place_input(0.0, LSB, 1021, 1021)[0] == 1016
+@pytest.mark.parametrize("counts", [16, 8, 4])
+@pytest.mark.parametrize("offset_lsb", OFFSETS_LSB)
+def test_placed_input_lands_mid_code_mid_ramp(counts, offset_lsb):
+    print(f"ramp of {counts} counts, converter with {offset_lsb} LSB of offset")
+    offset = offset_lsb * LSB
+    target, placed = ripple.place_input(offset, LSB, counts)
+    code = converter(offset)(placed)
+    assert code == target == 512 + counts // 2
+    assert code % counts == counts // 2
+    assert (placed - offset) / LSB + 512 == pytest.approx(target + 0.5)
 
 
 @pytest.mark.parametrize("counts", [16, 8, 4])
-@pytest.mark.parametrize("offset_lsb", [-6.8, -0.2, 0.4, 4.6])
-def test_placed_input_lands_mid_ramp_in_every_mode(counts, offset_lsb):
-    print(f"ramp of {counts} counts, converter with {offset_lsb} LSB of offset")
-    code = converter(offset_lsb)
-    nominal = (counts // 2 + 0.5) * LSB
-    target, placed = ripple.place_input(nominal, LSB, code(nominal), code(nominal + 0.5 * LSB), counts)
-    assert target % counts == counts // 2
-    assert code(placed) == target
-    position = placed / LSB + 512 + offset_lsb
-    assert abs(position - (target + 0.5)) <= 0.25 + 1e-9
+@pytest.mark.parametrize("offset_lsb", [-3.7, 3.7])
+def test_a_wrong_sign_of_the_offset_misses_mid_ramp(counts, offset_lsb):
+    print(f"ramp of {counts} counts: an input placed for {-offset_lsb} LSB misses a converter of {offset_lsb} LSB")
+    _, placed = ripple.place_input(-offset_lsb * LSB, LSB, counts)
+    assert converter(offset_lsb * LSB)(placed) % counts != counts // 2
 
 
-def test_short_ramps_take_their_own_middle():
-    print("code 521 moves to 524 with 8 counts and to 522 with 4")
-    assert ripple.place_input(0.0, LSB, 521, 521, 8)[0] == 524
-    assert ripple.place_input(0.0, LSB, 521, 521, 4)[0] == 522
-    assert ripple.place_input(0.0, LSB, 519, 519, 8)[0] == 516
-    assert ripple.place_input(0.0, LSB, 519, 519, 4)[0] == 518
-    assert ripple.place_input(0.0, LSB, 1023, 1023, 4)[0] == 1022
-    assert ripple.place_input(0.0, LSB, 0, 0, 8)[0] == 4
+@pytest.mark.parametrize("offset_lsb", [-6.8, 0.4, 10.3])
+def test_input_follows_the_offset(offset_lsb):
+    print(f"{offset_lsb} LSB of offset moves the input up by as much")
+    _, nominal = ripple.place_input(0.0, LSB)
+    _, placed = ripple.place_input(offset_lsb * LSB, LSB)
+    assert nominal == pytest.approx(8.5 * LSB)
+    assert placed - nominal == pytest.approx(offset_lsb * LSB)
 
 
-@pytest.mark.parametrize("counts", [0, 2, 12, 32])
-def test_unknown_ramp_fails(counts):
+@pytest.mark.parametrize("gain", [0.946, 1.054])
+@pytest.mark.parametrize("counts", [16, 8, 4])
+def test_gain_error_keeps_the_code(gain, counts):
+    print(f"ramp of {counts} counts, gain {gain}: the code stays at mid-ramp")
+    offset = -9.6 * LSB
+    target, placed = ripple.place_input(offset, LSB, counts)
+    assert converter(offset, gain)(placed) == target
+
+
+def test_nominal_lsb():
+    print("the placement takes the nominal LSB of a 1.2 V reference")
+    assert ripple.LSB == pytest.approx(LSB)
+
+
+@pytest.mark.parametrize("lsb", [0.0, -LSB, math.nan])
+def test_bad_lsb_fails(lsb):
+    print(f"LSB {lsb} is refused")
     with pytest.raises(ripple.PlacementError):
-        ripple.place_input(0.0, LSB, 520, 520, counts)
+        ripple.place_input(0.0, lsb)
+
+
+@pytest.mark.parametrize("offset", [math.nan, math.inf])
+def test_offset_that_is_not_finite_fails(offset):
+    print(f"offset {offset} is refused")
+    with pytest.raises(ripple.PlacementError):
+        ripple.place_input(offset, LSB)
+
+
+@pytest.mark.parametrize("counts", [0, 2, 12, 32, 8.5])
+def test_unknown_ramp_fails(counts):
+    print(f"a ramp of {counts} counts is refused")
+    with pytest.raises(ripple.PlacementError):
+        ripple.place_input(0.0, LSB, counts)
 
 
 def fake_top(tmp_path, monkeypatch, program=True):
@@ -114,7 +98,7 @@ def fake_top(tmp_path, monkeypatch, program=True):
     top = spice / "adc_top.spice"
     top.write_text("* top\n.include cdac_route.spice\n.include ../build/rtl/adc_ctrl_cosim.spice\n"
                    ".subckt adc_top a\n.ends\n")
-    monkeypatch.setattr(ripple, "TOP", top)
+    monkeypatch.setattr(command_bench, "TOP", top)
     return stage
 
 
@@ -130,15 +114,15 @@ def test_decks_compose(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_RSEL", raising=False)
     fake_top(tmp_path, monkeypatch)
     header, netlist = corner_files(tmp_path)
-    deck = ripple.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"vd_placed": 0.0193})
+    deck = command_bench.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"vd_placed": 0.0193})
     assert deck.startswith("Title\n")
     assert "$ROOT" not in deck
     assert ".param vd_placed=0.0193" in deck
     assert "../spice/adc_top.spice" not in deck
     assert deck.index(".param vd_placed") < deck.index(".param vd1={vd_placed}")
-    assert f".include {ripple.TOP.parent / 'cdac_route.spice'}" in deck
+    assert f".include {command_bench.TOP.parent / 'cdac_route.spice'}" in deck
     assert ".include cdac_route.spice" not in deck
-    assert f".include {ripple.TOP.parent / '../build/rtl/adc_ctrl_cosim.spice'}" in deck
+    assert f".include {command_bench.TOP.parent / '../build/rtl/adc_ctrl_cosim.spice'}" in deck
 
 
 @pytest.mark.parametrize("environment, select", [(None, 0), ("1", 1), ("2", 2), ("2.0", 2)])
@@ -150,7 +134,7 @@ def test_compose_passes_the_ramp_select(tmp_path, monkeypatch, environment, sele
         monkeypatch.setenv("SIGNOFF_RSEL", environment)
     fake_top(tmp_path, monkeypatch)
     header, netlist = corner_files(tmp_path)
-    deck = ripple.compose("Title", ripple.FIND_DECK, header, netlist, {})
+    deck = command_bench.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"vd_placed": 0.0})
     lines = [line.replace(" ", "") for line in deck.splitlines()]
     assert [line for line in lines if line.startswith(".paramrsel=")] == [f".paramrsel={select}"]
     assert ".paramclocks={rsel==1?19:rsel==2?16:26}" in lines
@@ -160,7 +144,7 @@ def test_compose_takes_a_given_select(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_RSEL", "1")
     fake_top(tmp_path, monkeypatch)
     header, netlist = corner_files(tmp_path)
-    deck = ripple.compose("Title", ripple.FIND_DECK, header, netlist, {"rsel": 2})
+    deck = command_bench.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"rsel": 2, "vd_placed": 0.0})
     lines = [line.replace(" ", "") for line in deck.splitlines()]
     assert [line for line in lines if line.startswith(".paramrsel=")] == [".paramrsel=2"]
 
@@ -173,14 +157,14 @@ def test_compose_refuses_a_missing_control(tmp_path, monkeypatch, missing):
     if missing == "stage":
         (stage / "adc_ctrl_cosim.spice").unlink()
     elif missing == "include":
-        (ripple.TOP.parent.parent / "build" / "rtl" / "adc_ctrl_cosim.spice").unlink()
+        (command_bench.TOP.parent.parent / "build" / "rtl" / "adc_ctrl_cosim.spice").unlink()
     header, netlist = corner_files(tmp_path)
-    with pytest.raises(ripple.command_bench.BenchError, match="make rtl"):
-        ripple.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"vd_placed": 0.0})
+    with pytest.raises(command_bench.BenchError, match="make rtl"):
+        command_bench.compose("Title", ripple.RIPPLE_DECK, header, netlist, {"vd_placed": 0.0})
 
 
 def test_ramp_counts_follow_the_harness():
     print("the bench's ramp lengths are those of the harness")
-    harness = ripple.HARNESS.read_text().replace(" ", "")
+    harness = command_bench.HARNESS.read_text().replace(" ", "")
     assert ".paramramp_counts={rsel==1?8:rsel==2?4:16}" in harness
     assert ripple.RAMP_COUNTS == {0: 16, 1: 8, 2: 4, 3: 16}

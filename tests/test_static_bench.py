@@ -7,6 +7,7 @@ import pytest
 
 import adc_measure
 import adc_post
+import converter_offset as offset
 import static_bench as static
 
 LSB = 2.4 / 1024
@@ -68,25 +69,34 @@ def test_centres_need_every_transition():
 
 def test_flip_between_neighbours():
     levels = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
-    assert static.flip(levels, [False, False, True, True, True]) == (-1e-3, 0.0)
+    assert offset.flip(levels, [False, False, True, True, True]) == (-1e-3, 0.0)
 
 
 @pytest.mark.parametrize("found", [[False] * 5, [True] * 5, [False, True, False, True, True],
                                    [True, False, False, True, True]])
 def test_flip_refuses_no_flip_or_a_fold(found):
-    with pytest.raises(static.StaticBenchError):
-        static.flip([-2e-3, -1e-3, 0.0, 1e-3, 2e-3], found)
+    with pytest.raises(offset.ConverterOffsetError):
+        offset.flip([-2e-3, -1e-3, 0.0, 1e-3, 2e-3], found)
 
 
 def test_decisions_refuse_a_middle_level():
     values = {"dvdd_v": [1.8], "comp_0": [0.0], "comp_1": [0.9]}
-    with pytest.raises(static.StaticBenchError):
-        static.decisions(values, 2)
+    with pytest.raises(offset.ConverterOffsetError):
+        offset.decisions(values, 2)
 
 
 def test_decisions_refuse_a_missing_one():
     with pytest.raises(adc_post.PostError):
-        static.decisions({"dvdd_v": [1.8], "comp_0": [0.0]}, 2)
+        offset.decisions({"dvdd_v": [1.8], "comp_0": [0.0]}, 2)
+
+
+@pytest.mark.parametrize("logic", ["dvdd", "vdd"])
+def test_offset_deck_feeds_the_logic_from_the_named_supply(logic):
+    print(f"dvdd and the clock follow {{{logic}}}, avdd follows {{vdd}}")
+    lines = offset.offset_body([-1e-3, 0.0, 1e-3], logic).splitlines()
+    assert f".param vlogic={{{logic}}}" in lines
+    assert f"vdvdd dvdd_src 0 {{{logic}}}" in lines
+    assert "vavdd avdd_src 0 {vdd}" in lines
 
 
 def test_static_body_places_inputs():
