@@ -74,7 +74,10 @@ save v(avdd) v(dvdd) i(Vvrefp) v.x480mid.vipre#branch v.x480mid.vilat#branch v(p
 + v(c25low) v(c50low) v(c75low) v(c100low) v(c150low) v(c200low) v(c300low) v(c400low) v(c480low)
 + v(c25mid) v(c50mid) v(c75mid) v(c100mid) v(c150mid) v(c200mid) v(c300mid) v(c400mid) v(c480mid)
 + v(c25high) v(c50high) v(c75high) v(c100high) v(c150high) v(c200high) v(c300high) v(c400high) v(c480high)
-tran 0.5n 4u
+* Cap the time step at 2 ns
+* The simulator shortens its step at every edge by itself. A 0.5 ns cap took 1.8
+* times as long and moved the decision times by under 0.01 ns at every corner.
+tran 0.5n 4u 0 2n
 
 let od_value = 2.3m
 let clk_half = v(dvdd)[0] / 2

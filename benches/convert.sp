@@ -32,31 +32,38 @@ Whole ADC converting four DC inputs, then full-scale and over-range inputs
 .csparam range_3={vd7}
 .csparam range_4={vd8}
 
+* Conversions let pass after reset
+* The first conversion after reset always runs the 4-bit ramp, so a shorter
+* ramp lets it pass. With the 4-bit ramp it converts the first input, because
+* the sampler tracks the input through reset.
+.param lead={rsel == 0 ? 0 : 1}
+.csparam warmup={lead}
+
 * Step the input as each sample phase opens
 vavdd avdd_src 0 {vdd}
 vdvdd dvdd_src 0 {dvdd}
-vinp vinp_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6+vd1/2}
-+ {29.02u+clocks*1u} {0.6+vd1/2} {29.03u+clocks*1u} {0.6+vd2/2}
-+ {29.02u+2*clocks*1u} {0.6+vd2/2} {29.03u+2*clocks*1u} {0.6+vd3/2}
-+ {29.02u+3*clocks*1u} {0.6+vd3/2} {29.03u+3*clocks*1u} {0.6+vd4/2}
-+ {29.02u+4*clocks*1u} {0.6+vd4/2} {29.03u+4*clocks*1u} {0.6+vd5/2}
-+ {29.02u+5*clocks*1u} {0.6+vd5/2} {29.03u+5*clocks*1u} {0.6+vd6/2}
-+ {29.02u+6*clocks*1u} {0.6+vd6/2} {29.03u+6*clocks*1u} {0.6+vd7/2}
-+ {29.02u+7*clocks*1u} {0.6+vd7/2} {29.03u+7*clocks*1u} {0.6+vd8/2})
-vinn vinn_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6-vd1/2}
-+ {29.02u+clocks*1u} {0.6-vd1/2} {29.03u+clocks*1u} {0.6-vd2/2}
-+ {29.02u+2*clocks*1u} {0.6-vd2/2} {29.03u+2*clocks*1u} {0.6-vd3/2}
-+ {29.02u+3*clocks*1u} {0.6-vd3/2} {29.03u+3*clocks*1u} {0.6-vd4/2}
-+ {29.02u+4*clocks*1u} {0.6-vd4/2} {29.03u+4*clocks*1u} {0.6-vd5/2}
-+ {29.02u+5*clocks*1u} {0.6-vd5/2} {29.03u+5*clocks*1u} {0.6-vd6/2}
-+ {29.02u+6*clocks*1u} {0.6-vd6/2} {29.03u+6*clocks*1u} {0.6-vd7/2}
-+ {29.02u+7*clocks*1u} {0.6-vd7/2} {29.03u+7*clocks*1u} {0.6-vd8/2})
+vinp vinp_src 0 pwl(0 0.6 {max(29.02u+(lead-1)*clocks*1u,1n)} 0.6 {max(29.03u+(lead-1)*clocks*1u,11n)} {0.6+vd1/2}
++ {29.02u+lead*clocks*1u} {0.6+vd1/2} {29.03u+lead*clocks*1u} {0.6+vd2/2}
++ {29.02u+(lead+1)*clocks*1u} {0.6+vd2/2} {29.03u+(lead+1)*clocks*1u} {0.6+vd3/2}
++ {29.02u+(lead+2)*clocks*1u} {0.6+vd3/2} {29.03u+(lead+2)*clocks*1u} {0.6+vd4/2}
++ {29.02u+(lead+3)*clocks*1u} {0.6+vd4/2} {29.03u+(lead+3)*clocks*1u} {0.6+vd5/2}
++ {29.02u+(lead+4)*clocks*1u} {0.6+vd5/2} {29.03u+(lead+4)*clocks*1u} {0.6+vd6/2}
++ {29.02u+(lead+5)*clocks*1u} {0.6+vd6/2} {29.03u+(lead+5)*clocks*1u} {0.6+vd7/2}
++ {29.02u+(lead+6)*clocks*1u} {0.6+vd7/2} {29.03u+(lead+6)*clocks*1u} {0.6+vd8/2})
+vinn vinn_src 0 pwl(0 0.6 {max(29.02u+(lead-1)*clocks*1u,1n)} 0.6 {max(29.03u+(lead-1)*clocks*1u,11n)} {0.6-vd1/2}
++ {29.02u+lead*clocks*1u} {0.6-vd1/2} {29.03u+lead*clocks*1u} {0.6-vd2/2}
++ {29.02u+(lead+1)*clocks*1u} {0.6-vd2/2} {29.03u+(lead+1)*clocks*1u} {0.6-vd3/2}
++ {29.02u+(lead+2)*clocks*1u} {0.6-vd3/2} {29.03u+(lead+2)*clocks*1u} {0.6-vd4/2}
++ {29.02u+(lead+3)*clocks*1u} {0.6-vd4/2} {29.03u+(lead+3)*clocks*1u} {0.6-vd5/2}
++ {29.02u+(lead+4)*clocks*1u} {0.6-vd5/2} {29.03u+(lead+4)*clocks*1u} {0.6-vd6/2}
++ {29.02u+(lead+5)*clocks*1u} {0.6-vd6/2} {29.03u+(lead+5)*clocks*1u} {0.6-vd7/2}
++ {29.02u+(lead+6)*clocks*1u} {0.6-vd7/2} {29.03u+(lead+6)*clocks*1u} {0.6-vd8/2})
 
 * End half a clock after the DAC returns to its reset code from the last conversion
-.tran 5n {(29+clocks*(4+range_count)+1.5)*1u} 0 20n
+.tran 5n {(29+clocks*(3+lead+range_count)+1.5)*1u} 0 20n
 
 * Residue left on the top plates by the last SAR step of the fourth input
-.meas tran residue_mv find par('1000*(v(xdut.top_p)-v(xdut.top_n))') at={(29+4*clocks-ramp_counts-0.1)*1u}
+.meas tran residue_mv find par('1000*(v(xdut.top_p)-v(xdut.top_n))') at={(29+(3+lead)*clocks-ramp_counts-0.1)*1u}
 
 .control
 set num_threads=1
@@ -68,7 +75,7 @@ echo "dvdd = $&dvdd_v"
 meas tran vrefp_v find v(vrefp) at=1u
 let lsb_v = 2*vrefp_v/1024
 print lsb_v
-echo "warmup = 1"
+print warmup
 print input_1 input_2 input_3 input_4
 print range_count
 if range_count > 0

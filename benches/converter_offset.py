@@ -16,6 +16,11 @@ STEPS = 25
 COARSE_SPAN = 0.096
 SETTLE_PERIODS = 2
 
+# The edges of the clock and the staircase set the time step, so a 5 ns cap
+# costs half the time of a 1 ns one. Every staircase of a sign-off run (three
+# corners and five samples) gave the same decisions at both.
+MAX_STEP_NS = 5
+
 
 class ConverterOffsetError(Exception):
     pass
@@ -53,7 +58,7 @@ def offset_body(levels, logic="dvdd"):
         "vrst rst_src 0 0",
         *wrap("vinp vinp_src 0", points_p),
         *wrap("vinn vinn_src 0", points_n),
-        f".tran 1n {end}n 0 1n",
+        f".tran 1n {end}n 0 {MAX_STEP_NS}n",
         ".control",
         "set num_threads=1",
         "save v(xdut.comp) v(dvdd)",

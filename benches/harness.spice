@@ -1,9 +1,9 @@
 * Whole-ADC testbench harness
 
 * Clock, reset and references
-* Rising clk edges fall on whole microseconds. The warm-up conversion after
-* reset always takes 26 clocks and loads its code at 29 us. Conversion k >= 1
-* then samples from 29 + clocks (k - 1) us and loads at 29 + clocks k us.
+* Rising clk edges fall on whole microseconds. The first conversion after reset
+* always takes 26 clocks and loads its code at 29 us. Conversion k >= 1 then
+* samples from 29 + clocks (k - 1) us and loads at 29 + clocks k us.
 vclk clk_src 0 pulse(0 {vlogic} 0 2n 2n 498n 1u)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 1.3u 0 1.302u {vlogic})

@@ -13,11 +13,17 @@ Whole ADC midscale code under supply ripple
 vinp vinp_src 0 {0.6+vd1/2}
 vinn vinn_src 0 {0.6-vd1/2}
 
-* Quiet until the second conversion after the warm-up samples
+* Conversions let pass after reset
+* The first conversion after reset always runs the 4-bit ramp, so a shorter
+* ramp lets it pass. With the 4-bit ramp it is the quiet conversion.
+.param lead={rsel == 0 ? 0 : 1}
+.csparam warmup={lead}
+
+* Quiet until the conversion after the quiet one samples
 * avdd carries 50 mVpp at 100 kHz. dvdd steps by 100 mVpp at 500 kHz, each edge
 * on a falling clk edge, where the latch starts to evaluate.
-.param ripple_start={(29+clocks)*1u}
-.param slip_start={(29+3*clocks)*1u}
+.param ripple_start={(29+lead*clocks)*1u}
+.param slip_start={(29+(lead+2)*clocks)*1u}
 vavdd avdd_src 0 sin({vdd} 25m 100k {ripple_start})
 vdvdd dvdd_src dvdd_square {vdd}
 vsquare dvdd_square dvdd_offset pulse(0 0.1 {ripple_start+0.5u} 2n 2n 998n 2u)
@@ -32,10 +38,10 @@ voffset dvdd_offset dvdd_slip pwl(0 0 {ripple_start+0.5u} 0 {ripple_start+0.502u
 .param slip={clocks == 2*floor(clocks/2) ? 1 : 0}
 vslip dvdd_slip 0 pulse(0 {0.2*slip} {slip_start+1.5u} 2n 2n 998n 2u)
 
-.tran 5n {(29+5*clocks+1.5)*1u} 0 20n
+.tran 5n {(29+(lead+4)*clocks+1.5)*1u} 0 20n
 
 * Residue left on the top plates by the last SAR step
-.meas tran residue_mv find par('1000*(v(xdut.top_p)-v(xdut.top_n))') at={(29+5*clocks-ramp_counts-0.1)*1u}
+.meas tran residue_mv find par('1000*(v(xdut.top_p)-v(xdut.top_n))') at={(29+(lead+4)*clocks-ramp_counts-0.1)*1u}
 
 * Window of the ripple check, from the first rippled conversion to the end
 .csparam ripple_from={ripple_start+1u}
@@ -55,7 +61,7 @@ let dvdd_ripple_mv = 1000*dvdd_pp
 print avdd_ripple_mv dvdd_ripple_mv
 let lsb_v = 2*vrefp_v/1024
 print lsb_v
-echo "warmup = 1"
+print warmup
 print input_1
 wrdata codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 quit

@@ -25,19 +25,21 @@ Whole ADC static error at eight DC inputs
 .csparam input_7={vd7}
 .csparam input_8={vd8}
 
-* Step the input as each sample phase opens
+* Step the input as each sample phase opens, the first from time 0
+* No conversion is let pass. The sampler tracks the input through reset, so the
+* first conversion samples like any other, as in the agreement search's decks.
 vavdd avdd_src 0 {vdd}
 vdvdd dvdd_src 0 {dvdd}
-vinp vinp_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6+vd1/2} 55.02u {0.6+vd1/2} 55.03u {0.6+vd2/2}
-+ 81.02u {0.6+vd2/2} 81.03u {0.6+vd3/2} 107.02u {0.6+vd3/2} 107.03u {0.6+vd4/2}
-+ 133.02u {0.6+vd4/2} 133.03u {0.6+vd5/2} 159.02u {0.6+vd5/2} 159.03u {0.6+vd6/2}
-+ 185.02u {0.6+vd6/2} 185.03u {0.6+vd7/2} 211.02u {0.6+vd7/2} 211.03u {0.6+vd8/2})
-vinn vinn_src 0 pwl(0 0.6 29.02u 0.6 29.03u {0.6-vd1/2} 55.02u {0.6-vd1/2} 55.03u {0.6-vd2/2}
-+ 81.02u {0.6-vd2/2} 81.03u {0.6-vd3/2} 107.02u {0.6-vd3/2} 107.03u {0.6-vd4/2}
-+ 133.02u {0.6-vd4/2} 133.03u {0.6-vd5/2} 159.02u {0.6-vd5/2} 159.03u {0.6-vd6/2}
-+ 185.02u {0.6-vd6/2} 185.03u {0.6-vd7/2} 211.02u {0.6-vd7/2} 211.03u {0.6-vd8/2})
+vinp vinp_src 0 pwl(0 {0.6+vd1/2} 29.02u {0.6+vd1/2} 29.03u {0.6+vd2/2}
++ 55.02u {0.6+vd2/2} 55.03u {0.6+vd3/2} 81.02u {0.6+vd3/2} 81.03u {0.6+vd4/2}
++ 107.02u {0.6+vd4/2} 107.03u {0.6+vd5/2} 133.02u {0.6+vd5/2} 133.03u {0.6+vd6/2}
++ 159.02u {0.6+vd6/2} 159.03u {0.6+vd7/2} 185.02u {0.6+vd7/2} 185.03u {0.6+vd8/2})
+vinn vinn_src 0 pwl(0 {0.6-vd1/2} 29.02u {0.6-vd1/2} 29.03u {0.6-vd2/2}
++ 55.02u {0.6-vd2/2} 55.03u {0.6-vd3/2} 81.02u {0.6-vd3/2} 81.03u {0.6-vd4/2}
++ 107.02u {0.6-vd4/2} 107.03u {0.6-vd5/2} 133.02u {0.6-vd5/2} 133.03u {0.6-vd6/2}
++ 159.02u {0.6-vd6/2} 159.03u {0.6-vd7/2} 185.02u {0.6-vd7/2} 185.03u {0.6-vd8/2})
 
-.tran 5n 238.5u 0 20n
+.tran 5n 212.5u 0 20n
 
 .control
 set num_threads=1
@@ -49,7 +51,7 @@ echo "dvdd = $&dvdd_v"
 meas tran vrefp_v find v(vrefp) at=1u
 let lsb_v = 2*vrefp_v/1024
 print lsb_v
-echo "warmup = 1"
+echo "warmup = 0"
 print input_1 input_2 input_3 input_4 input_5 input_6 input_7 input_8
 wrdata codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 quit

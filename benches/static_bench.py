@@ -239,21 +239,26 @@ def main(arguments=None):
     try:
         folder, header, netlist = command_bench.environment()
 
-        # measure the array, the comparator block's offset and the converter's own
+        # measure the array and the converter's own offset
         held = model_bench.run_block(folder, "array", model_bench.array_deck(header, netlist))
         weights = model_bench.carry_weights(held)
         array = model_bench.array_parameters(weights, sum(weights[:4]), model_bench.drawn_array(netlist))
         coefficients, _, _ = model_bench.sampled_error_fit(held, weights)
-        print("static: searching the comparator block's offset", file=sys.stderr, flush=True)
-        block_mv = model_bench.block_offset_mv(folder / "block_offset", header, netlist)
         converter_mv = converter_offset.search_offset(folder / "offset", header, netlist, "static") * 1e3
 
-        # write the noise-free model of this corner and sample
+        # measure the comparator block's offset for the agreement model
         # In a mismatch sample the block deck draws its devices apart from the
         # converter's, so its offset belongs to another part. Without the
         # search, the model therefore takes the converter's own offset, which
-        # keeps the inputs at this converter's code centres.
+        # keeps the inputs at this converter's code centres, and the block is
+        # not simulated.
+        block_mv = None
+        if not options.no_agreement:
+            print("static: searching the comparator block's offset", file=sys.stderr, flush=True)
+            block_mv = model_bench.block_offset_mv(folder / "block_offset", header, netlist)
         model_mv = converter_mv if options.no_agreement else block_mv
+
+        # write the noise-free model of this corner and sample
         parameters = dict(array, vref=model_bench.VREF, unit_sigma=0.0, bridge_sigma=0.0, ktc_noise_mv=0.0,
                           comparator_offset_mv=model_mv, comparator_noise_mv=0.0)
         parameters.update({f"weight_b{bit}": weights[bit] for bit in range(10)})
@@ -314,9 +319,9 @@ def main(arguments=None):
         print(f"static: {error}", file=sys.stderr)
         return 1
 
-    results += [("block_offset_mv", block_mv), ("converter_offset_mv", converter_mv), ("model_offset_mv", model_mv)]
+    results += [("converter_offset_mv", converter_mv), ("model_offset_mv", model_mv)]
     if not options.no_agreement:
-        results += [("agree_lsb", agree), ("search_decks", decks)]
+        results += [("block_offset_mv", block_mv), ("agree_lsb", agree), ("search_decks", decks)]
         for name, values in per_input.items():
             results += [(f"{name}_{index}", value) for index, value in enumerate(values, start=1)]
         results += [(f"model_transition_mv_{index}", value * 1e3) for index, value in enumerate(model_levels, start=1)]

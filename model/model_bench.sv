@@ -69,6 +69,7 @@ module model_bench;
   task automatic run_transitions();
     integer steps, target, step, code;
     real    low, high, middle, previous;
+    bit     confirmed;
     if (!$value$plusargs("search_steps=%d", steps)) $fatal(1, "model_bench: no +search_steps=N");
     $display("model_bench: searching 1023 transitions, %0d steps each", steps);
     previous = -1.1 * CODES / 2 * LSB;
@@ -77,18 +78,30 @@ module model_bench;
     for (target = 1; target < CODES; target++) begin
       low = previous;
       high = low + 2.0 * LSB;
-      convert(high, code);
-      while (code < target) begin
+
+      // Bisect first and convert the window's top only if no probe reached the code
+      // A code is nearly always under 2 LSB wide, so a probe in the window
+      // almost always confirms its top, and the search saves one conversion.
+      // A wider code moves the window up and bisects again.
+      forever begin
+        confirmed = 1'b0;
+        for (step = 0; step < steps; step++) begin
+          middle = (low + high) / 2.0;
+          convert(middle, code);
+          if (code >= target) begin
+            high = middle;
+            confirmed = 1'b1;
+          end else
+            low = middle;
+        end
+        if (!confirmed) begin
+          convert(high, code);
+          confirmed = code >= target;
+        end
+        if (confirmed) break;
         low = high;
         high = high + 2.0 * LSB;
         if (high > 1.1 * CODES / 2 * LSB) $fatal(1, "model_bench: code %0d never reached", target);
-        convert(high, code);
-      end
-      for (step = 0; step < steps; step++) begin
-        middle = (low + high) / 2.0;
-        convert(middle, code);
-        if (code >= target) high = middle;
-        else                low = middle;
       end
       $fdisplay(out_file, "%.9e", high);
       previous = low;
