@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3), of the review of the first whole converter (RV-1 to RV-7) and of the review of the signed-off converter (RV-8 to RV-11) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 0a14ce1), with the C-DAC simulated from its extraction and every other block from its schematic, and model figures from the real-number model with its parameters from those simulations, unless a row names another run.
+The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3), of the review of the first whole converter (RV-1 to RV-7), of the review of the signed-off converter (RV-8 to RV-11) and of the review of the ramp select (RV-12 to RV-16) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 0a14ce1), with the C-DAC simulated from its extraction and every other block from its schematic, and model figures from the real-number model with its parameters from those simulations, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,31 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - the README's main job fails
      - Every target that simulates depends on make build (control and layout).
      - .ci/run runs make convert first on its fresh clone, before any other build step
+   * - RV-12
+     - The agreement search runs inside the command that also prints static.abs_err_lsb, so a time-out or a search error voids the binding static_error row with it. At ff_hot in the sign-off of 06ff6af the static bench ran past its 30-minute limit and both rows had no value.
+     - a binding row hostage to the figure of another row
+     - Not built yet. The search is to move into a bench of its own. Until then the static bench has a 75-minute time-out, and its code-centre deck and offset search run about a third faster than in 06ff6af (no warm-up conversion, a 5 ns step in the search).
+     - pending row agreement_bench
+   * - RV-13
+     - static.agree_lsb takes the middle of each quarter-LSB bracket, so after endpoint correction it can read up to 0.25 LSB under the true difference, and an unresolved transition prints a raw bound without saying so.
+     - the agreement figure is not a bound near its limit
+     - Not built yet. The figure is to add the propagated bracket half-widths, and an unresolved figure is to be named as a raw bound.
+     - pending row agreement_bound
+   * - RV-14
+     - At 19 clocks the four rippled conversions sample avdd at nearly one phase of the 100 kHz tone (+14.7, +23.8, +23.8 and +14.7 mV), and ripple_spread_modes is held at tt alone.
+     - the mode ripple row under-exercises avdd in one mode and misses two corners
+     - Partly built. The cheaper input placement is in: the ripple bench takes the converter's offset from the search in reset and places its input at the centre of code 512 + L/2 moved by it, without the find deck. The phase jump at odd clock counts and the slow and fast corners of ripple_spread_modes are not built yet.
+     - ripple rows in every mode at tt and both supplies (PLACED); pending row ripple_modes_phase
+   * - RV-15
+     - The power and convert post scripts never check the conversion length against the mode, the ripple post accepts any two or more codes, and no whole-converter bench changes rsel on transistors.
+     - a mode row that can pass in the wrong mode; the mode change is tested only around the model
+     - Not built yet. The posts are to check the count and spacing of done against the mode, and a whole-converter deck is to change rsel in the SAR of one conversion and in the ramp of a later one.
+     - pending row mode_change; the logic bench's select changes in every phase around the ideal model (row logic_bench)
+   * - RV-16
+     - Comments said that the DAC returns to its reset code while the sampler is still open and that the plates float, but smp and the DAC code leave flip-flops on the same edge. The datasheet said that rsel left floating high gives the specified converter, but the pins have no pulls.
+     - false comments; a datasheet promise that the circuit does not keep
+     - The comments in rtl/adc_ctrl.sv and the design notes say that the DAC returns on the edge on which smp rises and that the wide drivers of bits 9 and 8 hold their plates. The datasheet tells you to tie both rsel pins.
+     - read in rtl/adc_ctrl.sv, doc/design_notes.md and doc/datasheet.md
 
 Runs
 ----

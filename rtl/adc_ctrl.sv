@@ -127,8 +127,9 @@ module adc_ctrl (
   // Form the DAC code's next state
   // Keep or clear the bit under test, then set the next one. The counter steps
   // only the active low bits, and the DAC returns to its reset code on the edge
-  // that ends the ramp, while the sampler is still open. The plates then fall
-  // back to the input that they hold before the sampler reconnects them.
+  // that ends the ramp, the same edge on which smp rises. The drivers of bits 9
+  // and 8 are wide enough to hold their plates against the rest of the array on
+  // that step, so the top plates stay within their limits while the sampler turns on.
   always_comb begin
     code_next  = code;
     count_next = count;

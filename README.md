@@ -20,7 +20,8 @@ ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY
                │             │                            │                           │
         ┌──────┴─────────────┴────────────────────────────┴───────────────────────────┴─┐
  clk ──►│ adc_ctrl (SystemVerilog): phase counter, SAR register, ramp counter, capture   │──► dout[9:0], done
- rst_n ►│                                                                                │
+ rst_n ►│ rsel[1:0] synchroniser, ramp of 4, 3 or 2 bits                                 │
+ rsel ─►│                                                                                │
         └────────────────────────────────────────────────────────────────────────────────┘
 ```
 

@@ -45,7 +45,7 @@ rsel sets the length of the ramp, and with it the conversion rate. The C-DAC and
 | 10 | 2 | 8 | 16: 4, 8, 4 | 62.50 kS/s |
 | 11 | 4 | 6 | 26: 4, 6, 16 | 38.46 kS/s |
 
-rsel 11 selects the specified 4-bit ramp, the same as 00, so a select that is left floating high on both pins still gives the specified converter.
+rsel 11 selects the specified 4-bit ramp, the same as 00. The pins have no pull-up or pull-down, so you must tie both of them to dvdd or dvss (or drive them), because a floating pin gives an undefined mode.
 
 Both pins pass a two-stage synchroniser and a third flip-flop, and the control takes a new select only on the edge that starts a sample phase, and only when the third flip-flop agrees with the synchronised value. A conversion that is running therefore never changes its length. A change made in clock j of an N-clock conversion applies from the next conversion if j is at most N - 4, and one conversion later otherwise. If the two pins change in different clocks, the later one sets j, so a change from 01 to 10 never runs a conversion in a mode that was not selected. After reset the first conversion always uses the 4-bit ramp, and the select applies from the second one.
 

@@ -158,7 +158,7 @@ With the model, logic and flow benches added, `.ci/run` took 29.3 minutes on 8 c
 Figures in this part come from `signoff sim signoff/adc.toml BENCH --corner CORNER --samples 0` on the schematic blocks with the extracted C-DAC, on scratch copies of the project where a variant of the control or the drivers is named, with a convert deck whose four inputs were +1.3, -1.3, +1.2 and -1.2 V differential.
 
 ### DAC held through the first sample clock
-At the sample edge after a full-scale conversion, top_n read -0.197 V against the -0.2 V row, because the DAC returned to its reset code on the same edge on which the sampler turned on. The first fix held the last code through the first sample clock and returned the DAC to its reset code once the sampler was on. It made things worse. With the plates tied to the new input, the DAC step kicked them away from it through the sampler's on-resistance, and the bridge nodes, tied to vrefp and vrefn by their own small gates, were kicked by the whole LSB array: on the standard convert deck at tt lsb_p reached 2.19 V, lsb_n -0.77 V and top_n -0.25 V. The control returns the DAC on the ramp's last edge again, while the plates float, so their charge brings them back to the input that they hold.
+At the sample edge after a full-scale conversion, top_n read -0.197 V against the -0.2 V row, because the DAC returned to its reset code on the same edge on which the sampler turned on. The first fix held the last code through the first sample clock and returned the DAC to its reset code once the sampler was on. It made things worse. With the plates tied to the new input, the DAC step kicked them away from it through the sampler's on-resistance, and the bridge nodes, tied to vrefp and vrefn by their own small gates, were kicked by the whole LSB array: on the standard convert deck at tt lsb_p reached 2.19 V, lsb_n -0.77 V and top_n -0.25 V. The control returns the DAC on the ramp's last edge again, the same edge on which smp rises and the sampler turns on. The drivers of bits 9 and 8, widened below, hold their plates through that step.
 
 ### The MSB plate followed the array
 With the DAC returned on the last edge, the +1.3 V input still took top_n to -0.249 V at tt, and a variant that turned the sampler on one clock later read -0.263 V, so the sampler was not the cause. A run that saved the plates showed top_n 0.21 V below its final -0.05 V for about 5 ns while bot_n8 was still settling the other way. On the return from code 1023 to 512, bits 8 to 0 swing together against bit 9, which holds still. Its minimum driver could not hold a 269 fF plate against that coupling, so bot_n9 followed the swing and carried the top plate past its final value. The drivers of bits 9 and 8 are now four and two inverters wide, with both devices scaled so the edges stay balanced. The same deck then reads top_n at -0.061 V at tt, and the standard convert deck gives the same codes as before.
