@@ -150,8 +150,8 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - RV-14
      - At 19 clocks the four rippled conversions sample avdd at nearly one phase of the 100 kHz tone (+14.7, +23.8, +23.8 and +14.7 mV), and ripple_spread_modes is held at tt alone.
      - the mode ripple row under-exercises avdd in one mode and misses two corners
-     - Partly built. The cheaper input placement is in: the ripple bench takes the converter's offset from the search in reset and places its input at the centre of code 512 + L/2 moved by it, without the find deck. The phase jump at odd clock counts and the slow and fast corners of ripple_spread_modes are not built yet.
-     - ripple rows in every mode at tt and both supplies (PLACED); pending row ripple_modes_phase
+     - Partly built. The cheaper input placement is in: the ripple bench takes the converter's offset from the search in reset and places its input at the centre of code 512 + L/2 moved by it, without the find deck. With the placement and the other cuts of the sign-off's CPU, ripple_spread_modes is held at every corner. The phase jump at odd clock counts is not built yet.
+     - ripple rows in every mode at every corner and both supplies (PLACED); pending row ripple_modes_phase
    * - RV-15
      - The power and convert post scripts never check the conversion length against the mode, the ripple post accepts any two or more codes, and no whole-converter bench changes rsel on transistors.
      - a mode row that can pass in the wrong mode; the mode change is tested only around the model
