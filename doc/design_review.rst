@@ -121,12 +121,12 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - static.agree_lsb was the largest whole-code difference at the model's code centres, so any disagreement from 0.5 to 1.5 LSB read 1 and met the 1 LSB row. The model of that bench took its offset from the converter, not from the comparator block.
      - the agreement row cannot resolve its own limit
      - The static bench finds the converter's transition next to the model's at each of the eight inputs to 0.125 LSB, in decks that convert all eight inputs at once, and prints the largest endpoint-corrected difference as static.agree_lsb. Its model takes the comparator offset from the block simulation that the model bench uses, and the converter's own searched offset is printed beside it. The mismatch samples run a bench of their own (static_mismatch) without the search.
-     - row model_agreement at every corner (AGREE); pytest cases of the endpoint-corrected difference and of each step of the search
+     - row model_agreement at every corner (0.143, 0.179 and 0.107 LSB at tt, ss_cold and ff_hot, with the converter's own offset -0.17, -0.17 and +0.17 mV printed beside the block's -0.007, +0.007 and -0.007 mV, in the sign-off run of ``.ci/run`` on a clean clone of commit e33d093); pytest cases of the endpoint-corrected difference and of each step of the search
    * - RV-9
      - Inputs stopped at +-0.9 V. At the sample edge after a full-scale conversion top_n reached -0.197 V against the -0.2 V row, because the DAC's return to its reset code pulled the MSB plate, which held still, along with the rest of the array.
      - a held-node row 3 mV from failing at the end of the input range
      - The convert deck adds +1.2, -1.2, +1.3 and -1.3 V, and row range_codes holds their codes at 1023 and 0. Returning the DAC once the sampler was on made it worse (top_n -0.25 V, bridge nodes 2.19 and -0.77 V on the +-0.9 V deck at tt), so the DAC still returns on the ramp's last edge, and the drivers of bits 9 and 8 are four and two inverters wide so their plates hold. At +1.3 V top_n went from -0.249 V to -0.061 V at tt.
-     - rows range_codes and the eight held-node rows (top_p_low to lsb_n_high) at every corner over the new inputs (HELD)
+     - rows range_codes and the eight held-node rows (top_p_low to lsb_n_high) at every corner over the new inputs (in the sign-off run of ``.ci/run`` on a clean clone of commit e33d093: range_code_errors 0 at every corner; lowest top_n -0.066 V, top_p -0.094 V and lsb_n -0.074 V, all at ff_hot, highest top_n 1.575 V at ss_cold)
    * - RV-10
      - ngspice lower-cases d_cosim's sim_args, so from a checkout path with a capital letter every whole-converter run named a missing control and hung or ran with the control dead.
      - a new user's first run hangs
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - At 19 clocks the four rippled conversions sample avdd at nearly one phase of the 100 kHz tone (+14.7, +23.8, +23.8 and +14.7 mV), and ripple_spread_modes is held at tt alone.
      - the mode ripple row under-exercises avdd in one mode and misses two corners
      - Partly built. The cheaper input placement is in: the ripple bench takes the converter's offset from the search in reset and places its input at the centre of code 512 + L/2 moved by it, without the find deck. With the placement and the other cuts of the sign-off's CPU, ripple_spread_modes is held at every corner. The phase jump at odd clock counts is not built yet.
-     - ripple rows in every mode at every corner and both supplies (PLACED); pending row ripple_modes_phase
+     - ripple rows in every mode at every corner and both supplies (spread 0 LSB at all 18 points and the 6 mismatch points, in the sign-off run of ``.ci/run`` on a clean clone of commit e33d093); pending row ripple_modes_phase
    * - RV-15
      - The power and convert post scripts never check the conversion length against the mode, the ripple post accepts any two or more codes, and no whole-converter bench changes rsel on transistors.
      - a mode row that can pass in the wrong mode; the mode change is tested only around the model

@@ -167,4 +167,33 @@ With the DAC returned on the last edge, the +1.3 V input still took top_n to -0.
 The sign-off with the ramp select runs about 60% more whole-converter simulation than before, and a run of the earlier sign-off already used 286 core-minutes while other simulations shared the machine. Device evaluation took 160 s of a 225 s convert run at tt. With ngspice's device bypass (`bypass=1` in the configurations' `[spice]` options) the convert deck at tt took 149 s instead of 249 s, with the same number of iterations, the same codes and the same held-node extremes within 0.1 mV. A looser reltol of 1e-3 was tried as well. It ran in 139 s, but it moved the peak of top_p by 0.18 V, so it was not taken.
 
 ### Sign-off run time with the ramp select
-`.ci/run` on a clean clone of commit 06ff6af took 50 min 9 s of real time and 333 core-minutes of user time on 8 cores with 12 jobs, against the 30 minutes and 200 core-minutes that CI aims at. Every row that got a value was met and all four planted faults were caught, but the static bench at ff_hot had not finished after its 30-minute time-out, so static_error and model_agreement had no value there and the run ended SIGNOFF FAIL. The transition search adds two decks of eight conversions to each corner's static run (about 990 CPU seconds at tt), and the mode rows add about 40 whole-converter runs. The static bench now has a 75-minute time-out. The run time itself is not mended: the whole-converter runs of the ripple, static and convert benches are the long poles, and the budget needs either fewer of them or a faster deck.
+`.ci/run` on a clean clone of commit 06ff6af took 50 min 9 s of real time and 333 core-minutes of user time on 8 cores with 12 jobs, against the 30 minutes and 200 core-minutes that CI aims at. Every row that got a value was met and all four planted faults were caught, but the static bench at ff_hot had not finished after its 30-minute time-out, so static_error and model_agreement had no value there and the run ended SIGNOFF FAIL. The transition search adds two decks of eight conversions to each corner's static run (about 990 CPU seconds at tt), and the mode rows add about 40 whole-converter runs. The static bench now has a 75-minute time-out. The whole-converter runs of the ripple, static and convert benches were the long poles; the next section gives how the budget was met.
+
+### Sign-off CPU
+A clean-clone `.ci/run` of commit 551e314 on 8 cores with no other load took 29 min 34 s of real time and 187 core-minutes of user time, against the 150 core-minutes that CI now aims at so that a machine of 2 cores ends within two hours. The run folder gives the process minutes of each bench (the wall time of each run, summed, with 12 jobs sharing 8 cores), and the cuts below took them from the first column to the second, which comes from the clean-clone `.ci/run` of commit e33d093: 14 min 32 s of real time, 92 core-minutes of user time, SIGNOFF PASS on both configurations.
+
+| bench | runs | 551e314 | e33d093 |
+|---|---|---|---|
+| ripple | 16, then 24 | 66.2 | 41.4 |
+| convert | 14 | 48.8 | 18.8 |
+| static | 3 | 42.6 | 23.7 |
+| model | 9 | 26.9 | 12.6 |
+| static_mismatch | 5 | 24.3 | 9.8 |
+| comparator | 3 | 17.1 | 6.6 |
+| power | 3 | 5.4 | 3.1 |
+| comparator_offset | 10 | 4.6 | 2.2 |
+| cdac | 3 | 4.0 | 2.2 |
+| flow | 1 | 3.7 | 2.7 |
+| sampler, preamp | 6 | 1.8 | 0.8 |
+| all benches | | 245.4 | 124.0 |
+| swapped-input fault | 3 | 17.1 (comparator bench) | 0.0 (preamp bench) |
+
+Each cut was checked against a run without it before it went in:
+- The swapped-input fault failed comparator_decision, which reran the comparator bench at three corners. The preamp bench now prints its signed differential gain at 1 Hz, held by the project row preamp_gain (at least 4 V/V), and the fault fails that row (-5.06 V/V at tt, +5.06 V/V without the fault).
+- The over-range conversions of the convert deck run only at nominal devices. The mismatch samples hold function_typical, which does not read them, and the kit's mismatch corner sets its own switch that the deck reads.
+- In the 4-bit mode the convert, ripple and static decks have no warm-up conversion: the first conversion after reset converts an input, or is the quiet conversion of the ripple bench. In the shorter modes that first conversion runs the 4-bit ramp, so it stays as a lead conversion. The convert deck at tt gave the codes that it gave with the warm-up (112, 379, 645 and 912).
+- The ripple bench no longer runs a find deck to place its input. It takes the converter's offset from the short search in reset and places the input at the centre of code 512 + L/2, moved by that offset (code 520, 516 and 514 in the three modes at every corner). The input lies at most 8.5 LSB above midscale, where a gain error of up to 5% moves it by less than half an LSB, so it stays inside its code (the array's full scale, 2.297 Vppd against 2.4, is 4.3% short). This halved the cost of a point, and the saving pays for ripple_spread_modes at the slow and fast corners as well.
+- The offset search in reset steps its input with a 5 ns time step instead of 1 ns. All 16 staircases of the 551e314 sign-off gave the same decisions at both steps, in 12.5 s instead of 22 s a staircase.
+- The comparator deck caps its time step at 2 ns. The verdicts were the same at all three corners, and the decision times moved by at most 6 ps (76.907 to 76.901 ns at tt).
+- The mismatch samples of the static bench no longer run the block's offset deck, whose figure is printed only where the agreement row reads it.
+- The model bench's transition search bisects first and converts the top of its window only where the bisection leaves the transition unconfirmed. The transitions were bit-identical for three seeds in two modes, with an eighth fewer conversions.
