@@ -12,9 +12,12 @@ import adc_measure  # noqa: E402
 import adc_post  # noqa: E402
 import command_bench  # noqa: E402
 import converter_offset  # noqa: E402
+import model_bench  # noqa: E402
 
 CODES = 1024
-LSB = 2 * 1.2 / CODES
+
+# The placement takes the model's nominal LSB
+LSB = model_bench.LSB
 
 # Counts of the ramp at each ramp select
 RAMP_COUNTS = {0: 16, 1: 8, 2: 4, 3: 16}
