@@ -19,21 +19,29 @@ build: rtl layout
 # The model card is staged beside the copy, because Icarus can hang when its
 # program is missing: a run whose staging folder is gone then stops at once on
 # the missing include, with the path in its error.
+# Every file is written under a temporary name and then renamed, so a run in
+# another shell never reads one half written. Each staging folder names its
+# checkout, and one whose checkout is gone (such as a fault copy that signoff
+# has removed) is deleted here, so they do not pile up in /tmp.
 STAGE := /tmp/ocarina-slope-$(shell printf '%s' "$(CURDIR)" | sha1sum | cut -c1-16)
 
 rtl: build/rtl/adc_ctrl.vvp
+	for stage in /tmp/ocarina-slope-*; do \
+	  if [ -f "$$stage/checkout" ] && [ ! -d "$$(cat "$$stage/checkout")" ]; then rm -rf "$$stage"; fi; \
+	done
 	mkdir -p $(STAGE)
-	cp build/rtl/adc_ctrl.vvp $(STAGE)/adc_ctrl.vvp
+	printf '%s\n' "$(CURDIR)" > $(STAGE)/checkout.$$$$ && mv -f $(STAGE)/checkout.$$$$ $(STAGE)/checkout
+	cp build/rtl/adc_ctrl.vvp $(STAGE)/adc_ctrl.vvp.$$$$ && mv -f $(STAGE)/adc_ctrl.vvp.$$$$ $(STAGE)/adc_ctrl.vvp
 	printf '%s\n' '* d_cosim model of the control, written by make rtl' \
 	  '.model adc_ctrl d_cosim simulation="ivlng" sim_args=["$(STAGE)/adc_ctrl.vvp"]' \
-	  > $(STAGE)/adc_ctrl_cosim.spice
+	  > $(STAGE)/adc_ctrl_cosim.spice.$$$$ && mv -f $(STAGE)/adc_ctrl_cosim.spice.$$$$ $(STAGE)/adc_ctrl_cosim.spice
 	printf '%s\n' '* Staged d_cosim model of the control, written by make rtl' \
 	  '.include $(STAGE)/adc_ctrl_cosim.spice' \
-	  > build/rtl/adc_ctrl_cosim.spice
+	  > build/rtl/adc_ctrl_cosim.spice.$$$$ && mv -f build/rtl/adc_ctrl_cosim.spice.$$$$ build/rtl/adc_ctrl_cosim.spice
 
 build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@.$$$$ $< && mv -f $@.$$$$ $@
 
 # Draw the C-DAC array as build/gds/cdac.gds
 layout:
@@ -180,4 +188,4 @@ pending:
 	cat signoff/pending
 
 clean:
-	rm -rf build spec
+	rm -rf build spec $(STAGE)

@@ -149,3 +149,33 @@ def test_converter_runs_from_a_mixed_case_path(checkout):
     assert result.returncode != 0, "ngspice ran on without the staged control"
     assert str(stage) in output
     assert not (folder / "codes.txt").exists()
+
+
+def test_staging_of_a_removed_checkout_is_cleared(tmp_path):
+    tool("make")
+    tool("iverilog")
+
+    # stage the control of two copies, then remove one copy
+    gone, kept = tmp_path / "gone", tmp_path / "kept"
+    stages = {}
+    for folder in (gone, kept):
+        folder.mkdir()
+        tracked_copy(folder)
+        result = run(["make", "rtl"], folder, BUILD_SECONDS)
+        assert result.returncode == 0, f"make rtl failed in {folder}"
+        found = set(STAGE.findall((folder / "build" / "rtl" / "adc_ctrl_cosim.spice").read_text()))
+        assert len(found) == 1
+        stages[folder] = Path(found.pop())
+        assert (stages[folder] / "checkout").read_text().strip() == str(folder)
+    shutil.rmtree(gone)
+
+    # stage again from the copy that is left
+    try:
+        result = run(["make", "rtl"], kept, BUILD_SECONDS)
+        assert result.returncode == 0, "make rtl failed"
+        assert not stages[gone].exists(), f"{stages[gone]} of a removed checkout is still there"
+        assert (stages[kept] / "adc_ctrl.vvp").is_file()
+        print(f"{stages[gone]} cleared, {stages[kept]} kept", flush=True)
+    finally:
+        for stage in stages.values():
+            shutil.rmtree(stage, ignore_errors=True)
