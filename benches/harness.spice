@@ -18,6 +18,9 @@ vrsel1 rsel1_src 0 {vlogic*floor(rsel/2)}
 rrsel1 rsel1_src rsel1 1k
 vrsel0 rsel0_src 0 {vlogic*(rsel-2*floor(rsel/2))}
 rrsel0 rsel0_src rsel0 1k
+
+* Print the select for the post scripts, which check every conversion's length against it
+.meas tran ramp_select param='rsel'
 vvrefp vrefp_src 0 1.2
 rvrefp vrefp_src vrefp 10
 vvrefn vrefn_src 0 0

@@ -102,25 +102,36 @@ def crossing(time, signal, index, level):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def done_edges(columns, vdd):
+    """Time, done trace and the sample indices of done's rising and falling edges"""
+    if not vdd > 0:
+        raise MeasurementError(f"supply {vdd} is not positive")
+    columns = drop_repeated_times(columns)
+    time = column(columns, "time")
+    done = column(columns, "done")
+    high = done >= vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    if rises.size == 0:
+        raise MeasurementError("no rising edge of done")
+    return columns, time, done, rises, falls
+
+
+def done_rises(columns, vdd):
+    """Time of every rising edge of done, a pulse still high at the end included"""
+    _, time, done, rises, _ = done_edges(columns, vdd)
+    return np.array([crossing(time, done, rise, vdd / 2) for rise in rises])
+
+
 def decode_codes(columns, vdd):
     """Read dout at the middle of every complete done pulse.
 
     A pulse that is still high at the end of the record has no middle, so it is
     left out; a caller that needs it must run the deck longer.
     """
-    if not vdd > 0:
-        raise MeasurementError(f"supply {vdd} is not positive")
-    columns = drop_repeated_times(columns)
-    time = column(columns, "time")
-    done = column(columns, "done")
+    columns, time, done, rises, falls = done_edges(columns, vdd)
     bits = [column(columns, f"dout{bit}") for bit in range(CODE_BITS)]
-
     threshold = vdd / 2
-    high = done >= threshold
-    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
-    if rises.size == 0:
-        raise MeasurementError("no rising edge of done")
 
     codes = []
     for rise in rises:

@@ -67,7 +67,7 @@ def write_wrdata(path, codes, vdd=1.8):
     rows = []
     previous = 0
     for index, code in enumerate(codes):
-        load = 26e-6 * (index + 1)
+        load = 29e-6 + 26e-6 * index
         for time, done, value in ((load, 0.0, previous), (load + 1e-9, vdd, code),
                                   (load + 1e-6, vdd, code), (load + 1e-6 + 1e-9, 0.0, code)):
             bits = [vdd * (value >> bit & 1) for bit in range(9, -1, -1)]
@@ -319,7 +319,7 @@ def test_read_wrdata(tmp_path):
     write_wrdata(path, [5, 1023, 0])
     columns = measure.read_wrdata(path)
     assert list(columns)[:3] == ["time", "v(done)", "v(dout9)"]
-    assert columns["time"][1] == pytest.approx(26e-6 + 1e-9)
+    assert columns["time"][1] == pytest.approx(29e-6 + 1e-9)
     assert columns["v(dout0)"][1] == pytest.approx(1.8)
 
 
@@ -543,7 +543,7 @@ def test_post_rejects_stuck_codes(tmp_path):
 
 def test_post_ripple_needs_rippled_codes(tmp_path):
     folder = copy_case(tmp_path, "post_ripple")
-    edit_log(folder, "warmup = 2", "warmup = 6")
+    edit_log(folder, "warmup = 1", "warmup = 2")
     result = post("ripple", folder)
     assert result.returncode != 0 and result.stdout == ""
 

@@ -10,8 +10,8 @@ CASES = Path(__file__).resolve().parent
 LSB = 2.4 / 1024
 
 
-def wrdata(codes, vdd=1.8, garble=None):
-    """An ngspice wrdata table of done and dout, one conversion every 26 us."""
+def wrdata(codes, vdd=1.8, garble=None, clocks=26):
+    """An ngspice wrdata table of done and dout, the first code at 29 us and the next every clocks us."""
     names = ["time", "v(done)"] + [f"v(dout{bit})" for bit in range(9, -1, -1)]
     rows = []
 
@@ -25,14 +25,14 @@ def wrdata(codes, vdd=1.8, garble=None):
     previous = 0
     row(0.0, 0.0, previous)
     for index, code in enumerate(codes):
-        time = 26e-6 * (index + 1)
+        time = 29e-6 + clocks * 1e-6 * index
         override = garble[1:] if garble and garble[0] == index else None
         row(time, 0.0, previous)
         row(time + 1e-9, vdd, code, override)
         row(time + 1e-6, vdd, code, override)
         row(time + 1e-6 + 1e-9, 0.0, code)
         previous = code
-    row(26e-6 * (len(codes) + 1) - 0.5e-6, 0.0, previous)
+    row(29e-6 + clocks * 1e-6 * (len(codes) - 1) + 1.5e-6, 0.0, previous)
 
     text = "".join(f"{name:<16}" for name in names).rstrip() + " \n"
     for values in rows:
@@ -65,7 +65,7 @@ def main():
     convert_codes = [128, 385, 640, 897]
     lines = (["warmup = 1.000000e+00"]
              + [f"input_{index} = {centre(code):.9e}" for index, code in enumerate(convert_inputs, 1)]
-             + [f"lsb_v = {LSB:.9e}", "dvdd = 1.800000e+00", "range_count = 0"])
+             + [f"lsb_v = {LSB:.9e}", "dvdd = 1.800000e+00", "range_count = 0", "ramp_select = 0.00000e+00"])
     write("post_convert", lines, wrdata([700] + convert_codes))
     write("post_garbled", lines, wrdata([700] + convert_codes, garble=(3, 4, 0.9)))
 
@@ -80,12 +80,13 @@ def main():
     static_codes = [577, 63, 962, 192, 833, 320, 705, 449]
     lines = (["warmup = 1"]
              + [f"input_{index} = {centre(code):.9e}" for index, code in enumerate(static_inputs, 1)]
-             + [f"lsb_v = {LSB:.9e}", "dvdd = 1.800000e+00"])
+             + [f"lsb_v = {LSB:.9e}", "dvdd = 1.800000e+00", "ramp_select = 0.00000e+00"])
     write("post_static", lines, wrdata([700] + static_codes))
 
-    # write the ripple case with two warm-up conversions
-    lines = ["warmup = 2", f"input_1 = {centre(512):.9e}", f"lsb_v = {LSB:.9e}", "dvdd = 1.650000e+00"]
-    write("post_ripple", lines, wrdata([300, 510, 512, 513, 511, 512, 514], vdd=1.65))
+    # write the ripple case in the 2-bit ramp, its first conversion let pass
+    lines = ["warmup = 1", f"input_1 = {centre(512):.9e}", f"lsb_v = {LSB:.9e}", "dvdd = 1.650000e+00",
+             "ramp_select = 2.00000e+00"]
+    write("post_ripple", lines, wrdata([300, 512, 513, 511, 512, 514], vdd=1.65, clocks=16))
 
     write_signoff_run(CASES / "datasheet_run")
 

@@ -1,6 +1,6 @@
 # Test cases
 
-The run folders here (run.log and codes.txt) are typed out by `make_cases.py` beside this file, which you rerun after any change to it. They stand for what a whole-ADC deck leaves for its post script: the printed inputs, LSB and supply in run.log, and the done and dout waveforms in codes.txt.
+The run folders here (run.log and codes.txt) are typed out by `make_cases.py` beside this file, which you rerun after any change to it. They stand for what a whole-ADC deck leaves for its post script: the printed inputs, LSB, supply and ramp select in run.log, and the done and dout waveforms in codes.txt.
 
 `datasheet_run` stands for a sign-off run folder and its configuration, cut down for the datasheet scripts. It holds report.json and spec/values.csv, the static, ripple and cdac logs at three corners, the model bench's files (five seeds, a 64-code linearity record and a 32-bin spectrum) and the cells of a few benches. The preamp_noise row has no value at ss_cold, and the SNDR stretch row is missed, so the tests can see both printed as they are.
 
