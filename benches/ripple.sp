@@ -24,7 +24,23 @@ vinn vinn_src 0 {0.6-vd1/2}
 * on a falling clk edge, where the latch starts to evaluate.
 .param ripple_start={(29+lead*clocks)*1u}
 .param slip_start={(29+(lead+2)*clocks)*1u}
-vavdd avdd_src 0 sin({vdd} 25m 100k {ripple_start})
+
+* Flip the avdd tone at an odd clock count
+* A conversion of 19 clocks is 1.9 periods of the tone, so the four rippled
+* conversions would sample within 0.3 period of one another. There the tone's
+* sign flips 20, 40 and 60 us after it starts, 1 to 3 us into the sample phases
+* of the last three rippled conversions, and the sampler opens at 144, 288, 72
+* and 216 degrees of the tone. Each flip falls on a zero crossing, so avdd takes
+* no step. At an even clock count the flip sources stay at 0 V.
+* The sources are chosen by parameter because an .if block in a deck that loads
+* the kit leaves the kit's own parameters undefined in ngspice 45.
+.param flip={clocks == 2*floor(clocks/2) ? 0 : 1}
+vavdd avdd_src avdd_flip1 sin({vdd} 25m 100k {ripple_start})
+vflip1 avdd_flip1 avdd_flip2 sin(0 {-50m*flip} 100k {ripple_start+20u})
+vflip2 avdd_flip2 avdd_flip3 sin(0 {50m*flip} 100k {ripple_start+40u})
+vflip3 avdd_flip3 0 sin(0 {-50m*flip} 100k {ripple_start+60u})
+
+* Step dvdd on falling clk edges
 vdvdd dvdd_src dvdd_square {vdd}
 vsquare dvdd_square dvdd_offset pulse(0 0.1 {ripple_start+0.5u} 2n 2n 998n 2u)
 voffset dvdd_offset dvdd_slip pwl(0 0 {ripple_start+0.5u} 0 {ripple_start+0.502u} -0.05
@@ -45,6 +61,8 @@ vslip dvdd_slip 0 pulse(0 {0.2*slip} {slip_start+1.5u} 2n 2n 998n 2u)
 
 * Window of the ripple check, from the first rippled conversion to the end
 .csparam ripple_from={ripple_start+1u}
+.csparam ripple_at={ripple_start}
+.csparam avdd_dc={vdd}
 
 .control
 set num_threads=1
@@ -61,6 +79,27 @@ let dvdd_ripple_mv = 1000*dvdd_pp
 print avdd_ripple_mv dvdd_ripple_mv
 let lsb_v = 2*vrefp_v/1024
 print lsb_v
+
+* avdd where the sampler opens in each rippled conversion
+let smp_level = v(xdut.smp) - dvdd_v/2
+meas tran sample_1 when smp_level=0 fall=1 td=$&ripple_at
+meas tran sample_2 when smp_level=0 fall=2 td=$&ripple_at
+meas tran sample_3 when smp_level=0 fall=3 td=$&ripple_at
+meas tran sample_4 when smp_level=0 fall=4 td=$&ripple_at
+meas tran avdd_at_1 find v(avdd) at=$&sample_1
+meas tran avdd_at_2 find v(avdd) at=$&sample_2
+meas tran avdd_at_3 find v(avdd) at=$&sample_3
+meas tran avdd_at_4 find v(avdd) at=$&sample_4
+let sample_us_1 = 1e6*sample_1
+let sample_us_2 = 1e6*sample_2
+let sample_us_3 = 1e6*sample_3
+let sample_us_4 = 1e6*sample_4
+let avdd_sample_mv_1 = 1000*(avdd_at_1 - avdd_dc)
+let avdd_sample_mv_2 = 1000*(avdd_at_2 - avdd_dc)
+let avdd_sample_mv_3 = 1000*(avdd_at_3 - avdd_dc)
+let avdd_sample_mv_4 = 1000*(avdd_at_4 - avdd_dc)
+print sample_us_1 sample_us_2 sample_us_3 sample_us_4
+print avdd_sample_mv_1 avdd_sample_mv_2 avdd_sample_mv_3 avdd_sample_mv_4
 print warmup
 print input_1
 wrdata codes.txt v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -19,13 +19,24 @@ CODES = 1024
 # The placement takes the model's nominal LSB
 LSB = model_bench.LSB
 
-# Counts of the ramp at each ramp select
+# Counts of the ramp and clocks of a conversion at each ramp select
 RAMP_COUNTS = {0: 16, 1: 8, 2: 4, 3: 16}
+CLOCKS = {0: 26, 1: 19, 2: 16, 3: 26}
+
+# Control timing in microseconds
+FIRST_LOAD_US = 29
+SAMPLE_US = 4
+INSTANT_TOLERANCE_US = 0.1
+RIPPLED = 4
 
 RIPPLE_DECK = command_bench.ROOT / "benches" / "ripple.sp"
 
 
 class PlacementError(Exception):
+    pass
+
+
+class TimingError(Exception):
     pass
 
 
@@ -48,6 +59,24 @@ def place_input(offset, lsb, ramp_counts=16):
     return CODES // 2 + middle, offset + (middle + 0.5) * lsb
 
 
+def sampler_openings(values, select):
+    """avdd in mV above its DC value where the sampler opens in each rippled conversion
+
+    Each instant, read where smp falls, must lie at the end of the sample phase
+    that the control's timing gives that conversion, so a miscounted edge fails.
+    """
+    lead = adc_post.read_warmup(values)
+    results = []
+    for number in range(1, RIPPLED + 1):
+        instant = adc_post.required(values, f"sample_us_{number}")
+        expected = FIRST_LOAD_US + CLOCKS[select] * (lead + number - 1) + SAMPLE_US
+        if abs(instant - expected) > INSTANT_TOLERANCE_US:
+            raise TimingError(f"rippled conversion {number} opens its sampler at {instant:.3f} us, "
+                              f"not at {expected} us")
+        results.append((f"avdd_sample_mv_{number}", adc_post.required(values, f"avdd_sample_mv_{number}")))
+    return results
+
+
 def main():
     try:
         folder, header, netlist = command_bench.environment()
@@ -66,14 +95,17 @@ def main():
                                   command_bench.compose("Ripple at the placed input", RIPPLE_DECK, header, netlist,
                                                         {"rsel": select, "vd_placed": placed}))
         results = adc_post.figures("ripple", rippled)
-    except (command_bench.BenchError, converter_offset.ConverterOffsetError, PlacementError, adc_post.PostError,
-            adc_measure.MeasurementError, OSError) as error:
+        openings = sampler_openings(adc_post.read_log(rippled / "run.log"), select)
+        print("ripple: avdd at the sampler's openings " + ", ".join(f"{value:+.1f}" for _, value in openings) + " mV",
+              file=sys.stderr, flush=True)
+    except (command_bench.BenchError, converter_offset.ConverterOffsetError, PlacementError, TimingError,
+            adc_post.PostError, adc_measure.MeasurementError, OSError) as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
 
     quiet = int(dict(results)["code_0"])
     results += [("converter_offset_mv", offset * 1e3), ("target_code", target), ("input_mv", placed * 1e3),
-                ("quiet_count", quiet % counts)]
+                ("quiet_count", quiet % counts)] + openings
     return command_bench.print_figures("ripple", results)
 
 

@@ -1,9 +1,11 @@
-"""Known answers for the ripple input placement"""
+"""Known answers for the ripple bench"""
 
 import math
+import re
 
 import pytest
 
+import adc_post
 import command_bench
 import ripple_bench as ripple
 
@@ -168,3 +170,128 @@ def test_ramp_counts_follow_the_harness():
     harness = command_bench.HARNESS.read_text().replace(" ", "")
     assert ".paramramp_counts={rsel==1?8:rsel==2?4:16}" in harness
     assert ripple.RAMP_COUNTS == {0: 16, 1: 8, 2: 4, 3: 16}
+
+
+def opening_log(select, lead, shift_us=0.0, avdd_mv=(14.7, -23.8, 23.8, -14.7)):
+    """Lines of a ripple run log with the sampler opening where the control's timing puts it"""
+    clocks = ripple.CLOCKS[select]
+    lines = [f"warmup = {lead}"]
+    for number, value in enumerate(avdd_mv, start=1):
+        instant = 29 + clocks * (lead + number - 1) + 4 + shift_us
+        lines += [f"sample_us_{number} = {instant:.6e}", f"avdd_sample_mv_{number} = {value:.6e}"]
+    return adc_post.parse_values("\n".join(lines))
+
+
+@pytest.mark.parametrize("select, lead", [(0, 0), (1, 1), (2, 1)])
+def test_sampler_openings_give_avdd(select, lead):
+    print(f"ramp select {select}: four openings at the control's timing give four avdd figures")
+    values = opening_log(select, lead, shift_us=0.003)
+    assert ripple.sampler_openings(values, select) == [
+        ("avdd_sample_mv_1", pytest.approx(14.7)), ("avdd_sample_mv_2", pytest.approx(-23.8)),
+        ("avdd_sample_mv_3", pytest.approx(23.8)), ("avdd_sample_mv_4", pytest.approx(-14.7))]
+
+
+@pytest.mark.parametrize("select, lead, deck_select", [(1, 1, 2), (2, 1, 0), (0, 0, 1)])
+def test_openings_of_another_mode_fail(select, lead, deck_select):
+    print(f"openings at ramp select {deck_select}'s timing are refused at ramp select {select}")
+    with pytest.raises(ripple.TimingError):
+        ripple.sampler_openings(opening_log(deck_select, lead), select)
+
+
+@pytest.mark.parametrize("shift_us", [-1.0, 1.0, 0.5])
+def test_opening_off_the_sample_phase_fails(shift_us):
+    print(f"an opening {shift_us} us off the end of the sample phase is refused")
+    with pytest.raises(ripple.TimingError):
+        ripple.sampler_openings(opening_log(1, 1, shift_us), 1)
+
+
+def test_wrong_lead_fails():
+    print("openings counted from the wrong conversion are refused")
+    values = opening_log(1, 0)
+    values["warmup"] = [1.0]
+    with pytest.raises(ripple.TimingError):
+        ripple.sampler_openings(values, 1)
+
+
+@pytest.mark.parametrize("missing", ["sample_us_3", "avdd_sample_mv_4", "warmup"])
+def test_missing_opening_fails(missing):
+    print(f"a log without {missing} is refused")
+    values = opening_log(2, 1)
+    del values[missing]
+    with pytest.raises(adc_post.PostError):
+        ripple.sampler_openings(values, 2)
+
+
+def test_clocks_follow_the_harness():
+    print("the bench's conversion lengths are those of the harness")
+    harness = command_bench.HARNESS.read_text().replace(" ", "")
+    assert ".paramclocks={rsel==1?19:rsel==2?16:26}" in harness
+    assert ripple.CLOCKS == {0: 26, 1: 19, 2: 16, 3: 26}
+
+
+def test_avdd_flip_only_at_an_odd_clock_count():
+    print("the ripple deck flips the avdd tone only where a conversion has an odd number of clocks")
+    lines = [line.replace(" ", "") for line in ripple.RIPPLE_DECK.read_text().splitlines()]
+    assert ".paramflip={clocks==2*floor(clocks/2)?0:1}" in lines
+    assert not any(line.lower().startswith(".if") for line in lines)
+    flips = [line for line in lines if line.startswith("vflip")]
+    assert len(flips) == 3
+    assert all("*flip}100k" in line for line in flips)
+
+
+TONE_HZ = 100e3
+TONE_SOURCE = re.compile(r"^v(?:avdd|flip\d)\s.*sin\((\S+)\s+(\S+)\s+100k\s+\{ripple_start(?:\+(\d+)u)?\}\)$")
+
+
+def tone_sources(clocks):
+    """Amplitude in volts and start in seconds after ripple_start of each avdd source at a clock count"""
+    flip = clocks % 2
+    sources = []
+    for line in ripple.RIPPLE_DECK.read_text().splitlines():
+        if not line.startswith(("vavdd", "vflip")):
+            continue
+        match = TONE_SOURCE.match(line)
+        assert match, f"unread avdd source: {line}"
+        amplitude = match.group(2).strip("{}")
+        scale = flip if amplitude.endswith("*flip") else 1
+        volts = float(amplitude.removesuffix("*flip").replace("m", "e-3")) * scale
+        sources.append((volts, int(match.group(3) or 0) * 1e-6))
+    return sources
+
+
+def tone_phase(sources, instant):
+    """Amplitude and phase in degrees of the avdd tone at an instant after ripple_start"""
+    omega = 2 * math.pi * TONE_HZ
+    sine = sum(amplitude * math.sin(omega * (instant - start)) for amplitude, start in sources if instant >= start)
+    cosine = sum(amplitude * math.cos(omega * (instant - start)) for amplitude, start in sources if instant >= start)
+    return math.hypot(sine, cosine), math.degrees(math.atan2(sine, cosine)) % 360
+
+
+@pytest.mark.parametrize("select", [0, 1, 2])
+def test_sample_instants_spread_over_the_avdd_tone(select):
+    print(f"ramp select {select}: the four rippled conversions sample at phases 72 degrees apart")
+    clocks = ripple.CLOCKS[select]
+    lead = 0 if select == 0 else 1
+    sources = tone_sources(clocks)
+
+    # place the sample instants from the control's timing
+    start_us = ripple.FIRST_LOAD_US + lead * clocks
+    phases = []
+    for number in range(1, ripple.RIPPLED + 1):
+        instant_us = ripple.FIRST_LOAD_US + clocks * (lead + number - 1) + ripple.SAMPLE_US
+        amplitude, phase = tone_phase(sources, (instant_us - start_us) * 1e-6)
+        assert amplitude == pytest.approx(25e-3)
+        phases.append(phase)
+
+    # check the spacing on the circle
+    ordered = sorted(phases)
+    gaps = [later - earlier for earlier, later in zip(ordered, ordered[1:])] + [ordered[0] + 360 - ordered[-1]]
+    assert min(gaps) == pytest.approx(72, abs=0.01)
+
+
+def test_avdd_flips_fall_on_zero_crossings():
+    print("each flip of the avdd tone starts on a zero crossing, so avdd takes no step")
+    period = 1 / TONE_HZ
+    for amplitude, start in tone_sources(19)[1:]:
+        assert (start / (period / 2)) == pytest.approx(round(start / (period / 2)))
+        assert abs(amplitude) == pytest.approx(50e-3)
