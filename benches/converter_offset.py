@@ -92,12 +92,14 @@ def flip(levels, found):
     return levels[first_high - 1], levels[first_high]
 
 
-def search_offset(folder, header, netlist, bench, logic="dvdd"):
+def search_offset(folder, header, netlist, bench, logic="dvdd", select=None):
     """Input at which the converter's comparator flips, in two staircases
 
-    bench names the bench in the progress lines, and logic the parameter that
-    feeds dvdd.
+    bench names the bench in the progress lines, logic the parameter that
+    feeds dvdd, and select the ramp select of the decks, the run's own
+    (SIGNOFF_RSEL) where it is None.
     """
+    parameters = {} if select is None else {"rsel": select}
     low, high = -COARSE_SPAN / 2, COARSE_SPAN / 2
     for name in ("coarse", "fine"):
         levels = list(np.linspace(low, high, STEPS))
@@ -106,7 +108,8 @@ def search_offset(folder, header, netlist, bench, logic="dvdd"):
         output = command_bench.run_ngspice(folder / name, f"{name}.sp",
                                            command_bench.compose("Converter offset search in reset",
                                                                  offset_body(levels, logic),
-                                                                 header, netlist, {}, drop=("vclk", "vrst")))
+                                                                 header, netlist, parameters,
+                                                                 drop=("vclk", "vrst")))
         low, high = flip(levels, decisions(adc_post.parse_values(output), len(levels)))
 
         # widen the fine staircase by half a coarse step each way

@@ -222,6 +222,42 @@ def transition_differences(model_levels, converter_levels, lsb):
     return difference - (difference[low] + slope * (model_levels - model_levels[low]))
 
 
+def transition_difference_halves(model_levels, half_widths, lsb):
+    """Return how far each endpoint-corrected difference can move, in LSB, when each converter transition may
+    lie anywhere within its half-width (in volts) of the value given to transition_differences.
+
+    transition_differences is linear in the converter transitions. With s the share of the way from the lowest
+    model transition to the highest, difference i takes its own transition's error, less (1 - s) times the lowest
+    one's and s times the highest one's. The largest move is therefore h_i + |1 - s| h_low + |s| h_high, and at
+    the two ends the three terms cancel, because their corrected difference is zero whatever they are.
+    """
+    model_levels = np.asarray(model_levels, dtype=float)
+    half_widths = np.asarray(half_widths, dtype=float)
+    if model_levels.ndim != 1 or model_levels.shape != half_widths.shape:
+        raise MeasurementError(f"{model_levels.size} model transitions against {half_widths.size} half-widths")
+    if model_levels.size < 2:
+        raise MeasurementError("the endpoint line needs at least two transitions")
+    if not (np.all(np.isfinite(model_levels)) and np.all(np.isfinite(half_widths))):
+        raise MeasurementError("a transition or half-width is not finite")
+    if np.any(half_widths < 0):
+        raise MeasurementError("a half-width is negative")
+    if not lsb > 0:
+        raise MeasurementError(f"LSB {lsb} is not positive")
+
+    low = int(np.argmin(model_levels))
+    high = int(np.argmax(model_levels))
+    span = model_levels[high] - model_levels[low]
+    if span <= 0:
+        raise MeasurementError("the lowest and highest model transitions are equal")
+    share = (model_levels - model_levels[low]) / span
+
+    # Coefficient of each converter transition in each corrected difference
+    weights = np.eye(model_levels.size)
+    weights[:, low] -= 1 - share
+    weights[:, high] -= share
+    return np.abs(weights) @ half_widths / lsb
+
+
 # Ripple bench
 
 def ripple_figures(codes):
