@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""C-DAC layout picture"""
+"""C-DAC layout pictures"""
 
 import argparse
 import sys
@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
 # drawing order, bottom layer first: (layer, datatype), name, colour, alpha
-LAYERS = [
+ARRAY_LAYERS = [
     ((69, 20), "met2", "#4a90d9", 0.55),
     ((70, 20), "met3", "#2e8b57", 0.45),
     ((89, 44), "capm", "#d9822b", 0.55),
@@ -20,13 +20,32 @@ LAYERS = [
     ((69, 44), "via2", "#000000", 0.9),
     ((70, 44), "via3", "#000000", 0.9),
 ]
+DRIVER_LAYERS = [
+    ((64, 20), "nwell", "#f2e394", 0.5),
+    ((65, 20), "diff", "#7fbf7f", 0.8),
+    ((65, 44), "tap", "#b07fbf", 0.8),
+    ((66, 20), "poly", "#d9534f", 0.8),
+    ((67, 20), "li", "#8c8c8c", 0.35),
+    ((68, 20), "met1", "#4a90d9", 0.35),
+    ((69, 20), "met2", "#d9822b", 0.5),
+    ((70, 20), "met3", "#2e8b57", 0.5),
+]
+# layers, ports named, figure size, whether to show only the P half, title
+BLOCKS = {
+    "array": (ARRAY_LAYERS, ("top_p", "top_n", "lsb_p", "lsb_n", "avss"), (8, 3.6), False,
+              "C-DAC array, P half left and N half right (layout/cdac_layout.py)"),
+    "drivers": (DRIVER_LAYERS, ("vrefp", "vrefn", "dp9", "dp0", "bot_p9", "bot_p0"), (8, 4.6), True,
+                "C-DAC drivers, P half over the array's left end (layout/cdac_drv_layout.py)"),
+}
 
 
 def main():
     parser = argparse.ArgumentParser(description="draw the C-DAC GDS as a PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="array")
     args = parser.parse_args()
+    layers, names, size, half, title = BLOCKS[args.block]
 
     print(f"reading {args.gds}", flush=True)
     library = gdstk.read_gds(args.gds)
@@ -39,8 +58,8 @@ def main():
         sys.exit(f"{args.gds}: no shapes")
 
     # draw every layer with its own colour
-    figure, axes = plt.subplots(figsize=(8, 3.6), dpi=100)
-    for key, name, colour, alpha in LAYERS:
+    figure, axes = plt.subplots(figsize=size, dpi=100)
+    for key, name, colour, alpha in layers:
         shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == key]
         if not shapes:
             sys.exit(f"{args.gds}: no {name} shapes")
@@ -49,18 +68,21 @@ def main():
 
     # name the ports
     for label in cell.labels:
-        if label.text in ("top_p", "top_n", "lsb_p", "lsb_n", "avss"):
+        if label.text in names:
             axes.annotate(label.text, label.origin, fontsize=8, ha="center", va="center",
                           bbox={"boxstyle": "round,pad=0.15", "fc": "white", "alpha": 0.8})
 
+    # The N half is the mirror image, so show only the shapes left of the axis.
     (x0, y0), (x1, y1) = cell.bounding_box()
+    if half:
+        x1 = max(polygon.bounding_box()[1][0] for polygon in polygons if polygon.bounding_box()[1][0] < (x0 + x1) / 2)
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("C-DAC array, P half left and N half right (layout/cdac_layout.py)", fontsize=10)
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=len(LAYERS), fontsize=8, frameon=False)
+    axes.set_title(title, fontsize=10)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=len(layers), fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}", flush=True)

@@ -15,22 +15,45 @@
 * its gate charge kicked its plate at each edge, and its weak hold of the still
 * plates let the bridge nodes follow the kick.
 
-* Bits 9 and 8 are four and two inverters wide, both devices scaled
+* Bits 9 and 8 are four and two inverters wide
 * A plate that holds still is dragged by the top plate while the rest of the
 * array switches. On the return to the reset code after a full-scale conversion
 * bits 8 to 0 swing together against bit 9, whose plate followed them for a few
 * ns and pulled top_n to -0.26 V at a +1.3 V input. The wider MSB drivers hold
 * their plates, and top_n stays above -0.07 V at tt.
 
+* They are drawn as four and two fingers, which Magic extracts as one device a
+* finger, so each finger is its own instance here too. One device of the summed
+* width falls in another model bin: at tt, fully on with 0.6 V across, it drew 5%
+* more current than the pfet fingers and 13% more than the nfet fingers.
+* The output takes the inner strips, each shared by two fingers, so a finger's
+* drain area is half a strip. An end finger's source is a whole end strip.
+
 * bits 9 to 0, 269 fF to 18 fF
-XPP9 bot_p9 dp9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=14.4 L=0.35 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XNP9 bot_p9 dp9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPN9 bot_n9 dn9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=14.4 L=0.35 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XNN9 bot_n9 dn9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPP8 bot_p8 dp8 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XNP8 bot_p8 dp8 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPN8 bot_n8 dn8 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=7.2 L=0.35 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XNN8 bot_n8 dn8 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPP9A bot_p9 dp9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XPP9B bot_p9 dp9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=0.522 pd=3.89 ps=3.89
+XPP9C bot_p9 dp9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=0.522 pd=3.89 ps=3.89
+XPP9D bot_p9 dp9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XNP9A bot_p9 dp9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XNP9B bot_p9 dp9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.0693 pd=0.75 ps=0.75
+XNP9C bot_p9 dp9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.0693 pd=0.75 ps=0.75
+XNP9D bot_p9 dp9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XPN9A bot_n9 dn9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XPN9B bot_n9 dn9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=0.522 pd=3.89 ps=3.89
+XPN9C bot_n9 dn9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=0.522 pd=3.89 ps=3.89
+XPN9D bot_n9 dn9 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XNN9A bot_n9 dn9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XNN9B bot_n9 dn9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.0693 pd=0.75 ps=0.75
+XNN9C bot_n9 dn9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.0693 pd=0.75 ps=0.75
+XNN9D bot_n9 dn9 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XPP8A bot_p8 dp8 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XPP8B bot_p8 dp8 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XNP8A bot_p8 dp8 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XNP8B bot_p8 dp8 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XPN8A bot_n8 dn8 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XPN8B bot_n8 dn8 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=0.522 as=1.044 pd=3.89 ps=7.78
+XNN8A bot_n8 dn8 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XNN8B bot_n8 dn8 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
 XPP7 bot_p7 dp7 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XNP7 bot_p7 dp7 vrefn vrefn sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPN7 bot_n7 dn7 vrefp vrefp sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.35 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78

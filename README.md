@@ -30,7 +30,7 @@ ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY
 | view | where | made by |
 |---|---|---|
 | schematic netlists | spice/ (one subcircuit a block, the top level adc_top.spice) | hand-written; spice/cdac.spice by `python3 spice/cdac_netlist.py` |
-| C-DAC layout | build/gds/cdac.gds | `make layout` |
+| C-DAC layout | build/gds/cdac.gds and build/gds/cdac_drv.gds (array and drivers) | `make layout` |
 | C-DAC extraction | build/signoff/cdac/cells/cdac/ | `signoff run signoff/cdac.toml` (capacitance only) |
 | real-number model | model/adc_model.sv | hand-written; run by `signoff sim signoff/adc.toml model` |
 | control RTL | rtl/adc_ctrl.sv | hand-written; compiled for ngspice by `make rtl` |
@@ -120,8 +120,9 @@ Other targets are:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the C-DAC array as build/gds/cdac.gds (`make all` includes it) |
+| `make layout` | draws the C-DAC array as build/gds/cdac.gds and its drivers as build/gds/cdac_drv.gds (`make all` includes it) |
 | `make layout-plot` | draws the picture of the array for the datasheet |
+| `make layout-drv-plot` | draws the picture of the drivers for the datasheet |
 | `make bench BENCH=comparator CORNER=ss_cold` | runs one testbench at one corner |
 | `make signoff` | builds and runs the whole sign-off of the converter |
 | `make sizing` | prints every block's sizes from the gm/ID tables |
@@ -139,7 +140,7 @@ Other targets are:
 
 ## Tools
 
-You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Magic, KLayout and Netgen for the C-DAC's DRC, LVS and extraction, OpenROAD, Yosys and the stock OpenROAD flow scripts under `$FLOW_HOME` for the control's flow, python3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`.
+You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Magic, KLayout and Netgen for the C-DAC's DRC, LVS and extraction (`make layout` also runs Magic, whose kit generators place the drivers' transistors), OpenROAD, Yosys and the stock OpenROAD flow scripts under `$FLOW_HOME` for the control's flow, python3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`.
 
 `signoff` is the sign-off command that judges every row of the specification and every check of a configuration. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in the pending list (signoff/pending) with its reason, and CI prints that list.
 
@@ -148,7 +149,7 @@ You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `spice/cdac_netlist.py`, the estimated wiring around the array (`cdac_route.spice`), and the top level |
-| layout/ | the gdstk script that draws the C-DAC array |
+| layout/ | the scripts that draw the C-DAC array (gdstk) and its drivers (Magic's kit devices, wired with gdstk) |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
 | model/ | the real-number model of the converter, `adc_model.sv` |
 | flow/ | the control's OpenROAD flow |

@@ -282,3 +282,30 @@ The array is drawn by `layout/cdac_layout.py` (`make layout` writes build/gds/cd
 ![C-DAC layout](img/cdac_layout.png)
 
 The picture is drawn by `python/plot_layout.py` (`make layout-plot`) from the GDS.
+
+## C-DAC driver layout
+
+The 20 bottom-plate drivers are drawn by `layout/cdac_drv_layout.py` (`make layout` writes build/gds/cdac_drv.gds). Magic's kit generators place the transistors, and the script draws every wire, tap and via. The cell is drawn in the array's coordinates with its bottom edge on the array's top edge (y = 40.18 um), so you place both cells at the same origin and they abut. Each half holds one row of ten inverters over its end of the array, bit 9 nearest the array's pins, and the N half mirrors the P half. The pfets sit in an n-tap ring on vrefp and the nfets in a p-tap ring on vrefn. Bits 9 and 8 are drawn as four and two fingers that share their inner strips, and the schematic carries one instance a finger with those junction areas.
+
+Each output rises on met3 from its drain bar, runs on its own met2 track and drops on met3 onto its array pin, at the same x and 0.4 um wide. Bit 0 takes the lowest track, so no riser crosses another track. Nothing but these drops lies within 1 um of the bottom edge.
+
+| port | layer | place |
+|---|---|---|
+| dp9 to dp0, dn9 to dn0 | met2 | top edge, above each inverter's gate |
+| bot_p9 to bot_p0, bot_n9 to bot_n0 | met3 | bottom edge, over the array's pins |
+| vrefp, vrefn | met1 | rails 2 um wide across the whole cell, pins on the axis (x = 55.62 um) |
+
+| figure | value | source |
+|---|---|---|
+| size | 127.44 x 18.99 um (2420 um²) | layout |
+| wiring per output, to all other nets | 4.8 to 7.4 fF | Magic's extraction (drawn group of signoff, capacitance only) |
+| wiring, all nets | 168.8 fF | Magic's extraction |
+| rail resistance, farthest driver to pin | 3.66 ohm (58.5 um of met1 at 0.125 ohm/sq) | layout |
+| rail drop at the bit-9 edge, peak | 0.62 mV (169 uA on vrefp) | benches/cdac.sp at tt, schematic drivers, rail current probed |
+| rail drop when bot_p9 and bot_n9 enter 1/4 LSB | under 0.6 uV (41 nA on vrefp, 166 nA on vrefn) | same run |
+
+The peak comes at the start of the edge. The plate's final value sees only the drop at the end of settling, about a thousandth of 1/4 LSB (0.59 mV).
+
+![C-DAC drivers layout](img/cdac_drv_layout.png)
+
+The picture shows the P half. It is drawn by `python/plot_layout.py` (`make layout-drv-plot`) from the GDS.
