@@ -32,10 +32,14 @@ CODES = [51, 183, 314, 446, 578, 709, 841, 972]
 RAMP_SELECT = 0
 
 # Time cap of the agreement search, counted from the start of this bench
-# signoff voids every figure of a command that exits non-zero or outlasts its
-# minutes (75), so the search is stopped well inside them and its failure
-# costs agree_lsb alone.
-SEARCH_END_MINUTES = 45
+# The search is bounded by its count of decks. The cap only guards against a
+# hung search: signoff voids every figure of a command that exits non-zero or
+# outlasts its minutes (180), so the search is stopped well inside them and its
+# failure costs agree_lsb alone. The clean-clone sign-off of commit bd65819,
+# on 8 busy cores of a slower machine, took 21 minutes for the code-centre part
+# and about 12 minutes a search deck, and a 45-minute cap stopped the search in
+# its second deck at every corner.
+SEARCH_END_MINUTES = 150
 
 # After SIGTERM the search kills its running simulation and exits; it gets this long before SIGKILL
 STOP_GRACE_S = 30

@@ -25,10 +25,13 @@ MSB_UNITS = [32, 16, 8, 4, 2, 1]
 LSB_UNITS = [8, 4, 2, 1]
 PREAMP_INPUT_FF = 10.0
 
-# wire outside the array, estimated until the level above is drawn (spice/adc_top.spice)
+# top-plate wire, estimated until the level above is drawn (spice/cdac_route.spice)
 TOP_ROUTE_UM = 40.0
 MET4_FF_PER_UM = 0.06
-BOTTOM_ROUTE_FF = 3.0
+
+# Largest output wiring of the drawn drivers, which abut the array (4.8 to 7.4 fF in
+# Magic's capacitance extraction of build/gds/cdac_drv.gds)
+BOTTOM_ROUTE_FF = 7.4
 
 # Drawn array, P half, from Magic's capacitance extraction of build/gds/cdac.gds with the
 # bridge below (the N half is its mirror image and extracts the same):

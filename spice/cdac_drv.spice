@@ -9,8 +9,10 @@
 * inverter fell about five times faster than it rose. A code step that lowers some
 * plates and raises others then kicked the top plates and the bridge nodes past
 * the rails for the few ns in which the falls led. Every pfet is widened to W=3.6,
-* where it swings a plate as fast as the minimum nfet (fall/rise 1.01 at tt, 1.02
-* at ss_cold, 1.14 at ff_hot). That is wider than any bit needs to settle in 20 ns,
+* where it swings a plate as fast as the minimum nfet (ratio of the swing times
+* from the gm/ID tables 1.01 at tt, 1.02 at ss_cold, 1.14 at ff_hot; bit 9 behind
+* its kit buffer into the array reads a 10-90% fall/rise of 0.66 to 0.84 in
+* benches/cdac_drv.sp, because the buffer's own edges differ). That is wider than any bit needs to settle in 20 ns,
 * so every bit gets the same inverter. A long nfet would balance the edges too, but
 * its gate charge kicked its plate at each edge, and its weak hold of the still
 * plates let the bridge nodes follow the kick.

@@ -148,7 +148,7 @@ You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `spice/cdac_netlist.py`, the estimated wiring around the array (`cdac_route.spice`), and the top level |
+| spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `spice/cdac_netlist.py`, the estimated top-plate wiring from the array to the sampler and the preamp (`cdac_route.spice`), and the top level |
 | layout/ | the scripts that draw the C-DAC array (gdstk) and its drivers (Magic's kit devices, wired with gdstk) |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
 | model/ | the real-number model of the converter, `adc_model.sv` |
