@@ -32,6 +32,7 @@ ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY
 | schematic netlists | spice/ (one subcircuit a block, the top level adc_top.spice) | hand-written; spice/cdac.spice by `python3 spice/cdac_netlist.py` |
 | C-DAC layout | build/gds/cdac.gds and build/gds/cdac_drv.gds (array and drivers) | `make layout` |
 | C-DAC extraction | build/signoff/cdac/cells/cdac/ | `signoff run signoff/cdac.toml` (capacitance only) |
+| C-DAC drivers extraction | build/signoff/cdac_drv/cells/cdac_drv/ | `signoff run signoff/cdac_drv.toml` (capacitance only) |
 | real-number model | model/adc_model.sv | hand-written; run by `signoff sim signoff/adc.toml model` |
 | control RTL | rtl/adc_ctrl.sv | hand-written; compiled for ngspice by `make rtl` |
 | routed control | build/flow/orfs/results/sky130hd/adc_ctrl/base/ | `make flow` |
@@ -114,7 +115,7 @@ It leaves build/signoff/adc with report.json and one folder a testbench and corn
 
 `make datasheet` draws every plot into doc/img and rewrites only the marked sections of the datasheet and of this page. A plot whose input file is missing from the run stops the command, and `PLOTS=static,ripple` picks some of the plots.
 
-`.ci/run` is the test command of the project. It installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off of both configurations (`signoff/adc.toml` and `signoff/cdac.toml`).
+`.ci/run` is the test command of the project. It installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off of the three configurations (`signoff/adc.toml`, `signoff/cdac.toml` and `signoff/cdac_drv.toml`).
 
 Other targets are:
 
@@ -157,5 +158,5 @@ You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 | sizing/ | the gm/ID tables and each block's sizing script |
 | python/ | the measurement code, the flow's report reader, and the datasheet's plots (`plot_datasheet.py`, `plot_layout.py`) and tables (`datasheet_tables.py`) |
 | tests/ | pytest cases, the control's Icarus testbench, test inputs in tests/cases (typed out by `tests/cases/make_cases.py`) and planted faults in tests/faults |
-| signoff/ | the sign-off configurations of the converter (adc.toml) and the drawn C-DAC (cdac.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the converter (adc.toml), the drawn C-DAC (cdac.toml) and its drawn drivers (cdac_drv.toml), the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the design review table, the design notes and the record of the crossing runs |
