@@ -20,7 +20,6 @@ STRETCH_NOTE = re.compile(r"^stretch row (\S+), (.+?):")
 # Row sources that are not read from a bench's netlist
 SOURCES = {"model": "model", "logic": "RTL around the model", "flow": "routed control"}
 FIGURE_SOURCES = {"static.agree_lsb": "model against extracted C-DAC"}
-NETLISTS = {"extracted": "extracted C-DAC, schematic blocks", "schematic": "schematic"}
 
 # Noise and linearity budget of the architecture, section Budgets
 BUDGET_TOTAL_MV = 0.85
@@ -190,7 +189,7 @@ def source(run, row):
         return FIGURE_SOURCES[row.figure]
     if row.bench in SOURCES:
         return SOURCES[row.bench]
-    return NETLISTS.get(run.netlist_kind(row.bench), "no netlist in the run")
+    return run.source(row.bench)
 
 
 class Configuration:
@@ -319,7 +318,7 @@ def budget_table(adc, cdac):
         f"| comparator, preamp and latch | 0.40 mV rms | {worst_text(adc, 'comparator_noise', 'mV rms')} | schematic, .noise estimate |",
         f"| INL from capacitor mismatch | 0.20 mV rms | {inl_text} | model |",
         f"| bridge sawtooth after compensation | 0.10 mV rms | {span_text_} | extracted C-DAC |",
-        f"| sampler nonlinearity and charge injection | 0.20 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'}, held error at +1.1 V {held_text} | extracted C-DAC, schematic blocks |",
+        f"| sampler nonlinearity and charge injection | 0.20 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'}, held error at +1.1 V {held_text} | {adc.run.source('sampler')} |",
         f"| total, against the SNDR | {BUDGET_TOTAL_MV} mV rms, {BUDGET_SNDR_DB} dB | {worst_text(adc, 'sndr', 'dB')} | model |",
         f"| DNL, worst of 40 seeds | 0.90 LSB | {worst_text(adc, 'dnl', 'LSB')} | model |",
     ]
@@ -408,7 +407,7 @@ def modes_table(adc):
                  "not run" if power is None else number_text(power), merit]
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "SNDR and DNL come from the model, with parameters from block simulations at the corner. "
-              "Analog power comes from the power testbench on the extracted C-DAC and the schematic blocks. "
+              f"Analog power comes from the power testbench ({adc.run.source('power')}). "
               "The figure of merit is power / (2^ENOB x rate) with ENOB = (SNDR - 1.76) / 6.02, "
               "from those two figures at tt."]
     return lines

@@ -98,7 +98,7 @@ def static_plot(run, run_name, output):
     axis.set_title("Static error, eight DC inputs")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    stamp(figure, run_name, "extracted C-DAC, schematic blocks")
+    stamp(figure, run_name, run.source("static"))
     save(figure, output)
 
 
@@ -126,7 +126,7 @@ def ripple_plot(run, run_name, output):
     axis.set_title("Midscale code under supply ripple")
     axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(alpha=0.3)
-    stamp(figure, run_name, "extracted C-DAC, schematic blocks")
+    stamp(figure, run_name, run.source("ripple"))
     save(figure, output)
 
 

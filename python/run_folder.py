@@ -9,6 +9,10 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
+# Sources by the cells that a bench simulated from their extraction
+NETLISTS = {(): "schematic", ("cdac",): "extracted C-DAC, schematic blocks",
+            ("cdac", "cdac_drv"): "extracted C-DAC and drivers, schematic blocks"}
+
 # Logs that carry a bench's printed figures, in the order they are merged
 FIGURE_LOGS = ("run.log", "post.log", "command.log")
 
@@ -163,9 +167,17 @@ class Run:
         return inputs, figures["lsb_v"][-1], codes
 
     # Sources of a bench's netlist: 'extracted' when its cells hold an extraction
-    def netlist_kind(self, bench):
+    def source(self, bench):
+        """What a bench simulated, named by the cells taken from their extraction"""
+        cells = self.extracted_cells(bench)
+        if cells is None:
+            return "no netlist in the run"
+        return NETLISTS.get(tuple(cells), "extracted " + ", ".join(cells) + ", schematic blocks")
+
+    def extracted_cells(self, bench):
+        """Cells that a bench simulated from their extraction, or None with no netlist in the run"""
         cells = sorted((self.folder / "spec" / bench).rglob("cells.spice"))
         if not cells:
             return None
         text = "".join(path.read_text(errors="replace") for path in cells)
-        return "extracted" if re.search(r"^\*.*extracted by", text, re.M | re.I) else "schematic"
+        return sorted(set(re.findall(r"^\*\s*(\S+), extracted by", text, re.M | re.I)))

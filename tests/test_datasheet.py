@@ -43,12 +43,25 @@ def table_row(text, name):
 def test_known_rows(case):
     text, readme = generate(*case)
     assert "commit abc1234" in text and "SIGNOFF OPEN on adc" in text
-    assert table_row(text, "function_corners")[4:] == ["0.3333", "0.6667", "0.3333", "extracted C-DAC, schematic blocks", "met"]
+    assert table_row(text, "function_corners")[4:] == ["0.3333", "0.6667", "0.3333", "extracted C-DAC and drivers, schematic blocks", "met"]
     assert table_row(text, "sndr")[4:] == ["59.5", "58.7", "59.1", "model", "met"]
     assert table_row(text, "ripple_spread")[4:7] == ["0", "1", "0"]
     assert table_row(readme, "function_corners") == ["function_corners", "specification", "at most 1.5 LSB", "0.6667 LSB", "ss_cold",
-                                                     "extracted C-DAC, schematic blocks", "met"]
+                                                     "extracted C-DAC and drivers, schematic blocks", "met"]
     assert text.endswith("Kept.\n") and readme.endswith("Kept.\n") and "\nold\n" not in text
+
+
+@pytest.mark.parametrize("cells, expected", [
+    ("* preamp\n", "schematic"),
+    ("* cdac, extracted by Magic\n* preamp\n", "extracted C-DAC, schematic blocks"),
+    ("* cdac, extracted by Magic\n* cdac_drv, extracted by Magic\n", "extracted C-DAC and drivers, schematic blocks"),
+    ("* sampler, extracted by Magic\n", "extracted sampler, schematic blocks"),
+])
+def test_source_names_the_extracted_cells(tmp_path, cells, expected):
+    (tmp_path / "spec" / "convert" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "convert" / "tt" / "cells.spice").write_text("* The cells of bench convert\n" + cells)
+    assert Run(tmp_path).source("convert") == expected
+    assert Run(tmp_path).source("power") == "no netlist in the run"
 
 
 def test_row_missing_at_one_corner(case):

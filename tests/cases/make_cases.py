@@ -222,7 +222,8 @@ def write_signoff_run(folder):
             (path / filename).parent.mkdir(parents=True, exist_ok=True)
             (path / filename).write_text(text)
 
-    extracted = "* The cells of bench\n* cdac, extracted by Magic\n.subckt cdac a b\n.ends\n"
+    extracted = ("* The cells of bench\n* cdac, extracted by Magic\n.subckt cdac a b\n.ends\n"
+                 "* cdac_drv, extracted by Magic\n.subckt cdac_drv a b\n.ends\n")
     schematic = "* The cells of bench\n* preamp\n.subckt preamp a b\n.ends\n"
     for corner in ("tt", "ss_cold", "ff_hot"):
         # static: the middle codes bent by one LSB at two corners

@@ -2,7 +2,7 @@
 
 ocarina-slope is a fully differential 10-bit ADC for SKY130, delivered as hard IP for a wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock, or at 52.6 and 62.5 kS/s with a shorter ramp. The input is sampled on the top plates of a split C-DAC, a 6-bit SAR resolves the upper bits on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The code is 16 B + L, where B is the SAR word and L is the number of ramp counts for which the comparator still finds the input at or above the DAC. The ramp select (rsel) shortens the ramp to 3 or 2 bits, and the SAR then resolves the freed bits on the LSB array, so the code keeps its 10 bits and its form in every mode.
 
-The C-DAC array is drawn, and every testbench of the converter simulates its capacitance extraction. The sampler, the C-DAC drivers, the preamp, the latch and the kit buffers are simulated from their schematics with junction areas and estimated wire loads, and so is the wiring between the array and the blocks around it. Linearity and SNDR come from the real-number model (model/adc_model.sv), whose parameters are taken from block simulations at the same corner. Every table of figures below names the run that made it, and every row names its source.
+The C-DAC array and its bottom-plate drivers are drawn, and every testbench of the converter simulates their capacitance extractions. The sampler, the preamp, the latch and the kit buffers are simulated from their schematics with junction areas, and the top-plate wiring from the array to the sampler and the preamp is an estimate (40 um of met4 a side). Linearity and SNDR come from the real-number model (model/adc_model.sv), whose parameters are taken from block simulations at the same corner. Every table of figures below names the run that made it, and every row names its source.
 
 ## Ports
 
@@ -91,6 +91,7 @@ The source column reads as follows:
 
 | source | meaning |
 |---|---|
+| extracted C-DAC and drivers, schematic blocks | the testbench holds the C-DAC array and its drivers from their Magic extractions and the other blocks from their schematics |
 | extracted C-DAC, schematic blocks | the testbench holds the C-DAC from its Magic extraction and the other blocks from their schematics |
 | schematic | the testbench holds no C-DAC, and every block is simulated from its schematic |
 | model | the real-number model, with parameters from block simulations at the corner |
