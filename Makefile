@@ -176,9 +176,10 @@ sndr-noise: build
 	  exit $$status
 
 # Datasheet plots and tables from a sign-off run, e.g. make datasheet RUN=build/signoff/adc
-# The C-DAC's own run is taken from beside it, and PLOTS picks some of the plots.
+# The C-DAC's and the drivers' own runs are taken from beside it, and PLOTS picks some of the plots.
 RUN ?= build/signoff/adc
 CDAC_RUN ?= $(dir $(RUN))cdac
+DRV_RUN ?= $(dir $(RUN))cdac_drv
 PLOTS ?= static,ripple,linearity,seeds,spectrum
 
 .PHONY: datasheet
@@ -186,8 +187,8 @@ PLOTS ?= static,ripple,linearity,seeds,spectrum
 plots:
 	$(PYTHON) python/plot_datasheet.py $(RUN) --out doc/img --only $(PLOTS)
 
-datasheet: plots layout-plot
-	$(PYTHON) python/datasheet_tables.py $(RUN) $(CDAC_RUN)
+datasheet: plots layout-plot layout-drv-plot
+	$(PYTHON) python/datasheet_tables.py $(RUN) $(CDAC_RUN) $(DRV_RUN)
 
 pending:
 	cat signoff/pending

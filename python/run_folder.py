@@ -11,6 +11,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # Sources by the cells that a bench simulated from their extraction
 NETLISTS = {(): "schematic", ("cdac",): "extracted C-DAC, schematic blocks",
+            ("cdac_drv",): "extracted drivers, schematic blocks",
             ("cdac", "cdac_drv"): "extracted C-DAC and drivers, schematic blocks"}
 
 # Logs that carry a bench's printed figures, in the order they are merged
@@ -172,7 +173,9 @@ class Run:
         cells = self.extracted_cells(bench)
         if cells is None:
             return "no netlist in the run"
-        return NETLISTS.get(tuple(cells), "extracted " + ", ".join(cells) + ", schematic blocks")
+        own = tuple(cell for cell in cells if not cell.startswith("sky130_"))
+        text = NETLISTS.get(own, "extracted " + ", ".join(own) + ", schematic blocks")
+        return text + (", extracted kit cells" if len(own) < len(cells) else "")
 
     def extracted_cells(self, bench):
         """Cells that a bench simulated from their extraction, or None with no netlist in the run"""

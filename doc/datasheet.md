@@ -91,9 +91,11 @@ The source column reads as follows:
 
 | source | meaning |
 |---|---|
+| extracted drivers, schematic blocks | the testbench holds the C-DAC drivers from their Magic extraction and the other blocks, the array among them, from their schematics |
 | extracted C-DAC and drivers, schematic blocks | the testbench holds the C-DAC array and its drivers from their Magic extractions and the other blocks from their schematics |
 | extracted C-DAC, schematic blocks | the testbench holds the C-DAC from its Magic extraction and the other blocks from their schematics |
 | schematic | the testbench holds no C-DAC, and every block is simulated from its schematic |
+| ..., extracted kit cells | the kit's buffers in the testbench are also simulated from their Magic extraction |
 | model | the real-number model, with parameters from block simulations at the corner |
 | model against extracted C-DAC | the model compared with the whole converter on the extracted C-DAC |
 | RTL around the model | the control's SystemVerilog around the model, in Icarus |
