@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - A 2-bit ramp behind a 6-bit SAR covers only 3 of the 16 LSB of residue, and Done never fires.
      - breaks the later mode
      - In the later release the SAR takes the freed bits and Done is formed from the active counter bits. The control keeps the split in one parameter.
-     - logic bench around the ideal model (row logic_bench) for every select value: a staircase through all 1024 codes with each conversion's length (26, 19, 16 and 26 clocks), the ramp ends of every mode, select changes in every phase and resets in every mode; the planted fault done_all_counter_bits (Done from all four counter bits) fails it; rows function_modes, sndr_modes and dnl_modes at every corner
+     - logic bench around the ideal model (row logic_bench) for every select value: a staircase through all 1024 codes with each conversion's length (26, 19, 16 and 26 clocks), the ramp ends of every mode, select changes in every phase and resets in every mode; the planted fault done_all_counter_bits (Done from all four counter bits) fails it; rows function_rsel1, function_rsel2 and mode_change from the mode-change deck, and rows sndr_modes and dnl_modes, all at every corner
    * - DR-11
      - The LSB-side bridge node connects only to capacitors, so no operating point exists and its charge is undefined in silicon.
      - breaks every whole-ADC deck
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - RV-8
      - static.agree_lsb was the largest whole-code difference at the model's code centres, so any disagreement from 0.5 to 1.5 LSB read 1 and met the 1 LSB row. The model of that bench took its offset from the converter, not from the comparator block.
      - the agreement row cannot resolve its own limit
-     - The static bench finds the converter's transition next to the model's at each of the eight inputs to 0.125 LSB, in decks that convert all eight inputs at once, and prints the largest endpoint-corrected difference as static.agree_lsb. Its model takes the comparator offset from the block simulation that the model bench uses, and the converter's own searched offset is printed beside it. The mismatch samples run a bench of their own (static_mismatch) without the search.
+     - The static bench finds the converter's transition next to the model's at each of the eight inputs to 0.125 LSB, in decks that convert all eight inputs at once, and prints the largest endpoint-corrected difference as static.agree_lsb. Its model takes the comparator offset from the block simulation that the model bench uses, and the converter's own searched offset is printed beside it. The search runs as a child of the static bench once the static figures are printed, and the mismatch samples run no search (RV-12).
      - row model_agreement at every corner (0.143, 0.179 and 0.107 LSB at tt, ss_cold and ff_hot, with the converter's own offset -0.17, -0.17 and +0.17 mV printed beside the block's -0.007, +0.007 and -0.007 mV, in the sign-off run of ``.ci/run`` on a clean clone of commit e33d093); pytest cases of the endpoint-corrected difference and of each step of the search
    * - RV-9
      - Inputs stopped at +-0.9 V. At the sample edge after a full-scale conversion top_n reached -0.197 V against the -0.2 V row, because the DAC's return to its reset code pulled the MSB plate, which held still, along with the rest of the array.
@@ -140,28 +140,33 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - RV-12
      - The agreement search runs inside the command that also prints static.abs_err_lsb, so a time-out or a search error voids the binding static_error row with it. At ff_hot in the sign-off of 06ff6af the static bench ran past its 30-minute limit and both rows had no value.
      - a binding row hostage to the figure of another row
-     - Not built yet. The search is to move into a bench of its own. Until then the static bench has a 75-minute time-out, and its code-centre deck and offset search run about a third faster than in 06ff6af (no warm-up conversion, a 5 ns step in the search).
-     - pending row agreement_bench
+     - The static bench prints static_error's figure, the offset and the gain from the code-centre deck first, then runs the agreement search (benches/static_agree.py) as a child process with the run's folder, netlist and header. The child is stopped 150 minutes after the bench started, inside the bench's 180-minute limit, and is otherwise bounded by its count of decks (six). A search that fails, prints nothing or is stopped leaves static.agree_lsb without a value, with the reason on the bench's log, and the bench still exits 0 with its static figures. The figure keeps its locked name, so the search stays inside the static bench's run rather than a bench of its own. The mismatch samples run no search, and static_error_mismatch reads static.abs_err_lsb over the static bench's five samples at tt.
+     - pytest cases in tests/test_static_bench.py: a search past its cap is stopped and leaves the static figures, a failed search gives its reason, the agreement takes the search's figures or a raw bound; rows static_error and model_agreement at every corner (0.419, 0.266 and 0.474 LSB at tt, ss_cold and ff_hot, bounds, with static_error at 0.289, 0.100 and 0.243 LSB, in the sign-off run of ``.ci/run`` on a clean clone of commit c311051); static_error_mismatch over five samples (0.28 to 0.92 LSB, same run)
    * - RV-13
      - static.agree_lsb takes the middle of each quarter-LSB bracket, so after endpoint correction it can read up to 0.25 LSB under the true difference, and an unresolved transition prints a raw bound without saying so.
      - the agreement figure is not a bound near its limit
-     - Not built yet. The figure is to add the propagated bracket half-widths, and an unresolved figure is to be named as a raw bound.
-     - pending row agreement_bound
+     - static.agree_lsb is the largest endpoint-corrected difference at the brackets' middles plus, at each inner transition, the half-widths of its own bracket and of the two end brackets carried through the endpoint line. Where a transition stays unresolved no agree_lsb is printed, and the bench prints agree_raw_bound_lsb, the largest distance from the model's transition to an unresolved bracket, beyond which the converter's transition lies. It is named as a raw bound (not endpoint-corrected), and no row reads it.
+     - pytest cases with known brackets in tests/test_static_bench.py (a hand-worked case, the half-widths of the linear map, the worst corner of every bracket over random seeds, wide end brackets, midpoints alone reading a quarter LSB under, an unresolved transition printing only a raw bound); row model_agreement at every corner
    * - RV-14
      - At 19 clocks the four rippled conversions sample avdd at nearly one phase of the 100 kHz tone (+14.7, +23.8, +23.8 and +14.7 mV), and ripple_spread_modes is held at tt alone.
      - the mode ripple row under-exercises avdd in one mode and misses two corners
-     - Partly built. The cheaper input placement is in: the ripple bench takes the converter's offset from the search in reset and places its input at the centre of code 512 + L/2 moved by it, without the find deck. With the placement and the other cuts of the sign-off's CPU, ripple_spread_modes is held at every corner. The phase jump at odd clock counts is not built yet.
-     - ripple rows in every mode at every corner and both supplies (spread 0 LSB at all 18 points and the 6 mismatch points, in the sign-off run of ``.ci/run`` on a clean clone of commit e33d093); pending row ripple_modes_phase
+     - The ripple deck flips the sign of the avdd tone, through three more sine sources at zero crossings of the tone between rippled conversions, where the conversion's clock count is odd, so the four sample instants spread over the tone as they do at 26 and 16 clocks. The deck prints each sample instant and avdd there, and the bench checks the instants against the control's timing and prints them. The input is placed at the centre of code 512 + L/2 moved by the converter's offset from the short search in reset, without the find deck.
+     - ripple rows in every mode at every corner and both supplies (spread 0 LSB at all 18 points and the 6 mismatch points, same run; avdd at the four sample instants +14.65, -23.76, +23.79 and -14.73 mV at 19 clocks and +14.65, +0.05, -14.74 and +23.79 mV at 26 and 16 clocks); pytest cases in tests/test_ripple_bench.py of the sample instants and avdd values
    * - RV-15
      - The power and convert post scripts never check the conversion length against the mode, the ripple post accepts any two or more codes, and no whole-converter bench changes rsel on transistors.
      - a mode row that can pass in the wrong mode; the mode change is tested only around the model
-     - Not built yet. The posts are to check the count and spacing of done against the mode, and a whole-converter deck is to change rsel in the SAR of one conversion and in the ramp of a later one.
-     - pending row mode_change; the logic bench's select changes in every phase around the ideal model (row logic_bench)
+     - Every post script that reads codes (convert, static, probe, ripple, power) checks the number of conversions and the spacing of done against rsel, and the ripple post needs the quiet conversion and exactly four rippled ones. The power deck runs three whole conversions of the mode's length. The mode-change deck (benches/mode_change.sp) converts twelve times and changes rsel on the pins from 00 to 10 in a SAR clock of the first conversion and from 10 to 01 in clock 13 of 16 of the sixth, which the control applies to the eighth. It checks each conversion's length against that rule and each code against the quiet code of its input, and prints the count of errors and the static error of the 3-bit and 2-bit ramps.
+     - row mode_change at every corner (0 errors at tt, ss_cold and ff_hot, in the sign-off run of ``.ci/run`` on a clean clone of commit c311051); rows function_rsel1 and function_rsel2 from the same deck (0.333, 0.333 and 0.667 LSB at tt, ss_cold and ff_hot in both modes); pytest cases in tests/test_mode_checks.py, among them a control that ignores rsel
    * - RV-16
      - Comments said that the DAC returns to its reset code while the sampler is still open and that the plates float, but smp and the DAC code leave flip-flops on the same edge. The datasheet said that rsel left floating high gives the specified converter, but the pins have no pulls.
      - false comments; a datasheet promise that the circuit does not keep
      - The comments in rtl/adc_ctrl.sv and the design notes say that the DAC returns on the edge on which smp rises and that the wide drivers of bits 9 and 8 hold their plates. The datasheet tells you to tie both rsel pins.
      - read in rtl/adc_ctrl.sv, doc/design_notes.md and doc/datasheet.md
+   * - RV-12 to RV-16, lesser items
+     - The README's block diagram had no rsel pins. The staged control was copied under its final name, so a run started meanwhile could load a half-written file. The staging folders of signoff's fault copies piled up in the temporary folder. Device bypass had been checked only on whole-converter decks. The static and probe decks left rsel to the harness's default.
+     - misleading documents; a rare failed run; a bench that resolves sub-millivolt decisions with an unchecked option
+     - The block diagram shows rsel[1:0] into the control. make rtl writes the staged control and its model card under temporary names and renames them, and removes the staging folders of checkouts that are gone. The comparator and offset benches were run at tt with and without bypass (decision 77.043 against 77.028 ns, three offset samples 5.002, 12.532 and -0.374 mV against 5.002, 12.502 and -0.374 mV, inside the search's 0.05 mV step), recorded beside the options in signoff/adc.toml. The static and probe decks pass rsel 0 to the harness.
+     - read in README.md and signoff/adc.toml; tests/test_checkout_path.py (the staging and its clean-up); the bypass runs were one-off runs of ``signoff sim`` at tt on the schematic blocks, commit 1a75972
 
 Runs
 ----

@@ -197,3 +197,61 @@ Each cut was checked against a run without it before it went in:
 - The comparator deck caps its time step at 2 ns. The verdicts were the same at all three corners, and the decision times moved by at most 6 ps (76.907 to 76.901 ns at tt).
 - The mismatch samples of the static bench no longer run the block's offset deck, whose figure is printed only where the agreement row reads it.
 - The model bench's transition search bisects first and converts the top of its window only where the bisection leaves the transition unconfirmed. The transitions were bit-identical for three seeds in two modes, with an eighth fewer conversions.
+
+### Sign-off CPU on a slower machine
+The same kind of machine is not always as fast. On the machine of the later runs, eight ngspice runs side by side take 1.85 times as long each as one run alone (a 12 us cut of the power deck, 14.2 s alone and 23.0 to 26.5 s each with eight at once), where a plain Python loop scales to eight cores with no loss. The clean-clone `.ci/run` of commit bd65819 took 75 min 50 s of real time and 480 core-minutes of user time there, and that of commit c311051, which adds the drawn drivers and the uncapped agreement search, 64 min 42 s and 430 core-minutes, with SIGNOFF PASS on all three configurations. Both are far over the 30 minutes and 150 core-minutes that CI aims at, against 17 min 46 s and 113 core-minutes for commit d903235 on the earlier machine. The third column gives the process minutes of each bench in the run of c311051 (12 jobs on 8 cores), with the static bench's mismatch samples, which now run inside it, and the new mode-change bench.
+
+| bench | runs | 551e314 | e33d093 | c311051, slower machine |
+|---|---|---|---|---|
+| ripple | 16, then 24 | 66.2 | 41.4 | 211.8 |
+| static, with its mismatch samples | 3 + 5, then 8 | 66.9 | 33.5 | 167.0 |
+| convert | 14, then 8 | 48.8 | 18.8 | 63.8 |
+| model | 9 | 26.9 | 12.6 | 51.7 |
+| mode_change | 3 | | | 37.7 |
+| comparator | 3 | 17.1 | 6.6 | 17.1 |
+| power | 3 | 5.4 | 3.1 | 14.5 |
+| comparator_offset | 10 | 4.6 | 2.2 | 7.4 |
+| cdac | 3 | 4.0 | 2.2 | 10.1 |
+| flow | 1 | 3.7 | 2.7 | 6.4 |
+| sampler, preamp | 6 | 1.8 | 0.8 | 3.7 |
+| all benches | | 245.4 | 124.0 | 591.5 |
+
+The static bench grew most against the other benches because its agreement search now runs to the end (24 to 26 minutes at each nominal corner), where the run of bd65819 stopped it at its cap.
+
+## Review repairs of the ramp select
+
+Figures in this part come from `signoff sim signoff/adc.toml BENCH --corner tt --samples 0` on the schematic blocks with the extracted C-DAC, unless a run is named.
+
+### An .if block broke the kit's parameters
+The first cut of the ripple deck chose the avdd sources for odd clock counts with an `.if` block on the clock count. ngspice 45 then left the kit's own parameters undefined in the deck, which loads the kit library, and the deck did not run. The flip sources are now always in the deck, in series with the tone source, and their amplitudes are scaled by a parameter that is 1 at an odd clock count and 0 at an even one. At 26 clocks the deck gives the codes of the single-source deck (520 at every conversion).
+
+### A control that ignores rsel
+The mode-change deck simulates 228.5 us, the length of its twelve conversions under the rule. A control that ignored rsel would take 26 clocks for every one of them and complete only eight in that time, so the post script stops on the missing conversions and the row fails without a figure rather than with a count. That still fails mode_change. The count of errors is printed wherever every conversion completes: in tests/test_mode_checks.py twelve 26-clock conversions against the rule count 10 errors.
+
+### The agreement search stopped by its cap
+The clean-clone sign-off of commit bd65819 ran on a machine on which eight ngspice runs side by side take 1.85 times as long each as one run alone (a 12 us cut of the power deck, 14.2 s alone and 23.0 to 26.5 s with eight at once). The static bench's code-centre part took 21 minutes instead of 5, and a search deck about 12 minutes. The 45-minute cap stopped the agreement search in its second deck at every corner, so model_agreement had no value and the sign-off ended SIGNOFF FAIL, while static_error kept its figures (0.28, 0.10 and 0.24 LSB) as RV-12 asks. The search is bounded by its count of decks (six), so the cap now only guards against a hung search: it stops the search 150 minutes after the bench starts, inside the bench's own 180-minute limit.
+
+## Drawn C-DAC drivers
+
+Figures in this part come from the drivers' own configuration (`signoff run signoff/cdac_drv.toml`, the extracted drivers into the array's schematic), from the kit's DRC decks and from `signoff sim` of one bench at one corner with the extracted array, as each note names, and from the clean-clone sign-off runs named.
+
+### A pfet too close to its tap ring
+The first drawing placed each pfet by its diffusion centre with an offset meant for its gate pad, which put the gate's li bar 0.12 um from the n-tap ring (li.3, poly.5 and three licon rules). Each pfet is now placed from its own gate-pad geometry, 0.3 um clear of the ring.
+
+### Contacts snapped edge by edge
+Contact squares snapped at each edge came out 0.175 um wide in places (ct.1 and mcon.2). The script now snaps a contact's centre and adds the half size.
+
+### Vias at the inputs and the drain bars
+The 0.30 um met2 input over its via1 left 0.075 um on adjacent edges (m2.5), and the bit-8 drain bar was one 0.23 um strip under its output via (via.4a). The inputs are 0.32 um wide and carried 0.32 um past the via, and every drain bar spans its output pad.
+
+### One wide device is not its fingers
+Bits 9 and 8 were single devices of four and two units' width. LVS passed the drawn fingers against them, because netgen merges parallel devices, but a device of the summed width falls in another model bin (pfet bin 7 against 21, nfet 32 against 48) and at tt, fully on with 0.6 V across, it drew 5% more current than the pfet fingers and 13% more than the nfet fingers. The schematic now holds one instance a finger with the junction areas of the shared strips. MSB settling at tt went from 2.35 to 2.65 ns on the schematic drivers with the extracted array.
+
+### A false settling tail at the default tolerance
+At ngspice's default reltol of 1e-3 the trapezoidal rule left a tail of about 0.3 mV on the held plates of the drivers' deck, and the bit-9 settling figure at tt read 6.0 ns instead of 2.5 ns. The configuration's reltol of 1e-4 removes it. At 1e-6 the figure read 2.56 ns at tt, so the configuration's figure is 2 to 3% low.
+
+### The mismatch samples moved
+With the drawn drivers the five mismatch samples at tt read static_error_mismatch 0.28 to 0.92 LSB in the run of c311051, against 0.24 to 0.56 LSB with the schematic drivers in the run of bd65819, and function_typical 0.33 to 1.00 LSB against 0.33 to 0.67 LSB. The nominal corners moved by less than 0.01 LSB (static_error 0.289, 0.100 and 0.243 LSB at tt, ss_cold and ff_hot), and sample 1 moved from 0.28 to 0.92 LSB, far more than the drivers' own mismatch can move a settled plate. The drivers' netlist changed (16 more instances from the fingers of bits 9 and 8, and the extraction's order), so the samples most likely drew other parts, but no run separated the two causes. Both rows stay under their 1.5 LSB limits.
+
+### The drivers' substrate
+The p-tap ring of the drivers ties the substrate to vrefn. The array has no substrate tap, so the two abut cleanly, but in the later macro any block that taps the substrate to avss shorts avss to vrefn in LVS, so the macro must use one ground for the substrate or mark the drivers' part.
