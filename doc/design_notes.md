@@ -216,7 +216,7 @@ The same kind of machine is not always as fast. On the machine of the later runs
 | sampler, preamp | 6 | 1.8 | 0.8 | 3.7 |
 | all benches | | 245.4 | 124.0 | 591.5 |
 
-The static bench grew most against the other benches because its agreement search now runs to the end (24 to 26 minutes at each nominal corner), where the run of bd65819 stopped it at its cap.
+The benches that did not change since e33d093 (comparator, comparator_offset and flow) took 2.4 to 3.4 times their process minutes there, which is the machine's share of the growth. The ci_cpu item of the pending list keeps the missed budget open. The static bench grew most against the other benches because its agreement search now runs to the end (24 to 26 minutes at each nominal corner), where the run of bd65819 stopped it at its cap.
 
 ## Review repairs of the ramp select
 
