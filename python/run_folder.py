@@ -167,7 +167,7 @@ class Run:
         codes = [int(figures[f"code_{index}"][-1]) for index in range(1, count + 1)]
         return inputs, figures["lsb_v"][-1], codes
 
-    # Sources of a bench's netlist: 'extracted' when its cells hold an extraction
+    # Sources of a bench's netlist
     def source(self, bench):
         """What a bench simulated, named by the cells taken from their extraction"""
         cells = self.extracted_cells(bench)
