@@ -11,7 +11,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cdac_layout  # noqa: E402
-from cdac_layout import TRUNK, TRUNK_PITCH, TRUNK_START  # noqa: E402
+from cdac_layout import TRUNK  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "cdac_drv.gds")
@@ -338,10 +338,15 @@ def main():
     parser.add_argument("--output", default=OUTPUT)
     args = parser.parse_args()
 
-    # take the array's outline and bottom-plate pins from its own script
+    # take the array's outline and bottom-plate pins from the array as its own script draws it
     unit, bridge, _ = cdac_layout.read_sizes(cdac_layout.SCHEMATIC)
-    array_box = cdac_layout.build(unit, bridge).bounding_box()
-    pins = {bit: TRUNK_START - TRUNK / 2 - TRUNK_PITCH * index for index, bit in enumerate(BITS)}
+    array = cdac_layout.build(unit, bridge)
+    array_box = array.bounding_box()
+    labels = {label.text: label.origin[0] for label in array.labels}
+    missing = [f"bot_p{bit}" for bit in BITS if f"bot_p{bit}" not in labels]
+    if missing:
+        sys.exit(f"the array has no pin labels {', '.join(missing)}")
+    pins = {bit: labels[f"bot_p{bit}"] for bit in BITS}
     (x0, y0), (x1, y1) = array_box
     print(f"array {x0:.2f}..{x1:.2f} x {y0:.2f}..{y1:.2f} um, bot_p9 at x = {pins[9]:.2f}", flush=True)
 
