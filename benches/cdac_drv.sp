@@ -74,7 +74,7 @@ xs vinp vinn top_p top_n lsb_p lsb_n vrefp vrefn smp smp_b avdd 0 sampler
 xdac top_p top_n lsb_p lsb_n bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
 + bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 0 cdac
 xroute top_p top_n 0 cdac_route
-xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp
+xpre top_p top_n pre_p pre_n vrefp smp avdd 0 preamp
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ Rclk clk_src clk 50
 Xclkbuf clk 0 0 dvdd dvdd clkc sky130_fd_sc_hd__clkbuf_2
 Cclk clkc 0 5f $ estimated clock wire
 Vipre avdd avdd_pre 0
-Xpre top_p top_n pre_p pre_n vrefp avdd_pre 0 preamp
+Xpre top_p top_n pre_p pre_n vrefp 0 avdd_pre 0 preamp
 Vilat avdd avdd_lat 0
 Xlat pre_p pre_n clkc q qb avdd_lat 0 latch
 Xqbuf q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1

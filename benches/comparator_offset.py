@@ -46,7 +46,7 @@ XCp top_p 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCn top_n 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * preamp, latch and the buffer into the control
-Xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp
+Xpre top_p top_n pre_p pre_n vrefp 0 avdd 0 preamp
 Xlat pre_p pre_n clk q qb avdd 0 latch
 Xqbuf q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1
 Ccomp comp 0 5f $ estimated load of the register input

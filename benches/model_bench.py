@@ -224,7 +224,7 @@ def array_deck(header, netlist, long_hold=LONG_HOLD):
         f"xdrv {codes_p} {codes_n}",
         f"+ {ports_p}",
         f"+ {ports_n} vrefp vrefn cdac_drv",
-        "xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp",
+        "xpre top_p top_n pre_p pre_n vrefp smp avdd 0 preamp",
         "xlatch pre_p pre_n clkc q qb avdd 0 latch",
         "xcomp q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1",
         "",

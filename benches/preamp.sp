@@ -13,14 +13,14 @@ Vd inp cm DC 0 AC 1
 Vn inn cm 0
 
 * preamp loaded by the latch in reset, as it is while the top plates settle
-Xpre inp inn outp outn vrefp avdd 0 preamp
+Xpre inp inn outp outn vrefp 0 avdd 0 preamp
 Xlat outp outn avdd q qb avdd 0 latch
 
 * latch held in its integration phase, inputs at the preamp output common mode
 * The tail is on and the inner nodes are held at 0.2 V, where the input pair is
 * saturated and the cross pair still off. The held currents are read as a voltage
 * by a 1 kohm transresistance, so the input pair's noise shows without regeneration.
-Xpre_int cm cm outp_int outn_int vrefp avdd 0 preamp
+Xpre_int cm cm outp_int outn_int vrefp 0 avdd 0 preamp
 Vlatch_in outp_int lin_int DC 0 AC 1
 Xlat_int lin_int outn_int 0 q_int qb_int avdd 0 latch
 Vdi1 xlat_int.di1 0 0.2
@@ -42,11 +42,11 @@ option sparse
 * tail headroom at both ends of the input common-mode range
 alter vcm dc=0.55
 op
-let tail_vsd_cm055 = v(avdd) - v(xpre.tail)
+let tail_vsd_cm055 = v(avdd) - v(xpre.tail_p)
 echo "tail_vsd_cm055 = $&tail_vsd_cm055"
 alter vcm dc=0.65
 op
-let tail_vsd_cm065 = v(avdd) - v(xpre.tail)
+let tail_vsd_cm065 = v(avdd) - v(xpre.tail_p)
 echo "tail_vsd_cm065 = $&tail_vsd_cm065"
 alter vcm dc=0.6
 op

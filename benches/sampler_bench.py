@@ -146,7 +146,7 @@ xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 + bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vrefp vrefn cdac_drv
 
 * preamp biased from vrefp, loaded by the latch and the decision buffer
-xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp
+xpre top_p top_n pre_p pre_n vrefp smp avdd 0 preamp
 xlatch pre_p pre_n clkc q qb avdd 0 latch
 xcomp q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1
 

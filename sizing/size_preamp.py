@@ -16,6 +16,9 @@ TAIL_CURRENT = 1.5e-6
 REFERENCE_CURRENT = 0.5e-6
 OUTPUT_CM = 0.42
 POWER_BUDGET = 4e-6
+NOISE_TARGET = 0.25e-3
+MIM_F_PER_UM2 = 2.0e-15
+MIM_F_PER_UM = 0.19e-15
 
 # kit poly resistor (res_high_po at the typical corner)
 SHEET_OHM = 325.0
@@ -105,19 +108,44 @@ def main():
     print(f"common source at 0.65 V input: {source:.3f} V, tail Vsd {AVDD - source:.3f} V at "
           f"{AVDD} V", flush=True)
 
-    # estimate gain, pole and noise
+    # estimate gain, pole and noise without the output load
     effective = load * ro / (load + ro)
     gain = gm * effective
-    output_cap = 25e-15 + 0.5 * PARASITIC_F_PER_UM2 * RESISTOR_WIDTH * RESISTOR_UNIT_LENGTH * load_units
-    pole = 1 / (2 * math.pi * effective * output_cap)
+    own_cap = 12e-15 + 0.5 * PARASITIC_F_PER_UM2 * RESISTOR_WIDTH * RESISTOR_UNIT_LENGTH * load_units
     thermal = 4 * BOLTZMANN * 300
     gamma = 0.7
     density = 2 * (thermal * gamma / gm + thermal / (gm ** 2 * load))
-    noise = math.sqrt(density * math.pi / 2 * pole)
+
+    def noise_with(output_cap):
+        pole = 1 / (2 * math.pi * effective * output_cap)
+        return pole, math.sqrt(density * math.pi / 2 * pole)
+
+    pole, noise = noise_with(own_cap)
     print(f"gain {gain:.2f} ({20*math.log10(gain):.1f} dB), output pole about {pole/1e6:.1f} MHz "
-          f"with {output_cap*1e15:.0f} fF", flush=True)
+          f"with {own_cap*1e15:.0f} fF of its own", flush=True)
     print(f"thermal input noise {math.sqrt(density)*1e9:.1f} nV/rtHz, {noise*1e3:.3f} mV rms "
           f"over the noise bandwidth (flicker comes from .noise)", flush=True)
+
+    # size the differential output load for the noise target
+    # Two MIM caps, one each way round, load each output by twice their sum in the
+    # differential mode. The target leaves 30 % for the latch, flicker and corners.
+    side = 2.3
+    mim = MIM_F_PER_UM2 * side ** 2 + MIM_F_PER_UM * 4 * side
+    across = 2 * mim
+    pole, noise = noise_with(own_cap + 2 * across)
+    print(f"output load 2 x cap_mim_m3_1 W=L={side}: {across*1e15:.1f} fF across, pole {pole/1e6:.2f} MHz, "
+          f"thermal noise {noise*1e3:.3f} mV rms against {0.7*NOISE_TARGET*1e3:.3f} mV", flush=True)
+    settle = 7.6 * effective * (own_cap + 2 * across)
+    print(f"settling to 11 bits about {settle*1e9:.0f} ns of the 480 ns before the latch fires", flush=True)
+
+    # size the tail switch and check the sampling headroom
+    # While sampling, each input follows its plate at half the tail current, and the
+    # outputs are clamped to avss, so the lowest input still leaves the pair saturated.
+    switch_ron = 4e3
+    print(f"tail switch about {switch_ron/1e3:.0f} kohm against 1/gm {1/gm/1e3:.0f} kohm: gain "
+          f"down {100*switch_ron/2*gm:.1f} %", flush=True)
+    print(f"sources while sampling {0.05 + vsg:.2f} to {1.15 + vsg:.2f} V for plates at 0.05 to 1.15 V; "
+          f"tail Vsd {AVDD - 1.15 - vsg:.2f} V at the top", flush=True)
 
     # total the power
     power = VREFP * reference + AVDD * (pmos_branch + tail_current)

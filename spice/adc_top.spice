@@ -88,6 +88,6 @@ xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 * Top-plate wiring outside the array
 xroute top_p top_n avss cdac_route
 
-xpreamp top_p top_n pre_p pre_n vrefp avdd avss preamp
+xpreamp top_p top_n pre_p pre_n vrefp smp avdd avss preamp
 xlatch pre_p pre_n clkc q qb avdd avss latch
 .ends
