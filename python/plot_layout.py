@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""C-DAC layout pictures"""
+"""Layout pictures"""
 
 import argparse
 import sys
@@ -30,17 +30,21 @@ DRIVER_LAYERS = [
     ((69, 20), "met2", "#d9822b", 0.5),
     ((70, 20), "met3", "#2e8b57", 0.5),
 ]
+SAMPLER_LAYERS = DRIVER_LAYERS[:-1]
 # layers, ports named, figure size, whether to show only the P half, title
 BLOCKS = {
     "array": (ARRAY_LAYERS, ("top_p", "top_n", "lsb_p", "lsb_n", "avss"), (8, 3.6), False,
               "C-DAC array, P half left and N half right (layout/cdac_layout.py)"),
     "drivers": (DRIVER_LAYERS, ("vrefp", "vrefn", "dp9", "dp0", "bot_p9", "bot_p0"), (8, 4.6), True,
                 "C-DAC drivers, P half over the array's left end (layout/cdac_drv_layout.py)"),
+    "sampler": (SAMPLER_LAYERS, ("top_p", "top_n", "lsb_p", "lsb_n", "vinp", "vinn", "vrefp", "vrefn",
+                                 "smp", "smp_b", "avdd", "avss"), (8, 4.8), False,
+                "Top-plate sampler, P half left and N half right (layout/sampler_layout.py)"),
 }
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the C-DAC GDS as a PNG")
+    parser = argparse.ArgumentParser(description="draw a drawn block's GDS as a PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--block", choices=sorted(BLOCKS), default="array")
