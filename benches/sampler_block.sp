@@ -58,7 +58,11 @@ xroute top_p top_n 0 cdac_route
 xs vinp vinn top_p top_n lsb_p lsb_n vrefp vrefn smp smp_b avdd 0 sampler
 
 * preamp biased from vrefp, loaded by the latch and the decision buffer
-xpre top_p top_n pre_p pre_n vrefp avdd 0 preamp
+* Its smp is held high, so it stays in its sampling state, with the gate charge
+* linear in the plate. In the converter its tail switch closes on the same edge, and
+* the step that this adds returns when the SAR brings the plates back, so it is not
+* the sampler's own.
+xpre top_p top_n pre_p pre_n vrefp dvdd avdd 0 preamp
 xlatch pre_p pre_n clkc q qb avdd 0 latch
 xcomp q 0 0 dvdd dvdd comp sky130_fd_sc_hd__buf_1
 
