@@ -2,6 +2,7 @@
 """Datasheet result tables"""
 
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -22,8 +23,8 @@ SOURCES = {"model": "model", "logic": "RTL around the model", "flow": "routed co
 FIGURE_SOURCES = {"static.agree_lsb": "model against extracted C-DAC"}
 
 # Noise and linearity budget of the architecture, section Budgets
-BUDGET_TOTAL_MV = 0.85
-BUDGET_SNDR_DB = 59.3
+BUDGET_TOTAL_MV = 0.78
+BUDGET_SNDR_DB = 60.0
 IDEAL_SPAN_UNITS = 15 / 16
 
 
@@ -297,10 +298,24 @@ def model_worst_text(adc, key, unit):
     return f"{number_text(value)} {unit} at {corner}"
 
 
+def cubic_rms_text(adc):
+    """The largest third harmonic that the fitted cubic of the sampled error puts on the SNDR tone."""
+    found = []
+    for corner in CORNERS:
+        cubic, amplitude = model_figure(adc, corner, "sample_c3"), model_figure(adc, corner, "amplitude_vppd")
+        if cubic is not None and amplitude is not None:
+            found.append((abs(cubic) * (amplitude / 2) ** 3 / 4 / math.sqrt(2) * 1e3, cubic, corner))
+    if not found:
+        return "not run"
+    rms, cubic, corner = max(found)
+    return f"{number_text(rms)} mV rms at {corner} (c3 {number_text(cubic)} V/V^3)"
+
+
 def budget_table(adc, cdac):
     inl_text = model_worst_text(adc, "inl_lsb", "LSB worst,")
     ktc_text = model_worst_text(adc, "ktc_noise_mv", "mV rms")
     held_text = model_worst_text(adc, "sampled_error_lsb_7", "LSB")
+    cubic_text = cubic_rms_text(adc)
 
     span_text_ = "not run"
     if cdac and cdac.entries("lsb_group_span"):
@@ -315,10 +330,11 @@ def budget_table(adc, cdac):
         "|---|---|---|---|",
         "| quantization, 1 LSB / sqrt(12) | 0.676 mV rms | | exact |",
         f"| kT/C, 2 kT over the 0.96 pF switched array at 85 C | 0.10 mV rms | {ktc_text} | model bench, 2 kT over the measured array |",
-        f"| comparator, preamp and latch | 0.40 mV rms | {worst_text(adc, 'comparator_noise', 'mV rms')} | schematic, .noise estimate |",
+        f"| comparator, preamp and latch | 0.25 mV rms | {worst_text(adc, 'comparator_noise', 'mV rms')} | {adc.run.source('preamp')}, .noise estimate |",
+        f"| cubic of the sampled charge, third harmonic of the SNDR tone | 0.05 mV rms | {cubic_text} | model bench's array deck, {adc.run.source('model')} |",
         f"| INL from capacitor mismatch | 0.20 mV rms | {inl_text} | model |",
         f"| bridge sawtooth after compensation | 0.10 mV rms | {span_text_} | extracted C-DAC |",
-        f"| sampler nonlinearity and charge injection | 0.20 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'}, held error at +1.1 V {held_text} | {adc.run.source('sampler')} |",
+        f"| sampler settling, droop and charge injection | 0.15 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'}, held error at +1.1 V {held_text} | {adc.run.source('sampler')} |",
         f"| total, against the SNDR | {BUDGET_TOTAL_MV} mV rms, {BUDGET_SNDR_DB} dB | {worst_text(adc, 'sndr', 'dB')} | model |",
         f"| DNL, worst of 40 seeds | 0.90 LSB | {worst_text(adc, 'dnl', 'LSB')} | model |",
     ]

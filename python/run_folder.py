@@ -12,7 +12,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # Sources by the cells that a bench simulated from their extraction
 NETLISTS = {(): "schematic", ("cdac",): "extracted C-DAC, schematic blocks",
             ("cdac_drv",): "extracted drivers, schematic blocks",
-            ("cdac", "cdac_drv"): "extracted C-DAC and drivers, schematic blocks"}
+            ("cdac", "cdac_drv"): "extracted C-DAC and drivers, schematic blocks",
+            ("cdac", "cdac_drv", "latch", "preamp", "sampler"): "every block extracted"}
 
 # Logs that carry a bench's printed figures, in the order they are merged
 FIGURE_LOGS = ("run.log", "post.log", "command.log")

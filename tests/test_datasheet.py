@@ -56,6 +56,8 @@ def test_known_rows(case):
     ("* cdac, extracted by Magic\n* preamp\n", "extracted C-DAC, schematic blocks"),
     ("* cdac, extracted by Magic\n* cdac_drv, extracted by Magic\n", "extracted C-DAC and drivers, schematic blocks"),
     ("* sampler, extracted by Magic\n", "extracted sampler, schematic blocks"),
+    ("".join(f"* {cell}, extracted by Magic\n" for cell in ("sampler", "cdac", "cdac_drv", "preamp", "latch")),
+     "every block extracted"),
     ("* cdac_drv, extracted by Magic\n* sky130_fd_sc_hd__buf_1, extracted by Magic\n",
      "extracted drivers, schematic blocks, extracted kit cells"),
 ])

@@ -255,3 +255,19 @@ With the drawn drivers the five mismatch samples at tt read static_error_mismatc
 
 ### The drivers' substrate
 The p-tap ring of the drivers ties the substrate to vrefn. The array has no substrate tap, so the two abut cleanly, but in the later macro any block that taps the substrate to avss shorts avss to vrefn in LVS, so the macro must use one ground for the substrate or mark the drivers' part.
+
+## Comparator noise and the sampled charge
+
+Figures in this part come from `signoff sim` of one bench at one corner on commit 2b0062e and later (schematic blocks unless the note says otherwise), and from scratch copies of the model bench's array deck of the clean-clone sign-off of c311051, with the cubic fitted by the bench's own `sampled_error_fit`.
+
+### The preamp's tail turned one input off while sampling
+At tt the model put a cubic of 1.56e-3 V/V^3 on the sampled error, about 0.37 mV rms of third harmonic at the SNDR tone, and held SNDR at 59.4 dB. The array deck with the preamp replaced by 5 fF linear capacitors gave -1.2e-5 V/V^3, and with ideal switches in place of the sampler 1.53e-3, so nearly all of it came from the preamp's input gates. With one shared tail, a plate near 1.15 V turns its pfet off while the other carries the whole tail, and the gate charge sampled with the input is not linear in it. The tail was split into two halves of three units, one to each input's source, joined by a pfet switch that is open while smp is high. Each input then follows its plate at a fixed current. That alone brought the cubic to 1.9e-4 at tt and 2.9e-4 at ss_cold, but to 1.9e-3 at ff_hot, where the low Vsg lets the pfet of a plate near 0.05 V fall out of saturation against the 0.49 V output. Two nfet clamps hold the outputs at avss while sampling, and the cubic is now 1.4e-5, 2.3e-4 and -5.3e-5 V/V^3 at tt, ss_cold and ff_hot. The model's SNDR rose from 59.41 to 60.78 dB at tt and from 59.36 to 60.43 dB at ff_hot with the noise change below.
+
+### The tail switch's body
+The first switch, a pfet_01v8 of W 1 L 0.15 with its body at avdd, cost 14% of the gain at ff_hot (3.97 V/V, under the 4 V/V row), because its source sits near 0.8 V and the body effect raises its threshold. The kit's lvt pfet has no 0.15 um length. A pfet_01v8 of W 4 L 0.15 costs 4% (4.39, 4.88 and 5.01 V/V at ff_hot, tt and ss_cold).
+
+### Comparator noise
+The preamp's outputs had about 13 fF each, so its noise bandwidth reached 44 MHz and the comparator noise read 0.30, 0.25 and 0.38 mV at tt, ss_cold and ff_hot against the 0.25 mV row. Two MIM capacitors of about 12 fF across the outputs, one each way round, bring the preamp's bandwidth to 5.4, 4.1 and 7.6 MHz and the comparator noise to 0.173, 0.137 and 0.226 mV. The decision at 2.3 mV overdrive now needs the 200 ns delay of the comparator bench at ss_cold (202.7 ns, against 77.6 ns), inside its 400 ns row and the converter's 480 ns, and analog power does not change.
+
+### The sampler's bench saw the preamp's switch
+With the split tail, the sampler's own bench read a step of 2.5 LSB at tt and 3.9 LSB at ff_hot at the sampling edge, because the preamp's tail switch closes on the same edge and moves gate charge onto the held plates. That charge returns when the SAR brings the plates back to the common mode, so the bench now holds the preamp's smp high and reads only the sampler's injection (0.58, 0.49 and 0.64 LSB at tt, ss_cold and ff_hot).
