@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
      - smp was decoded from the two-bit phase. From SEARCH (01) to RAMP (10) skew between the bits can pulse smp and reconnect the input after the SAR.
      - code error in silicon
      - smp is a flip-flop loaded with the next phase, as dp and dn are, high in clocks 0 to 3 and through reset.
-     - Icarus bench of the control (``make test``), which forces the phase register through another state after every edge and counts smp changes between edges (none, against 54218 with the decoded smp); project row flow_unregistered_outputs on the flow bench, which traces every bit of smp, dp and dn through buffers to a flip-flop in the synthesised and the routed netlist (dn had been ~dp through inv_1 cells, 10 bits, and now has flip-flops of its own); convert bench at every corner
+     - Icarus bench of the control (``make test``), which forces the phase register through another state after every edge and counts smp changes between edges (none, against 54218 with the decoded smp); project row flow_unregistered_outputs on the flow bench, which traces every bit of smp, pre_smp, dp and dn through buffers to a flip-flop in the synthesised and the routed netlist (dn had been ~dp through inv_1 cells, 10 bits, and now has flip-flops of its own); convert bench at every corner
    * - RV-2
      - comparator.t_decision_ns was timed from the falling clk 480 ns after the plate step, so the preamp's recovery from a full-scale decision was never held to the row.
      - the row measures the wrong thing

@@ -26,12 +26,12 @@ set_false_path -from [get_ports rst_n]
 # flip-flop is the only load of each pin.
 set_false_path -from [get_ports {rsel[*]}]
 
-# Sampler gate and C-DAC code
+# Sampler gate, preamp state and C-DAC code
 # The bottom plates must settle within 50 ns of the rising edge (the architecture,
 # section Budgets), and the kit buffer and driver take up to 10 ns of it, so the
 # block must drive these pins within 40 ns of the edge.
-set_output_delay -clock clk -max [expr {$period - 40.0}] [get_ports {smp dp[*] dn[*]}]
-set_output_delay -clock clk -min 0.0 [get_ports {smp dp[*] dn[*]}]
+set_output_delay -clock clk -max [expr {$period - 40.0}] [get_ports {smp pre_smp dp[*] dn[*]}]
+set_output_delay -clock clk -min 0.0 [get_ports {smp pre_smp dp[*] dn[*]}]
 
 # Code and done to the digital core
 # The core registers them on a rising edge of the same clock and is given half a

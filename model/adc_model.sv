@@ -256,6 +256,6 @@ module adc_model (
   logic [9:0] dp, dn;
 
   adc_analog analog (.clk, .smp, .dp, .dn, .vinp, .vinn, .comp);
-  adc_ctrl   ctrl   (.clk, .rst_n, .comp, .rsel, .smp, .dp, .dn, .dout, .done);
+  adc_ctrl   ctrl   (.clk, .rst_n, .comp, .rsel, .smp, .pre_smp(), .dp, .dn, .dout, .done);
 
 endmodule

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-ANALOG_PORTS = ("smp", "dp", "dn")
+ANALOG_PORTS = ("smp", "pre_smp", "dp", "dn")
 SYNCHRONISED_PORTS = ("rsel",)
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM", "GCLK"}
 FLOP = re.compile(r"^sky130_fd_sc_hd__(df|edf|sdf|sedf)\w*$")

@@ -7,6 +7,7 @@ module adc_ctrl (
   input  logic       comp,
   input  logic [1:0] rsel,
   output logic       smp,
+  output logic       pre_smp,
   output logic [9:0] dp,
   output logic [9:0] dn,
   output logic [9:0] dout,
@@ -153,6 +154,7 @@ module adc_ctrl (
     if (!reset_n) begin
       phase     <= SAMPLE;
       smp       <= 1'b1;
+      pre_smp   <= 1'b0;
       timer     <= '0;
       code      <= RESET_CODE;
       trial     <= RESET_CODE;
@@ -170,10 +172,12 @@ module adc_ctrl (
       done  <= 1'b0;
       case (phase)
         SAMPLE: begin
-          timer <= timer + 1'b1;
+          timer   <= timer + 1'b1;
+          pre_smp <= 1'b1;
           if (timer == TIMER_LAST) begin
-            phase <= SEARCH;
-            smp   <= 1'b0;
+            phase   <= SEARCH;
+            smp     <= 1'b0;
+            pre_smp <= 1'b0;
           end
         end
 
@@ -190,6 +194,7 @@ module adc_ctrl (
             done      <= 1'b1;
             phase     <= SAMPLE;
             smp       <= 1'b1;
+            pre_smp   <= 1'b1;
             timer     <= '0;
             trial     <= RESET_CODE;
             if (rsel_steady) ramp_mask <= ramp_mask_of(rsel_sync);
@@ -199,15 +204,19 @@ module adc_ctrl (
         end
 
         default: begin
-          phase <= SAMPLE;
-          smp   <= 1'b1;
+          phase   <= SAMPLE;
+          smp     <= 1'b1;
+          pre_smp <= 1'b1;
         end
       endcase
     end
   end
 
   // Drive the DAC
-  // smp, dp and dn are flip-flops loaded with their next state above. None is
+  // pre_smp puts the preamp in its sampling state and falls with smp. It stays
+  // low in reset, where the sampler tracks the input, so a converter held in
+  // reset still decides on its plates (the converter's offset is searched there).
+  // smp, pre_smp, dp and dn are flip-flops loaded with their next state above. None is
   // decoded or inverted after a flip-flop, so no skew between register bits can
   // glitch the sampler or a plate.
   assign dp = code;

@@ -19,14 +19,14 @@ aclkin [clk rst_n comp rsel1 rsel0] [d_clk d_rst_n d_comp d_rsel1 d_rsel0] to_lo
 .model to_logic adc_bridge in_low={0.5*vlogic} in_high={0.5*vlogic}
 
 actrl [d_clk d_rst_n d_comp d_rsel1 d_rsel0]
-+ [d_smp d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
++ [d_smp d_pre_smp d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 +  d_out9 d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0 d_done] adc_ctrl
 
-adrive [d_smp d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
+adrive [d_smp d_pre_smp d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 +  d_out9 d_out8 d_out7 d_out6 d_out5 d_out4 d_out3 d_out2 d_out1 d_out0 d_done]
-+ [l_smp l_dp9 l_dp8 l_dp7 l_dp6 l_dp5 l_dp4 l_dp3 l_dp2 l_dp1 l_dp0
++ [l_smp l_pre_smp l_dp9 l_dp8 l_dp7 l_dp6 l_dp5 l_dp4 l_dp3 l_dp2 l_dp1 l_dp0
 +  l_dn9 l_dn8 l_dn7 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_dn0
 +  l_out9 l_out8 l_out7 l_out6 l_out5 l_out4 l_out3 l_out2 l_out1 l_out0 l_done] to_cells
 .model to_cells dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n
@@ -34,6 +34,7 @@ adrive [d_smp d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 * Sampler gate drive
 xsmp l_smp dvss dvss dvdd dvdd smp sky130_fd_sc_hd__buf_2
 xsmpb l_smp dvss dvss dvdd dvdd smp_b sky130_fd_sc_hd__inv_2
+xpsmp l_pre_smp dvss dvss dvdd dvdd pre_smp sky130_fd_sc_hd__buf_2
 
 * Bottom-plate driver inputs
 xbp9 l_dp9 dvss dvss dvdd dvdd dp9 sky130_fd_sc_hd__buf_1
@@ -88,6 +89,6 @@ xdrv dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 * Top-plate wiring outside the array
 xroute top_p top_n avss cdac_route
 
-xpreamp top_p top_n pre_p pre_n vrefp smp avdd avss preamp
+xpreamp top_p top_n pre_p pre_n vrefp pre_smp avdd avss preamp
 xlatch pre_p pre_n clkc q qb avdd avss latch
 .ends

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "adc_ctrl.sv"
 BENCH = ROOT / "tests" / "rtl" / "tb_adc_ctrl.sv"
-PORTS = ["clk", "rst_n", "comp", "rsel", "smp", "dp", "dn", "dout", "done"]
+PORTS = ["clk", "rst_n", "comp", "rsel", "smp", "pre_smp", "dp", "dn", "dout", "done"]
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 

@@ -16,6 +16,7 @@ module tb_adc_ctrl;
   logic       comp = 1'b0;
   logic [1:0] rsel = 2'b00;
   logic       smp;
+  logic       pre_smp;
   logic [9:0] dp;
   logic [9:0] dn;
   logic [9:0] dout;
@@ -35,6 +36,7 @@ module tb_adc_ctrl;
     .comp (comp),
     .rsel (rsel),
     .smp  (smp),
+    .pre_smp(pre_smp),
     .dp   (dp),
     .dn   (dn),
     .dout (dout),
@@ -86,13 +88,16 @@ module tb_adc_ctrl;
   always @(posedge clk) begin
     #1;
     if (rst_n !== 1'b1) begin
+      if (rst_n === 1'b0 && pre_smp !== 1'b0) timing_error("pre_smp high in reset");
       armed      = 1'b0;
       clocks     = 0;
       smp_clocks = 0;
       done_last  = done;
       dout_last  = dout;
     end else begin
-      if ($isunknown({smp, dp, dn, dout, done})) timing_error("unknown output");
+      if ($isunknown({smp, dp, dn, dout, done}) || $isunknown(pre_smp)) timing_error("unknown output");
+      if (pre_smp === 1'b1 && smp !== 1'b1) timing_error("pre_smp high outside the sample phase");
+      if (armed && pre_smp !== smp) timing_error("pre_smp does not follow smp");
       if (dn !== ~dp) timing_error("dn is not the complement of dp");
       if (smp === 1'b1 && dp !== RESET_CODE) timing_error("dp is not the reset code while sampling");
 
@@ -176,17 +181,17 @@ module tb_adc_ctrl;
   endfunction
 
   function automatic int count_unknowns();
-    logic [31:0] outputs;
+    logic [32:0] outputs;
     int n;
-    outputs = {smp, dp, dn, dout, done};
+    outputs = {smp, pre_smp, dp, dn, dout, done};
     n = 0;
-    for (int i = 0; i < 32; i++)
+    for (int i = 0; i < 33; i++)
       if ($isunknown(outputs[i])) n++;
     return n;
   endfunction
 
   function automatic bit at_reset_values();
-    return smp === 1'b1 && dp === RESET_CODE && dn === ~RESET_CODE &&
+    return smp === 1'b1 && pre_smp === 1'b0 && dp === RESET_CODE && dn === ~RESET_CODE &&
            dout === 10'd0 && done === 1'b0;
   endfunction
 

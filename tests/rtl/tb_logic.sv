@@ -168,11 +168,11 @@ module tb_logic;
 
   // Count unknown or floating output bits
   function automatic int unknown_bits();
-    logic [31:0] outputs;
+    logic [32:0] outputs;
     int count;
-    outputs = {dut.smp, dut.dp, dut.dn, dout, done};
+    outputs = {dut.smp, dut.ctrl.pre_smp, dut.dp, dut.dn, dout, done};
     count = 0;
-    for (int index = 0; index < 32; index++)
+    for (int index = 0; index < 33; index++)
       if ($isunknown(outputs[index])) count++;
     return count;
   endfunction

@@ -1,11 +1,13 @@
 module adc_ctrl (clk,
     rsel,
     smp,
+    pre_smp,
     dn,
     dp);
  input clk;
  input [1:0] rsel;
  output smp;
+ output pre_smp;
  output [1:0] dn;
  output [1:0] dp;
 
@@ -20,6 +22,10 @@ module adc_ctrl (clk,
     .CLK(clk));
  sky130_fd_sc_hd__clkbuf_1 output1 (.A(net1),
     .X(smp));
+ sky130_fd_sc_hd__dfrtp_1 \pre_smp$_DFFE_PN0P_  (.D(net2),
+    .Q(pre_smp),
+    .RESET_B(net2),
+    .CLK(clk));
  sky130_fd_sc_hd__dfrtp_1 \count[0]$_DFF_PN0_  (.D(net2),
     .Q(dp[0]),
     .RESET_B(net2),
