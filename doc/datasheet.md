@@ -26,11 +26,13 @@ The control advances on the rising edge of clk. The DAC and the preamp settle wh
 
 | clocks | phase | action |
 |---|---|---|
-| 0 to 3 | sample | smp high, DAC at the reset code (SAR 100000, counter 0000) |
+| 0 to 3 | sample | smp and pre_smp high, DAC at the reset code (SAR 100000, counter 0000) |
 | 4 to 9 | SAR | clock 4 tests bit 5, and each decision keeps or clears the bit under test and sets the next |
 | 10 to 25 | ramp | counter C = clock - 10 drives the LSB array, and the first inverted decision captures the count |
 
 dout loads on the edge that ends clock 25, done is asserted for the following clock, and the next sample starts on that same edge. You should read dout while done is high or at any time before the next done, since dout holds its value for the whole conversion that follows.
+
+pre_smp holds the preamp in its sampling state: its tail is split so that each input follows its top plate at a fixed current, and its outputs are clamped to avss. It falls with smp, and it stays low in reset, where the sampler tracks the input and the comparator still decides on the plates.
 
 While rst_n is low, dout and done are held at 0. Reset is released through a two-stage synchroniser, and the first conversion samples from the third rising edge after the release. In the testbenches conversion k therefore samples from 3 + 26 k us, and its code loads at 29 + 26 k us.
 
