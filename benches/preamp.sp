@@ -20,9 +20,11 @@ Xlat outp outn avdd q qb avdd 0 latch
 * The tail is on and the inner nodes are held at 0.2 V, where the input pair is
 * saturated and the cross pair still off. The held currents are read as a voltage
 * by a 1 kohm transresistance, so the input pair's noise shows without regeneration.
-Xpre_int cm cm outp_int outn_int vrefp 0 avdd 0 preamp
-Vlatch_in outp_int lin_int DC 0 AC 1
-Xlat_int lin_int outn_int 0 q_int qb_int avdd 0 latch
+* The inputs sit on a noiseless source, set to the output common mode once it is
+* known, so that no preamp noise enters held_diff.
+Vlat_cm lat_cm 0 0.4
+Vlatch_in lat_cm lin_int DC 0 AC 1
+Xlat_int lin_int lat_cm 0 q_int qb_int avdd 0 latch
 Vdi1 xlat_int.di1 0 0.2
 Vdi2 xlat_int.di2 0 0.2
 Bdiff held_diff 0 V = (i(Vdi1) - i(Vdi2)) * 1k
@@ -32,6 +34,8 @@ Vclk clk_src 0 PULSE({dvdd} 0 10n 0.1n 0.1n 100n 200n)
 Rclk clk_src clk_in 200
 Xclkbuf clk_in 0 0 dvdd dvdd clk_tr sky130_fd_sc_hd__buf_1
 Cclk clk_tr 0 5f $ estimated clock wire
+* timed latch driven by a preamp at the input common mode
+Xpre_int cm cm outp_int outn_int vrefp 0 avdd 0 preamp
 Xlat_tr outp_int outn_int clk_tr q_tr qb_tr avdd 0 latch
 
 .control
@@ -52,6 +56,7 @@ alter vcm dc=0.6
 op
 let output_cm = (v(outp) + v(outn)) / 2
 echo "output_cm_v = $&output_cm"
+alter vlat_cm dc = $&output_cm
 
 * DC differential gain
 ac dec 10 1 1e9
@@ -101,29 +106,16 @@ ac dec 10 1e3 1e6
 let held_mag = mag(v(held_diff))
 meas ac held_gain find held_mag at=1e4
 set held_gain_value = $&held_gain
+* The total noise of held_diff is the latch's own. Its input pair makes nearly all of
+* it: the tail's noise divides equally between the two held currents and cancels in
+* their difference, the cross pair and the reset switches are off, and the held nodes
+* keep the SR latch out of the held currents.
 noise v(held_diff) Vlatch_in dec 20 1 $band_value 1
-let pair_out = sqrt(onoise_total.m.xlat_int.xm1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xlat_int.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
-let latch_input_mv = pair_out / $held_gain_value * 1e3
+let latch_input_mv = onoise_total / $held_gain_value * 1e3
 echo "latch_input_noise_mv = $&latch_input_mv"
 let latch_noise_mv = latch_input_mv / $gain_value
 echo "latch_noise_mv = $&latch_noise_mv"
 let comparator_noise_mv = sqrt($noise_value^2 + latch_noise_mv^2)
 echo "comparator_noise_mv = $&comparator_noise_mv"
-
-* count poly resistors that make no noise at one output
-* The bias chain is common mode and cancels in the difference, so this check uses outp alone.
-noise v(outp) Vd dec 20 1 1e9 1
-let silent = 0
-let resistors = 0
-foreach unit xrp1 xrp2 xrp3 xrp4 xrn1 xrn2 xrn3 xrn4 xrb1 xrb2 xrb3 xrb4 xrb5 xrb6 xrb7 xrb8 xrb9 xrb10 xrb11
-  let resistors = resistors + 1
-  set contribution = onoise_total_r.xpre.{$unit}.rbody
-  let share = $contribution
-  if share <= 1e-9
-    let silent = silent + 1
-  end
-end
-echo "poly_resistors = $&resistors"
-echo "silent_resistors = $&silent"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""C-DAC layout pictures"""
+"""Layout pictures of the drawn blocks"""
 
 import argparse
 import sys
@@ -30,17 +30,23 @@ DRIVER_LAYERS = [
     ((69, 20), "met2", "#d9822b", 0.5),
     ((70, 20), "met3", "#2e8b57", 0.5),
 ]
+PREAMP_LAYERS = DRIVER_LAYERS + [
+    ((89, 44), "capm", "#c0392b", 0.5),
+    ((71, 20), "met4", "#8e44ad", 0.6),
+]
 # layers, ports named, figure size, whether to show only the P half, title
 BLOCKS = {
     "array": (ARRAY_LAYERS, ("top_p", "top_n", "lsb_p", "lsb_n", "avss"), (8, 3.6), False,
               "C-DAC array, P half left and N half right (layout/cdac_layout.py)"),
     "drivers": (DRIVER_LAYERS, ("vrefp", "vrefn", "dp9", "dp0", "bot_p9", "bot_p0"), (8, 4.6), True,
                 "C-DAC drivers, P half over the array's left end (layout/cdac_drv_layout.py)"),
+    "preamp": (PREAMP_LAYERS, ("inp", "inn", "outp", "outn", "smp", "vrefp", "avdd", "avss"), (5, 8), False,
+               "Preamplifier (layout/preamp_layout.py)"),
 }
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the C-DAC GDS as a PNG")
+    parser = argparse.ArgumentParser(description="draw a drawn block's GDS as a PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--block", choices=sorted(BLOCKS), default="array")
@@ -82,7 +88,8 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(title, fontsize=10)
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=len(layers), fontsize=8, frameon=False)
+    columns = len(layers) if len(layers) <= 8 else (len(layers) + 1) // 2
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=columns, fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}", flush=True)

@@ -6,19 +6,40 @@
 * pfet_01v8_lvt W=4 L=0.5: gm/ID 15 at 0.75 uA a side, Cgg 5 fF on each top plate
 * The gate area is kept small for the charge it leaves on the top plates.
 * The bulk is tied to the source to avoid body effect on headroom at ss_cold.
-XM1 outn inp tail_p tail_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 outp inn tail_n tail_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each device is drawn as two W=2 halves of a common-centroid quad.
+XM1A outn inp tail_p tail_p sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1B outn inp tail_p tail_p sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2A outp inn tail_n tail_n sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2B outp inn tail_n tail_n sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loads
-* four 140 kohm res_high_po units a side give 562 kohm, 0.42 V output common mode at 0.75 uA
-XRP1 outp lp1 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRP2 lp1 lp2 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRP3 lp2 lp3 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRP4 lp3 avss avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRN1 outn ln1 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRN2 ln1 ln2 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRN3 ln2 ln3 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRN4 ln3 avss avss sky130_fd_pr__res_high_po W=0.35 L=150
+* four 150 kohm res_high_po units a side give 601 kohm, 0.43 V output common mode at 0.72 uA
+* Each unit is drawn as three L=49.35 strips in series. Their two extra heads make up for
+* the 1.95 um of body left out, so a unit keeps its 150.2 kohm at tt.
+XRP1A outp lp1a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP1B lp1a lp1b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP1C lp1b lp1 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP2A lp1 lp2a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP2B lp2a lp2b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP2C lp2b lp2 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP3A lp2 lp3a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP3B lp3a lp3b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP3C lp3b lp3 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP4A lp3 lp4a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP4B lp4a lp4b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRP4C lp4b avss avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN1A outn ln1a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN1B ln1a ln1b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN1C ln1b ln1 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN2A ln1 ln2a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN2B ln2a ln2b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN2C ln2b ln2 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN3A ln2 ln3a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN3B ln3a ln3b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN3C ln3b ln3 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN4A ln3 ln4a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN4B ln4a ln4b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRN4C ln4b avss avss sky130_fd_pr__res_high_po W=0.35 L=49.35
 
 * tail, six pfet_01v8 units of W=4 L=2, three to each input's source
 * Each unit carries 0.24 uA at gm/ID 17, so the tail stays saturated down to 0.15 V Vsd.
@@ -50,18 +71,40 @@ XMD1 biasn biasn avss avss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0
 XMD2 biasn biasn avss avss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias resistor from vrefp
-* Eleven load units (1.55 Mohm) set 0.48 uA, so the output common mode is a resistor ratio.
-XRB1 vrefp rb1 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB2 rb1 rb2 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB3 rb2 rb3 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB4 rb3 rb4 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB5 rb4 rb5 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB6 rb5 rb6 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB7 rb6 rb7 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB8 rb7 rb8 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB9 rb8 rb9 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB10 rb9 rb10 avss sky130_fd_pr__res_high_po W=0.35 L=150
-XRB11 rb10 biasn avss sky130_fd_pr__res_high_po W=0.35 L=150
+* Eleven load units (1.65 Mohm) set 0.45 uA, so the output common mode is a resistor ratio.
+XRB1A vrefp rb1a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB1B rb1a rb1b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB1C rb1b rb1 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB2A rb1 rb2a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB2B rb2a rb2b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB2C rb2b rb2 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB3A rb2 rb3a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB3B rb3a rb3b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB3C rb3b rb3 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB4A rb3 rb4a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB4B rb4a rb4b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB4C rb4b rb4 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB5A rb4 rb5a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB5B rb5a rb5b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB5C rb5b rb5 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB6A rb5 rb6a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB6B rb6a rb6b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB6C rb6b rb6 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB7A rb6 rb7a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB7B rb7a rb7b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB7C rb7b rb7 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB8A rb7 rb8a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB8B rb8a rb8b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB8C rb8b rb8 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB9A rb8 rb9a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB9B rb9a rb9b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB9C rb9b rb9 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB10A rb9 rb10a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB10B rb10a rb10b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB10C rb10b rb10 avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB11A rb10 rb11a avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB11B rb11a rb11b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
+XRB11C rb11b biasn avss sky130_fd_pr__res_high_po W=0.35 L=49.35
 
 * differential output load
 * Two cap_mim_m3_1 of about 12 fF, one each way round so both outputs see the same
@@ -70,9 +113,5 @@ XRB11 rb10 biasn avss sky130_fd_pr__res_high_po W=0.35 L=150
 * before the latch fires.
 XCL1 outp outn sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
 XCL2 outn outp sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3
-
-* estimated wire load on each output, routed to the latch
-CWP outp avss 5f
-CWN outn avss 5f
 
 .ends preamp
