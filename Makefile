@@ -4,11 +4,11 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all build rtl layout layout-plot layout-drv-plot layout-sampler-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic logic-fault capture-late flow signoff pending clean
+.PHONY: all build rtl layout layout-plot layout-drv-plot layout-sampler-plot layout-preamp-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic logic-fault capture-late flow signoff pending clean
 
 all: build generated
 
-# What the configurations simulate: the compiled control, the drawn array, its drivers and the sampler
+# What the configurations simulate: the compiled control, the drawn array, its drivers, the sampler and the preamp
 build: rtl layout
 
 # Compile the control for d_cosim
@@ -43,11 +43,12 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@.$$$$ $< && mv -f $@.$$$$ $@
 
-# Draw the C-DAC array, its drivers and the sampler as build/gds/cdac.gds, cdac_drv.gds and sampler.gds
+# Draw the C-DAC array, its drivers, the sampler and the preamp as build/gds/cdac.gds, cdac_drv.gds, sampler.gds and preamp.gds
 layout:
 	$(PYTHON) layout/cdac_layout.py
 	$(PYTHON) layout/cdac_drv_layout.py
 	$(PYTHON) layout/sampler_layout.py
+	$(PYTHON) layout/preamp_layout.py
 
 # Picture of the drawn array for the docs
 layout-plot: layout
@@ -60,6 +61,10 @@ layout-drv-plot: layout
 # Picture of the drawn sampler for the docs
 layout-sampler-plot: layout
 	$(PYTHON) python/plot_layout.py build/gds/sampler.gds doc/img/sampler_layout.png --block sampler
+
+# Picture of the drawn preamp for the docs
+layout-preamp-plot: layout
+	$(PYTHON) python/plot_layout.py build/gds/preamp.gds doc/img/preamp_layout.png --block preamp
 
 # Sweep the kit's devices into gm/ID tables
 gmid:
@@ -192,7 +197,7 @@ PLOTS ?= static,ripple,linearity,seeds,spectrum
 plots:
 	$(PYTHON) python/plot_datasheet.py $(RUN) --out doc/img --only $(PLOTS)
 
-datasheet: plots layout-plot layout-drv-plot
+datasheet: plots layout-plot layout-drv-plot layout-sampler-plot layout-preamp-plot
 	$(PYTHON) python/datasheet_tables.py $(RUN) $(CDAC_RUN) $(DRV_RUN)
 
 pending:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout pictures"""
+"""Layout pictures of the drawn blocks"""
 
 import argparse
 import sys
@@ -31,6 +31,10 @@ DRIVER_LAYERS = [
     ((70, 20), "met3", "#2e8b57", 0.5),
 ]
 SAMPLER_LAYERS = DRIVER_LAYERS[:-1]
+PREAMP_LAYERS = DRIVER_LAYERS + [
+    ((89, 44), "capm", "#c0392b", 0.5),
+    ((71, 20), "met4", "#8e44ad", 0.6),
+]
 # layers, ports named, figure size, whether to show only the P half, title
 BLOCKS = {
     "array": (ARRAY_LAYERS, ("top_p", "top_n", "lsb_p", "lsb_n", "avss"), (8, 3.6), False,
@@ -40,6 +44,8 @@ BLOCKS = {
     "sampler": (SAMPLER_LAYERS, ("top_p", "top_n", "lsb_p", "lsb_n", "vinp", "vinn", "vrefp", "vrefn",
                                  "smp", "smp_b", "avdd", "avss"), (8, 4.8), False,
                 "Top-plate sampler, P half left and N half right (layout/sampler_layout.py)"),
+    "preamp": (PREAMP_LAYERS, ("inp", "inn", "outp", "outn", "smp", "vrefp", "avdd", "avss"), (5, 8), False,
+               "Preamplifier (layout/preamp_layout.py)"),
 }
 
 
@@ -86,7 +92,8 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(title, fontsize=10)
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=len(layers), fontsize=8, frameon=False)
+    columns = len(layers) if len(layers) <= 8 else (len(layers) + 1) // 2
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=columns, fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}", flush=True)
