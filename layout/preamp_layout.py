@@ -133,7 +133,7 @@ def generate_devices():
     os.makedirs(WORK, exist_ok=True)
     calls = [(name, f"{generator} {parameters} guard 0") for name, (generator, parameters) in KINDS.items()]
     calls.append(("resistors", f"sky130_fd_pr__res_high_po_0p35 l {RESISTOR_LENGTH} nx {len(SEQUENCE)} guard 1"))
-    calls.append(("cap", "sky130_fd_pr__cap_mim_m3_1 w 2.3 l 2.3"))
+    calls.append(("cap", "sky130_fd_pr__cap_mim_m3_1 w 2.1 l 2.1"))
     lines = ["snap internal", "load preamp_devices -force"]
     for index, (name, call) in enumerate(calls):
         generator, parameters = call.split(" ", 1)
