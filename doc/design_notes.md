@@ -271,3 +271,25 @@ The preamp's outputs had about 13 fF each, so its noise bandwidth reached 44 MHz
 
 ### The sampler's bench saw the preamp's switch
 With the split tail, the sampler's own bench read a step of 2.5 LSB at tt and 3.9 LSB at ff_hot at the sampling edge, because the preamp's tail switch closes on the same edge and moves gate charge onto the held plates. That charge returns when the SAR brings the plates back to the common mode, so the bench now holds the preamp's smp high and reads only the sampler's injection (0.58, 0.49 and 0.64 LSB at tt, ss_cold and ff_hot).
+
+## Drawn sampler and preamp
+
+Figures in this part come from each block's own configuration (`signoff run signoff/sampler.toml` and `signoff run signoff/preamp.toml`, the extracted block with schematic neighbours) and from `signoff sim` of one bench at one corner, as each note names.
+
+### The sampler's injection bound
+The sampler's own row first had a bound of 0.5 LSB. The kept sizes give 0.57 LSB at tt and 0.62 LSB at ff_hot, because the channel charge of the nfet and the pfet both fall as the input rises, so their injections add to a gain of 0.10 to 0.13% rather than cancel. Nearly all of the step is that gain, which the endpoint correction removes, and its cubic is under 8e-5 V/V^3. The bound is 0.75 LSB.
+
+### The sampler's cubic and the solver tolerances
+With the configuration's options alone, the cubic that the sampler's bench fits read -5.1e-5 or -7.4e-5 V/V^3 at ff_hot for a 1 ns or a 10 ns time step, because it is a small difference of nearly equal steps. The deck tightens vntol, abstol and chgtol, which gives -7.6e-5 and -7.5e-5 V/V^3 with and without device bypass.
+
+### The pair's halves fall in another model bin
+The common-centroid quad needs each input device as two halves of W 2. A W 2 lvt pfet uses another model bin than W 4, with a threshold about 30 mV lower at ff_hot, so the gain at ff_hot fell from 4.39 to 4.18 V/V and the noise rose from 0.205 to 0.214 mV on the schematic without wire estimates. No split keeps the W 4 bin, so the halves stand, and the gain stays above the 4 V/V row.
+
+### Implants and the input bus
+The generated devices' own psdm and nsdm came closer than 0.38 um from row to row (psdm.1 and nsdm.1), so each row now gets one merged implant. The input bus first ended short of the outer gates of the quad (m2.2 and an LVS mismatch), and now reaches the outermost gate.
+
+### Wiring on the preamp's outputs
+The drawn outputs carry about 24 fF a side besides the MIM capacitors (17.5 fF in all to every net, the met3 trunks that run the height of the resistor array and the capacitors' own parasitics). With the 25 fF across the outputs kept, the comparator bench at ss_cold needed its 300 ns delay (302.6 ns against 202.7 ns on the schematic), one step of the bench's delay grid under the 400 ns row. The capacitors were cut to W 2.1 L 2.1 (21 fF across), and the extracted preamp's noise at ff_hot reads 0.183 mV (comparator 0.217 mV). At W 2.0 the drawing script placed two diffusion contacts of the tail row closer than licon.2 allows, so the size stays at 2.1, which passes.
+
+### The preamp's vrefp and smp
+A full-width vrefp rail along the bottom edge coupled 1.2 fF to outp and 0.36 fF to outn, so vrefp is a pin on the bottom edge instead. An avss line between the smp branch and biasn, and avss met2 under the smp trunk where it crosses the mirror and the tail row, bring the coupling from smp to biasn from 1.0 to 0.40 fF.
