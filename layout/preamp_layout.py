@@ -133,7 +133,7 @@ def generate_devices():
     os.makedirs(WORK, exist_ok=True)
     calls = [(name, f"{generator} {parameters} guard 0") for name, (generator, parameters) in KINDS.items()]
     calls.append(("resistors", f"sky130_fd_pr__res_high_po_0p35 l {RESISTOR_LENGTH} nx {len(SEQUENCE)} guard 1"))
-    calls.append(("cap", "sky130_fd_pr__cap_mim_m3_1 w 2.1 l 2.1"))
+    calls.append(("cap", "sky130_fd_pr__cap_mim_m3_1 w 2.0 l 2.0"))
     lines = ["snap internal", "load preamp_devices -force"]
     for index, (name, call) in enumerate(calls):
         generator, parameters = call.split(" ", 1)
@@ -410,7 +410,8 @@ def draw(devices):
     # caps at the bottom, the resistor array above them
     cap_height = cap.plate[1][1] - cap.plate[0][1]
     cap_y = ROUTE_HIGH + TRACK / 2 + 0.3 + cap_height / 2
-    ends, rails, ring = draw_array(layout, resistors, cap_y + cap_height / 2 + 1.0)
+    # start the array on a 0.5 um step, so the rows above keep their grid phase whatever the caps' size
+    ends, rails, ring = draw_array(layout, resistors, math.ceil((cap_y + cap_height / 2 + 1.0) / 0.5) * 0.5)
     outp_x, outn_x = ends["p"][0], ends["n"][0]
     outputs = {-1: outp_x, 1: outn_x}
     draw_caps(layout, cap, cap_y, outputs)

@@ -19,6 +19,7 @@ POWER_BUDGET = 4e-6
 NOISE_TARGET = 0.25e-3
 MIM_F_PER_UM2 = 2.0e-15
 MIM_F_PER_UM = 0.19e-15
+DRAWN_WIRING = 24e-15
 
 # kit poly resistor (res_high_po at the typical corner)
 SHEET_OHM = 325.0
@@ -129,13 +130,14 @@ def main():
     # size the differential output load for the noise target
     # Two MIM caps, one each way round, load each output by twice their sum in the
     # differential mode. The target leaves 30 % for the latch, flicker and corners.
-    side = 2.3
+    # The drawn outputs add about 24 fF each (extraction of layout/preamp_layout.py).
+    side = 2.0
     mim = MIM_F_PER_UM2 * side ** 2 + MIM_F_PER_UM * 4 * side
     across = 2 * mim
-    pole, noise = noise_with(own_cap + 2 * across)
+    pole, noise = noise_with(own_cap + DRAWN_WIRING + 2 * across)
     print(f"output load 2 x cap_mim_m3_1 W=L={side}: {across*1e15:.1f} fF across, pole {pole/1e6:.2f} MHz, "
           f"thermal noise {noise*1e3:.3f} mV rms against {0.7*NOISE_TARGET*1e3:.3f} mV", flush=True)
-    settle = 7.6 * effective * (own_cap + 2 * across)
+    settle = 7.6 * effective * (own_cap + DRAWN_WIRING + 2 * across)
     print(f"settling to 11 bits about {settle*1e9:.0f} ns of the 480 ns before the latch fires", flush=True)
 
     # size the tail switch and check the sampling headroom

@@ -107,11 +107,12 @@ XRB11B rb11a rb11b avss sky130_fd_pr__res_high_po W=0.35 L=49.35
 XRB11C rb11b biasn avss sky130_fd_pr__res_high_po W=0.35 L=49.35
 
 * differential output load
-* Two cap_mim_m3_1 of about 10.4 fF, one each way round so both outputs see the same
-* bottom plate, put 21 fF across the outputs. With the drawn wiring that narrows the
-* noise bandwidth to a few MHz, and the outputs still settle inside the 400 ns of the
-* decision row at ss_cold (25 fF and the wiring took 300 ns there).
-XCL1 outp outn sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
-XCL2 outn outp sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
+* Two cap_mim_m3_1 of about 9.5 fF, the smallest that the kit draws, one each way
+* round so both outputs see the same bottom plate, put 19 fF across the outputs.
+* With the drawn wiring that narrows the noise bandwidth to 3 to 6 MHz, and the
+* outputs still settle inside the 400 ns of the decision row at ss_cold (25 fF and
+* the wiring took the bench's 300 ns step there).
+XCL1 outp outn sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0
+XCL2 outn outp sky130_fd_pr__cap_mim_m3_1 W=2.0 L=2.0
 
 .ends preamp
