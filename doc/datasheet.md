@@ -341,3 +341,49 @@ The held-node pairs give the worst of the three corners. The mismatch samples ar
 ![C-DAC drivers layout](img/cdac_drv_layout.png)
 
 The picture shows the P half. It is drawn by `python/plot_layout.py` (`make layout-drv-plot`) from the GDS.
+
+## Sampler layout
+
+The sampler is drawn by `layout/sampler_layout.py` (`make layout` writes build/gds/sampler.gds). Magic's kit generators place the eight lvt transistors, and the script draws every wire. The N half is the mirror image of the P half about x = 0, so both top plates see the same gates, junctions and wiring. The nfets sit in a p-tap ring on avss with smp across their gates, and the pfets in an n-tap ring on avdd with smp_b across theirs. Each gate's terminals run on met2, outputs up to the top edge and inputs down to the bottom edge, and across each half from the axis the lines are top_p, vinp, vrefp and lsb_p, so a top plate never runs beside a bridge node.
+
+| port | layer | place |
+|---|---|---|
+| top_p, top_n | met2 | top edge, x = -1.00 and +1.00 um |
+| lsb_p, lsb_n | met2 | top edge, x = -3.80 and +3.80 um |
+| vinp, vinn | met2 | bottom edge, x = -1.89 and +1.89 um |
+| vrefp, vrefn | met2 | bottom edge, x = -3.09 and +3.09 um |
+| smp, smp_b, avss, avdd | met1 | lines across the cell, pins at the left edge |
+
+| figure | value | source |
+|---|---|---|
+| size | 10.02 x 5.33 um (53.4 um²) | layout |
+| wiring on top_p and top_n, to all other nets | 0.90 fF each | Magic's extraction (the sampler's own configuration) |
+| wiring on lsb_p and lsb_n | 0.94 fF each | same |
+| sampler_injection, largest step at the sampling edge, inputs -1.1 to +1.1 V | 0.578, 0.492, 0.640 LSB at tt, ss_cold, ff_hot | `signoff run signoff/sampler.toml`, extracted sampler, schematic preamp and latch, array as fixed capacitors |
+| cubic of the held error after the edge | -7.7e-6, 1.6e-5, -8.2e-5 V/V³ | same run |
+
+The step is nearly all gain (0.10 to 0.14%), which the endpoint correction removes, because the channel charge of the nfet and of the pfet both fall as the input rises. The bench holds the preamp in its sampling state, so the step is the sampler's own.
+
+![Sampler layout](img/sampler_layout.png)
+
+## Preamp layout
+
+The preamp is drawn by `layout/preamp_layout.py` (`make layout` writes build/gds/preamp.gds). Magic's kit generators place every device, and the script draws every wire. The input pair is a common-centroid ABBA quad of W 2 halves in three nwells (tail_p, tail_n, tail_p), each with dummies and its own n-tap ring on its source, and the inputs cross on the axis so that both see the same surroundings. The tail units and the pfet diode share one row with dummies at both ends, alternating the two tails, and the tail switch sits on the axis in its own nwell on avdd. The clamps and the nfet mirror form one row with dummies inside a p-tap ring. The load resistors are one array of 62 strips of L 49.35 um, three to a 150 kohm unit, with the P and N strips alternating, the bias strips split on both sides and dummy strips at both ends. The two MIM capacitors sit side by side at the bottom, one the mirror image of the other.
+
+| port | layer | place |
+|---|---|---|
+| inp, inn | met3 | top edge, toward the array |
+| outp, outn, smp | met3 | bottom edge, toward the latch |
+| vrefp | met2 | pin on the bottom edge |
+| avdd, avss | met2 | rails across the whole cell |
+
+| figure | value | source |
+|---|---|---|
+| size | 53.48 x 88.62 um (4745 um²) | layout |
+| wiring on outp and outn, to all other nets | 17.5 and 17.3 fF | Magic's extraction (the preamp's own configuration) |
+| wiring on inp and inn | 3.7 and 3.5 fF | same |
+| preamp_noise_drawn, input-referred | 0.146, 0.120, 0.187 mV rms at tt, ss_cold, ff_hot | `signoff run signoff/preamp.toml`, extracted preamp, schematic latch |
+
+![Preamp layout](img/preamp_layout.png)
+
+Both pictures are drawn by `python/plot_layout.py` (`make layout-sampler-plot`, `make layout-preamp-plot`) from the GDS.
