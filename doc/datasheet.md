@@ -380,7 +380,7 @@ The preamp is drawn by `layout/preamp_layout.py` (`make layout` writes build/gds
 | figure | value | source |
 |---|---|---|
 | size | 53.48 x 88.62 um (4745 um²) | layout |
-| wiring on outp and outn, to all other nets | 17.5 and 17.3 fF | Magic's extraction (the preamp's own configuration) |
+| wiring on outp and outn, to all other nets | 17.1 and 16.9 fF | Magic's extraction (the preamp's own configuration) |
 | wiring on inp and inn | 3.7 and 3.5 fF | same |
 | preamp_noise_drawn, input-referred | 0.146, 0.120, 0.187 mV rms at tt, ss_cold, ff_hot | `signoff run signoff/preamp.toml`, extracted preamp, schematic latch |
 

@@ -289,7 +289,7 @@ The common-centroid quad needs each input device as two halves of W 2. A W 2 lvt
 The generated devices' own psdm and nsdm came closer than 0.38 um from row to row (psdm.1 and nsdm.1), so each row now gets one merged implant. The input bus first ended short of the outer gates of the quad (m2.2 and an LVS mismatch), and now reaches the outermost gate.
 
 ### Wiring on the preamp's outputs
-The drawn outputs carry about 24 fF a side besides the MIM capacitors (17.5 fF in all to every net, most of it the met3 trunks that run the height of the resistor array and the capacitors' own parasitics). With the 25 fF across the outputs kept, the comparator bench at ss_cold needed its 300 ns delay (302.6 ns against 202.7 ns on the schematic, preamp settled at 308 ns), one step of the bench's delay grid under the 400 ns row. The capacitors were cut to the kit's smallest MIM, W 2 L 2 (19 fF across, the generator refuses a smaller one), which settles the preamp at 270 ns and still decides at the 300 ns step (302.6 ns). The extracted preamp's noise at ff_hot reads 0.187 mV and the comparator's 0.221 mV against the 0.25 mV row.
+The drawn outputs carry about 24 fF a side besides the MIM capacitors (17.1 fF in all to every net with the final capacitors, most of it the met3 trunks that run the height of the resistor array and the capacitors' own parasitics). With the 25 fF across the outputs kept, the comparator bench at ss_cold needed its 300 ns delay (302.6 ns against 202.7 ns on the schematic, preamp settled at 308 ns), one step of the bench's delay grid under the 400 ns row. The capacitors were cut to the kit's smallest MIM, W 2 L 2 (19 fF across, the generator refuses a smaller one), which settles the preamp at 270 ns and still decides at the 300 ns step (302.6 ns). The extracted preamp's noise at ff_hot reads 0.187 mV and the comparator's 0.221 mV against the 0.25 mV row.
 
 ### The drawing's grid phase
 At W 2.0 and smaller the drawing script placed two diffusion contacts of one row 0.17 um apart or closer (licon.2), while 2.1 to 2.3 passed. Every row above the capacitors was placed from their continuous height, so the rows' grid phase changed with the capacitor. The resistor array, and every row above it, now starts on a 0.5 um step.
