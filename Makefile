@@ -4,11 +4,11 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all build rtl layout layout-plot layout-drv-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic logic-fault capture-late flow signoff pending clean
+.PHONY: all build rtl layout layout-plot layout-drv-plot layout-latch-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic logic-fault capture-late flow signoff pending clean
 
 all: build generated
 
-# What the configurations simulate: the compiled control, the drawn array and its drivers
+# What the configurations simulate: the compiled control, the drawn array, its drivers and the latch
 build: rtl layout
 
 # Compile the control for d_cosim
@@ -43,10 +43,11 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@.$$$$ $< && mv -f $@.$$$$ $@
 
-# Draw the C-DAC array and its drivers as build/gds/cdac.gds and build/gds/cdac_drv.gds
+# Draw the C-DAC array, its drivers and the latch as build/gds/cdac.gds, cdac_drv.gds and latch.gds
 layout:
 	$(PYTHON) layout/cdac_layout.py
 	$(PYTHON) layout/cdac_drv_layout.py
+	$(PYTHON) layout/latch_layout.py
 
 # Picture of the drawn array for the docs
 layout-plot: layout
@@ -55,6 +56,10 @@ layout-plot: layout
 # Picture of the drawn drivers for the docs
 layout-drv-plot: layout
 	$(PYTHON) python/plot_layout.py build/gds/cdac_drv.gds doc/img/cdac_drv_layout.png --block drivers
+
+# Picture of the drawn latch for the docs
+layout-latch-plot: layout
+	$(PYTHON) python/plot_layout.py build/gds/latch.gds doc/img/latch_layout.png --block latch
 
 # Sweep the kit's devices into gm/ID tables
 gmid:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""C-DAC layout pictures"""
+"""Layout pictures"""
 
 import argparse
 import sys
@@ -36,11 +36,13 @@ BLOCKS = {
               "C-DAC array, P half left and N half right (layout/cdac_layout.py)"),
     "drivers": (DRIVER_LAYERS, ("vrefp", "vrefn", "dp9", "dp0", "bot_p9", "bot_p0"), (8, 4.6), True,
                 "C-DAC drivers, P half over the array's left end (layout/cdac_drv_layout.py)"),
+    "latch": (DRIVER_LAYERS, ("inp", "inn", "clk", "q", "qb", "avdd", "avss", "tail", "di1", "di2", "x1", "x2"),
+              (8, 6.4), False, "StrongARM latch and SR latch, mirror-symmetric about x = 0 (layout/latch_layout.py)"),
 }
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draw the C-DAC GDS as a PNG")
+    parser = argparse.ArgumentParser(description="draw a block's GDS as a PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--block", choices=sorted(BLOCKS), default="array")
