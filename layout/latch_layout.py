@@ -31,7 +31,7 @@ KINDS = {
     "nfet": ("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1, 0),
 }
 
-# names the left half labels, and their mirror images
+# net names that the left half labels, and their mirror images
 MIRROR = {"inp": "inn", "di1": "di2", "x1": "x2"}
 
 # Channel tracks from the bottom: qb and q each on one row across the cell, then
