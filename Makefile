@@ -4,11 +4,11 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/adc.toml
 
-.PHONY: all build rtl layout layout-plot layout-drv-plot layout-sampler-plot layout-preamp-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic logic-fault capture-late flow signoff pending clean
+.PHONY: all build rtl layout layout-plot layout-drv-plot layout-sampler-plot layout-preamp-plot layout-latch-plot gmid generated mismatch-check ripple-coupling duty crossings sndr-noise plots sizing test convert bench logic logic-fault capture-late flow signoff pending clean
 
 all: build generated
 
-# What the configurations simulate: the compiled control, the drawn array, its drivers, the sampler and the preamp
+# What the configurations simulate: the compiled control, the drawn array, its drivers, the sampler, the preamp and the latch
 build: rtl layout
 
 # Compile the control for d_cosim
@@ -43,12 +43,14 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@.$$$$ $< && mv -f $@.$$$$ $@
 
-# Draw the C-DAC array, its drivers, the sampler and the preamp as build/gds/cdac.gds, cdac_drv.gds, sampler.gds and preamp.gds
+# Draw the C-DAC array, its drivers, the sampler, the preamp and the latch as build/gds/cdac.gds, cdac_drv.gds,
+# sampler.gds, preamp.gds and latch.gds
 layout:
 	$(PYTHON) layout/cdac_layout.py
 	$(PYTHON) layout/cdac_drv_layout.py
 	$(PYTHON) layout/sampler_layout.py
 	$(PYTHON) layout/preamp_layout.py
+	$(PYTHON) layout/latch_layout.py
 
 # Picture of the drawn array for the docs
 layout-plot: layout
@@ -65,6 +67,10 @@ layout-sampler-plot: layout
 # Picture of the drawn preamp for the docs
 layout-preamp-plot: layout
 	$(PYTHON) python/plot_layout.py build/gds/preamp.gds doc/img/preamp_layout.png --block preamp
+
+# Picture of the drawn latch for the docs
+layout-latch-plot: layout
+	$(PYTHON) python/plot_layout.py build/gds/latch.gds doc/img/latch_layout.png --block latch
 
 # Sweep the kit's devices into gm/ID tables
 gmid:
@@ -197,7 +203,7 @@ PLOTS ?= static,ripple,linearity,seeds,spectrum
 plots:
 	$(PYTHON) python/plot_datasheet.py $(RUN) --out doc/img --only $(PLOTS)
 
-datasheet: plots layout-plot layout-drv-plot layout-sampler-plot layout-preamp-plot
+datasheet: plots layout-plot layout-drv-plot layout-sampler-plot layout-preamp-plot layout-latch-plot
 	$(PYTHON) python/datasheet_tables.py $(RUN) $(CDAC_RUN) $(DRV_RUN)
 
 pending:

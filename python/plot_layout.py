@@ -46,6 +46,8 @@ BLOCKS = {
                 "Top-plate sampler, P half left and N half right (layout/sampler_layout.py)"),
     "preamp": (PREAMP_LAYERS, ("inp", "inn", "outp", "outn", "smp", "vrefp", "avdd", "avss"), (5, 8), False,
                "Preamplifier (layout/preamp_layout.py)"),
+    "latch": (DRIVER_LAYERS, ("inp", "inn", "clk", "q", "qb", "avdd", "avss", "tail", "di1", "di2", "x1", "x2"),
+              (8, 6.4), False, "StrongARM latch and SR latch, mirror-symmetric about x = 0 (layout/latch_layout.py)"),
 }
 
 
