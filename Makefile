@@ -192,10 +192,11 @@ sndr-noise: build
 	  exit $$status
 
 # Datasheet plots and tables from a sign-off run, e.g. make datasheet RUN=build/signoff/adc
-# The C-DAC's and the drivers' own runs are taken from beside it, and PLOTS picks some of the plots.
+# The drawn blocks' own runs are taken from beside it, and PLOTS picks some of the plots.
 RUN ?= build/signoff/adc
 CDAC_RUN ?= $(dir $(RUN))cdac
 DRV_RUN ?= $(dir $(RUN))cdac_drv
+BLOCK_RUNS ?= $(addprefix $(dir $(RUN)),sampler preamp latch)
 PLOTS ?= static,ripple,linearity,seeds,spectrum
 
 .PHONY: datasheet
@@ -204,7 +205,7 @@ plots:
 	$(PYTHON) python/plot_datasheet.py $(RUN) --out doc/img --only $(PLOTS)
 
 datasheet: plots layout-plot layout-drv-plot layout-sampler-plot layout-preamp-plot layout-latch-plot
-	$(PYTHON) python/datasheet_tables.py $(RUN) $(CDAC_RUN) $(DRV_RUN)
+	$(PYTHON) python/datasheet_tables.py $(RUN) $(CDAC_RUN) $(DRV_RUN) $(BLOCK_RUNS)
 
 pending:
 	cat signoff/pending

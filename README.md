@@ -31,10 +31,10 @@ ocarina-slope is a fully differential 10-bit ADC, delivered as hard IP for a SKY
 |---|---|---|
 | schematic netlists | spice/ (one subcircuit a block, the top level adc_top.spice) | hand-written; spice/cdac.spice by `python3 spice/cdac_netlist.py` |
 | C-DAC layout | build/gds/cdac.gds and build/gds/cdac_drv.gds (array and drivers) | `make layout` |
-| sampler layout | build/gds/sampler.gds | `make layout` |
+| sampler, preamp and latch layouts | build/gds/sampler.gds, build/gds/preamp.gds and build/gds/latch.gds | `make layout` |
 | C-DAC extraction | build/signoff/cdac/cells/cdac/ | `signoff run signoff/cdac.toml` (capacitance only) |
 | C-DAC drivers extraction | build/signoff/cdac_drv/cells/cdac_drv/ | `signoff run signoff/cdac_drv.toml` (capacitance only) |
-| sampler extraction | build/signoff/sampler/cells/sampler/ | `signoff run signoff/sampler.toml` (capacitance only) |
+| sampler, preamp and latch extractions | build/signoff/sampler/cells/sampler/, build/signoff/preamp/cells/preamp/ and build/signoff/latch/cells/latch/ | `signoff run signoff/sampler.toml` and likewise for preamp and latch (capacitance only) |
 | real-number model | model/adc_model.sv | hand-written; run by `signoff sim signoff/adc.toml model` |
 | control RTL | rtl/adc_ctrl.sv | hand-written; compiled for ngspice by `make rtl` |
 | routed control | build/flow/orfs/results/sky130hd/adc_ctrl/base/ | `make flow` |
@@ -120,16 +120,16 @@ It leaves build/signoff/adc with report.json and one folder a testbench and corn
 
 `make datasheet` draws every plot into doc/img and rewrites only the marked sections of the datasheet and of this page. A plot whose input file is missing from the run stops the command, and `PLOTS=static,ripple` picks some of the plots.
 
-`.ci/run` is the test command of the project. It installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off of the four configurations (`signoff/adc.toml`, `signoff/cdac.toml`, `signoff/cdac_drv.toml` and `signoff/sampler.toml`).
+`.ci/run` is the test command of the project. It installs what it needs, builds, prints the sizes, runs `make test` and then the whole sign-off of the six configurations (`signoff/adc.toml`, `signoff/cdac.toml`, `signoff/cdac_drv.toml`, `signoff/sampler.toml`, `signoff/preamp.toml` and `signoff/latch.toml`).
 
 Other targets are:
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the C-DAC array as build/gds/cdac.gds, its drivers as build/gds/cdac_drv.gds and the sampler as build/gds/sampler.gds (`make all` includes it) |
+| `make layout` | draws the C-DAC array as build/gds/cdac.gds, its drivers as build/gds/cdac_drv.gds, and the sampler, the preamp and the latch as build/gds/sampler.gds, preamp.gds and latch.gds (`make all` includes it) |
 | `make layout-plot` | draws the picture of the array for the datasheet |
 | `make layout-drv-plot` | draws the picture of the drivers for the datasheet |
-| `make layout-sampler-plot` | draws the picture of the sampler (doc/img/sampler_layout.png) |
+| `make layout-sampler-plot`, `make layout-preamp-plot`, `make layout-latch-plot` | draw the pictures of the sampler, the preamp and the latch for the datasheet |
 | `make bench BENCH=comparator CORNER=ss_cold` | runs one testbench at one corner |
 | `make signoff` | builds and runs the whole sign-off of the converter |
 | `make sizing` | prints every block's sizes from the gm/ID tables |
@@ -147,7 +147,7 @@ Other targets are:
 
 ## Tools
 
-You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Magic, KLayout and Netgen for the C-DAC's DRC, LVS and extraction (`make layout` also runs Magic, whose kit generators place the transistors of the drivers and the sampler), OpenROAD, Yosys and the stock OpenROAD flow scripts under `$FLOW_HOME` for the control's flow, python3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`.
+You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp), Magic, KLayout and Netgen for the C-DAC's DRC, LVS and extraction (`make layout` also runs Magic, whose kit generators place the devices of the drivers, the sampler, the preamp and the latch), OpenROAD, Yosys and the stock OpenROAD flow scripts under `$FLOW_HOME` for the control's flow, python3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`.
 
 `signoff` is the sign-off command that judges every row of the specification and every check of a configuration. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in the pending list (signoff/pending) with its reason, and CI prints that list.
 
@@ -156,7 +156,7 @@ You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block (sampler, cdac_drv, preamp, latch), the C-DAC typed out by `spice/cdac_netlist.py`, the estimated top-plate wiring from the array to the sampler and the preamp (`cdac_route.spice`), and the top level |
-| layout/ | the scripts that draw the C-DAC array (gdstk), its drivers and the sampler (Magic's kit devices, wired with gdstk) |
+| layout/ | one script a block that draws it: the C-DAC array (gdstk), its drivers, the sampler, the preamp and the latch (Magic's kit devices, wired with gdstk) |
 | rtl/ | the conversion control, `adc_ctrl.sv` |
 | model/ | the real-number model of the converter, `adc_model.sv` |
 | flow/ | the control's OpenROAD flow |
@@ -164,5 +164,5 @@ You need these on your PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 
 | sizing/ | the gm/ID tables and each block's sizing script |
 | python/ | the measurement code, the flow's report reader, and the datasheet's plots (`plot_datasheet.py`, `plot_layout.py`) and tables (`datasheet_tables.py`) |
 | tests/ | pytest cases, the control's Icarus testbench, test inputs in tests/cases (typed out by `tests/cases/make_cases.py`) and planted faults in tests/faults |
-| signoff/ | the sign-off configurations of the converter (adc.toml), the drawn C-DAC (cdac.toml), its drawn drivers (cdac_drv.toml) and the drawn sampler (sampler.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the converter (adc.toml), the drawn C-DAC (cdac.toml), its drawn drivers (cdac_drv.toml), and the drawn sampler, preamp and latch (sampler.toml, preamp.toml, latch.toml), the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the design review table, the design notes and the record of the crossing runs |

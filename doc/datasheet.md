@@ -2,7 +2,7 @@
 
 ocarina-slope is a fully differential 10-bit ADC for SKY130, delivered as hard IP for a wearable biopotential chip. It converts at 38.46 kS/s from a 1 MHz clock, or at 52.6 and 62.5 kS/s with a shorter ramp. The input is sampled on the top plates of a split C-DAC, a 6-bit SAR resolves the upper bits on the main array, and a 4-bit counter then steps the LSB array behind the bridge capacitor by one LSB per clock. The code is 16 B + L, where B is the SAR word and L is the number of ramp counts for which the comparator still finds the input at or above the DAC. The ramp select (rsel) shortens the ramp to 3 or 2 bits, and the SAR then resolves the freed bits on the LSB array, so the code keeps its 10 bits and its form in every mode.
 
-The C-DAC array and its bottom-plate drivers are drawn, and every testbench of the converter simulates their capacitance extractions. The sampler, the preamp, the latch and the kit buffers are simulated from their schematics with junction areas, and the top-plate wiring from the array to the sampler and the preamp is an estimate (40 um of met4 a side). Linearity and SNDR come from the real-number model (model/adc_model.sv), whose parameters are taken from block simulations at the same corner. Every table of figures below names the run that made it, and every row names its source.
+Every analog block is drawn (the C-DAC array, its bottom-plate drivers, the sampler, the preamp and the latch), and every testbench of the converter simulates their capacitance extractions. The kit buffers are simulated from their schematics, and the top-plate wiring from the array to the sampler and the preamp, which lies outside every drawn block until the analog core is assembled, is an estimate (40 um of met4 a side). Linearity and SNDR come from the real-number model (model/adc_model.sv), whose parameters are taken from block simulations at the same corner. Every table of figures below names the run that made it, and every row names its source.
 
 ## Ports
 
@@ -93,6 +93,8 @@ The source column reads as follows:
 
 | source | meaning |
 |---|---|
+| every block extracted | the testbench holds the C-DAC array, its drivers, the sampler, the preamp and the latch from their Magic extractions |
+| extracted sampler, preamp or latch, schematic blocks | a drawn block's own configuration holds that block from its Magic extraction and its neighbours from their schematics |
 | extracted drivers, schematic blocks | the testbench holds the C-DAC drivers from their Magic extraction and the other blocks, the array among them, from their schematics |
 | extracted C-DAC and drivers, schematic blocks | the testbench holds the C-DAC array and its drivers from their Magic extractions and the other blocks from their schematics |
 | extracted C-DAC, schematic blocks | the testbench holds the C-DAC from its Magic extraction and the other blocks from their schematics |
