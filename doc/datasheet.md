@@ -391,3 +391,25 @@ The preamp is drawn by `layout/preamp_layout.py` (`make layout` writes build/gds
 ![Preamp layout](img/preamp_layout.png)
 
 Both pictures are drawn by `python/plot_layout.py` (`make layout-sampler-plot`, `make layout-preamp-plot`) from the GDS.
+
+## Latch layout
+
+The latch is drawn by `layout/latch_layout.py` (`make layout` writes build/gds/latch.gds). Magic's kit generators place each device as one finger, and the script draws every wire. The cell is mirror-symmetric about x = 0: the input pair, both cross-coupled pairs, the resets and the two NOR gates each have their partner in the mirror image, and the clocked tail is turned 90 degrees on the axis so that it is its own image. The x tracks swap rows at the axis so that x1 and x2 see the same neighbours. The pfets sit in an n-tap ring on avdd and the nfets in a p-tap ring on avss, with both rails across the cell on met1.
+
+| port | layer | place |
+|---|---|---|
+| inp, inn | met2 | top edge, toward the preamp |
+| clk, q, qb | met3 | bottom edge |
+| avdd, avss | met1 | rails across the cell |
+
+| figure | value | source |
+|---|---|---|
+| size | 19.13 x 15.04 um (287.7 um²) | layout |
+| wiring on x1 and x2, to all other nets | 8.2 fF each (3.3 fF between them) | Magic's extraction (the latch's own configuration) |
+| wiring on q and qb | 7.1 and 6.8 fF | same |
+| latch_regeneration, clkc falling to q or qb rising at 10.6 mV from 562 kohm | 1.36, 3.02, 0.95 ns at tt, ss_cold, ff_hot (0.54, 0.96, 0.39 ns on the schematic) | `signoff run signoff/latch.toml`, extracted latch |
+
+![Latch layout](img/latch_layout.png)
+
+The picture is drawn by `python/plot_layout.py` (`make layout-latch-plot`) from the GDS.
+

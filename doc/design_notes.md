@@ -296,3 +296,19 @@ At W 2.0 and smaller the drawing script placed two diffusion contacts of one row
 
 ### The preamp's vrefp and smp
 A full-width vrefp rail along the bottom edge coupled 1.2 fF to outp and 0.36 fF to outn, so vrefp is a pin on the bottom edge instead. An avss line between the smp branch and biasn, and avss met2 under the smp trunk where it crosses the mirror and the tail row, bring the coupling from smp to biasn from 1.0 to 0.40 fF.
+
+## Drawn latch
+
+Figures in this part come from the latch's own configuration (`signoff run signoff/latch.toml`, the extracted latch driven from 562 kohm sources) and from scratch trip-point searches on copies of its deck, kept outside the project.
+
+### The regeneration test input
+The latch's row was first set at 0.46 mV at its inputs, the comparator's 2.3 mV divided by the preamp gain. The latch sees that overdrive multiplied by the gain instead (2.3 mV x 4.6 = 10.6 mV at the lowest gain), and at 0.46 mV even the schematic at ff_hot decided wrongly after a decision of the other sign, so the deck read 1000 ns. The row drives 10.6 mV. The deck sets reltol 1e-5 and vntol 1e-8, because at 1e-4 the decisions at tt flipped back and forth over a 3 mV band.
+
+### Implants
+As in the preamp, the generated devices' own nsdm and psdm came too close together (nsdm.1, psdm.1), so one implant covers each row.
+
+### Offset from the drawing
+The first mirror-symmetric drawing gave +3 to +6.6 mV of offset at the latch's inputs on the extraction. The x nodes are very sensitive: 10 aF more on x1 alone moved the trip point by 0.65 mV at tt, an imbalance of coupling to a rail cost about 43 mV/fF, and to clk about 170 mV/fF. The x tracks now swap rows at the axis so both nets see the same neighbours, the clk columns drop 0.8 um outside the tail's gate ends, the nwell edge is kept 1.5 um from the crossing, each x net carries one met3 piece of the same length, and a 0.8 um met2 stub on the axis gives back the fringe that one net lost. The trip point on the extraction is now -0.04, -0.29 and +0.48 mV at tt, ss_cold and ff_hot, within the search's own scatter of about 0.2 mV.
+
+### Memory of the last decision
+The trip point depends on the previous decision through the SR latch, by 0.27, 0.19 and -0.51 mV at the latch's inputs on the schematic at tt, ss_cold and ff_hot, and by 0.31, 0.62 and -1.3 mV on the extraction (q couples 0.82 fF to x1 and 0.59 fF to x2). At ff_hot that is about 0.29 mV at the comparator's input, 0.12 LSB, and it acts as a small hysteresis. The converter's rows are measured with it, and it is left as it is.
