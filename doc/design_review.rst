@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3), of the review of the first whole converter (RV-1 to RV-7), of the review of the signed-off converter (RV-8 to RV-11) and of the review of the ramp select (RV-12 to RV-16) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 0a14ce1), with the C-DAC simulated from its extraction and every other block from its schematic, and model figures from the real-number model with its parameters from those simulations, unless a row names another run.
+The plan was reviewed before design work by reading concrete cases through it. Every finding of that review (DR-1 to DR-11), of a second reading of the plan (SR-1 to SR-3), of the review of the first whole converter (RV-1 to RV-7), of the review of the signed-off converter (RV-8 to RV-11) and of the review of the ramp select (RV-12 to RV-16) is listed here with the fix that went into the design and the test or run that covers it. A finding whose covering test is not built yet says so, and its row is on the pending list (``signoff/pending``). Figures quoted in the table are from the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-24 (commit 0a14ce1), with the C-DAC simulated from its extraction and every other block from its schematic, and model figures from the real-number model with its parameters from those simulations, unless a row names another run (the clean-clone sign-off of ae9bdb5 simulates every block from its extraction).
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - DR-8
      - A comparator at its 0.6 mV row leaves the SNDR row almost no margin.
      - costs margin
-     - Design target 0.40 mV for preamp and latch at every corner.
-     - preamp row at every corner (0.24 to 0.36 mV) and project row comparator_noise, preamp and latch together (0.25 to 0.38 mV, estimates); row sndr at every corner (59.34, 60.40 and 59.32 dB); ``make sndr-noise`` is listed under Runs below
+     - Design target 0.40 mV for preamp and latch at every corner, tightened to 0.25 mV with 19 fF across the preamp's outputs.
+     - preamp row at every corner and project row comparator_noise, preamp and latch together (0.161, 0.131 and 0.209 mV at tt, ss_cold and ff_hot on the extracted preamp and latch, estimates); row sndr at every corner (60.80, 60.95 and 60.53 dB); clean-clone sign-off of ae9bdb5; ``make sndr-noise`` is listed under Runs below
    * - DR-9
      - 14 uW for the preamp alone rules out the 12 uW stretch row.
      - costs margin
@@ -110,13 +110,13 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - RV-6
      - The preamp's .noise (0.36 mV at ff_hot) took the whole 0.40 mV comparator budget, and the latch's integration noise was estimated nowhere.
      - SNDR margin
-     - The preamp bench estimates the latch's integration noise from the .noise of its input pair at the integration-phase bias, integrated up to 1/(2T) and referred by the preamp gain. Preamp and latch together stay under 0.40 mV, so no node capacitance was added.
-     - project row comparator_noise at every corner (0.304, 0.252 and 0.380 mV at tt, ss_cold and ff_hot, estimates), which the model bench takes as the comparator's noise at its corner; the crossings in doc/crossings.md
+     - The preamp bench estimates the latch's integration noise from the .noise of the latch at the integration-phase bias, integrated up to 1/(2T) and referred by the preamp gain. For the 60 dB stretch the row was tightened to 0.25 mV and 19 fF was added across the preamp's outputs, which narrows its noise bandwidth at no power.
+     - project row comparator_noise at every corner (0.161, 0.131 and 0.209 mV at tt, ss_cold and ff_hot on the extracted preamp and latch, estimates, clean-clone sign-off of ae9bdb5), which the model bench takes as the comparator's noise at its corner; row comparator_decision (304.3 ns at ss_cold, limit 400 ns); the crossings in doc/crossings.md
    * - RV-7
      - Full scale is under 2.4 Vppd and the raw offset spreads about 10 LSB each way, so a -0.5 dBFS tone of the nominal full scale clips in some parts.
      - SNDR of real parts near full scale
-     - A command bench searches the comparator's offset over ten seeds and splits it between preamp and latch. The preamp pair is the larger source but is not enlarged, because its gate charge bends the transfer. The datasheet gives the input span that no sample clips, and the SNDR input is to be set inside it.
-     - project rows comparator_offset (ten seeds at tt, -4.7 to +21.2 mV, within 25 mV) and static_error_mismatch (five seeds at tt, at most 0.56 LSB); row sndr with the tone at 0.98 of the full scale less twice the 25 mV bound (2.212, 2.229 and 2.190 Vppd at tt, ss_cold and ff_hot), amplitude and span printed beside it
+     - A command bench searches the comparator's offset over ten seeds and splits it between preamp and latch. On the drawn blocks the preamp and the latch give about equal parts (4.5 and 5.2 mV sigma at the input over the ten seeds), and the pair is not enlarged, because its gate charge rides on the top plates. The datasheet gives the input span that no sample clips, and the SNDR input is to be set inside it.
+     - project rows comparator_offset (ten seeds at tt on the drawn preamp and latch, -11.0 to +11.3 mV, sigma 7.3 mV, within 25 mV) and static_error_mismatch (five seeds at tt, at most 0.17 LSB), clean-clone sign-off of ae9bdb5; row sndr with the tone at 0.98 of the full scale less twice the 25 mV bound (2.212, 2.229 and 2.190 Vppd at tt, ss_cold and ff_hot), amplitude and span printed beside it
    * - RV-8
      - static.agree_lsb was the largest whole-code difference at the model's code centres, so any disagreement from 0.5 to 1.5 LSB read 1 and met the 1 LSB row. The model of that bench took its offset from the converter, not from the comparator block.
      - the agreement row cannot resolve its own limit

@@ -35,7 +35,7 @@ BENCH_FIGURES = [
     ("static", "offset_lsb", "raw offset, nominal devices", "LSB", "corners"),
     ("static", "offset_lsb", "raw offset, mismatch samples", "LSB", "samples"),
     ("cdac", "settle_msb_ns", "MSB bottom-plate settling to 1/4 LSB", "ns", "corners"),
-    ("sampler", "injection_lsb", "differential step at the sampling edge", "LSB", "corners"),
+    ("sampler", "injection_lsb", "differential step at the sampling edge, full-scale input, with the preamp's tail switch closing on the same edge", "LSB", "corners"),
     ("sampler", "droop_lsb", "droop of the held top plates over 22 us", "LSB", "corners"),
     ("comparator", "t_decision_ns", "decision at 2.3 mV, from the plate step", "ns", "corners"),
     ("preamp", "gain_db", "preamp DC gain", "dB", "corners"),
@@ -311,7 +311,7 @@ def cubic_rms_text(adc):
     return f"{number_text(rms)} mV rms at {corner} (c3 {number_text(cubic)} V/V^3)"
 
 
-def budget_table(adc, cdac):
+def budget_table(adc, cdac, sampler=None):
     inl_text = model_worst_text(adc, "inl_lsb", "LSB worst,")
     ktc_text = model_worst_text(adc, "ktc_noise_mv", "mV rms")
     held_text = model_worst_text(adc, "sampled_error_lsb_7", "LSB")
@@ -323,18 +323,19 @@ def budget_table(adc, cdac):
         span_text_ = f"LSB-group span {span_text(numbers)} MSB units against {IDEAL_SPAN_UNITS:g}"
 
     settle, droop = worst_text(adc, "sampler_settling", "LSB"), worst_text(adc, "sampler_droop", "LSB")
-    steps = [bench_figure_text(adc.run, "sampler", "injection_lsb", corner, "corners") for corner in CORNERS]
-    step = ", ".join(f"{text} LSB at {corner}" for corner, text in zip(CORNERS, steps) if text not in ("", "not run", "missing"))
+    step = "not run"
+    if sampler and sampler.entries("sampler_injection"):
+        step = ", ".join(f"{number_text(value)} LSB at {corner}" for corner, value in sampler.entries("sampler_injection"))
     return [
         "| source | budget | from the run | made by |",
         "|---|---|---|---|",
         "| quantization, 1 LSB / sqrt(12) | 0.676 mV rms | | exact |",
         f"| kT/C, 2 kT over the 0.96 pF switched array at 85 C | 0.10 mV rms | {ktc_text} | model bench, 2 kT over the measured array |",
         f"| comparator, preamp and latch | 0.25 mV rms | {worst_text(adc, 'comparator_noise', 'mV rms')} | {adc.run.source('preamp')}, .noise estimate |",
-        f"| cubic of the sampled charge, third harmonic of the SNDR tone | 0.05 mV rms | {cubic_text} | model bench's array deck, {adc.run.source('model')} |",
+        f"| cubic of the sampled charge, third harmonic of the SNDR tone | 0.06 mV rms | {cubic_text} | model bench's array deck, {adc.run.source('model')} |",
         f"| INL from capacitor mismatch | 0.20 mV rms | {inl_text} | model |",
         f"| bridge sawtooth after compensation | 0.10 mV rms | {span_text_} | extracted C-DAC |",
-        f"| sampler settling, droop and charge injection | 0.15 mV rms | settling {settle}, droop {droop}, step at the sampling edge {step or 'not run'}, held error at +1.1 V {held_text} | {adc.run.source('sampler')} |",
+        f"| sampler settling, droop and charge injection | 0.15 mV rms | settling {settle}, droop {droop}, the sampler's own step at the sampling edge {step}, held error at +1.1 V, mostly gain, {held_text} | {adc.run.source('sampler')}; the step from the sampler's own configuration |",
         f"| total, against the SNDR | {BUDGET_TOTAL_MV} mV rms, {BUDGET_SNDR_DB} dB | {worst_text(adc, 'sndr', 'dB')} | model |",
         f"| DNL, worst of 40 seeds | 0.90 LSB | {worst_text(adc, 'dnl', 'LSB')} | model |",
     ]
@@ -465,7 +466,7 @@ def sections(configurations, commit):
     sentence = run_sentence(configurations, commit)
     datasheet = {
         "results": [sentence, *results_tables(configurations), "", "Checks of the same run:", *checks_table(configurations)],
-        "budget": [sentence, "", *budget_table(adc, cdac)],
+        "budget": [sentence, "", *budget_table(adc, cdac, by_name.get("sampler"))],
         "range": [sentence, "", *range_table(adc)],
         "figures": [sentence, "", *figures_table(adc)],
         "model plots": model_plots(adc),

@@ -13,6 +13,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 NETLISTS = {(): "schematic", ("cdac",): "extracted C-DAC, schematic blocks",
             ("cdac_drv",): "extracted drivers, schematic blocks",
             ("cdac", "cdac_drv"): "extracted C-DAC and drivers, schematic blocks",
+            ("latch", "preamp"): "extracted preamp and latch",
             ("cdac", "cdac_drv", "latch", "preamp", "sampler"): "every block extracted"}
 
 # Logs that carry a bench's printed figures, in the order they are merged
