@@ -11,7 +11,7 @@ Vclk clk_src 0 PULSE(0 {dvdd} 0 2n 2n 498n 1u)
 Rclk clk_src clk 50
 Xclkc clk 0 0 dvdd dvdd clkc sky130_fd_sc_hd__clkbuf_2
 
-* inputs at 0.42 V through the preamp's 562 kohm load
+* inputs at 0.42 V through 562 kohm, near the preamp's 601 kohm load
 * The difference is the comparator's 2.3 mV times 4.6, the preamp's lowest gain
 * over the corners. It changes sign at each rising clk, 500 ns before the latch
 * fires: negative to set qb, then positive (q rises) and negative again (qb rises).
