@@ -315,7 +315,7 @@ The trip point depends on the previous decision through the SR latch, by 0.27, 0
 
 ## Sign-off CPU with every block drawn
 
-The clean-clone sign-off of ae9bdb5, with every block extracted, took 75 min 59 s and 508 core-minutes on this machine, against 64 min 42 s and 430 core-minutes for c311051 with the C-DAC and drivers alone drawn. Bench process minutes (the sum of each run's wall time under 12 jobs on 8 cores) rose from 591.5 to 704.6: ripple 211.8 to 251.0, static 167.0 to 185.3, convert 63.8 to 70.0, model 51.7 to 60.1, mode_change 37.7 to 48.2, comparator 17.1 to 32.8, power 14.5 to 18.3 and comparator_offset 7.4 to 13.3. The extractions add about 570 capacitors to the converter's netlist (the preamp's resistor array alone 62 strips with their couplings), and the drawn blocks' own configurations add under 3 minutes of wall time. The 30 minutes and 200 core-minutes stay missed, and the item stays on the pending list.
+The clean-clone sign-off of ae9bdb5, with every block extracted, took 75 min 59 s and 508 core-minutes on this machine, against 64 min 42 s and 430 core-minutes for c311051 with the C-DAC and drivers alone drawn. Bench process minutes (the sum of each run's wall time under 12 jobs on 8 cores) rose from 591.5 to 704.6: ripple 211.8 to 251.0, static 167.0 to 185.3, convert 63.8 to 70.0, model 51.7 to 60.1, mode_change 37.7 to 48.2, comparator 17.1 to 32.8, power 14.5 to 18.3 and comparator_offset 7.4 to 13.3. The three extractions add 373 capacitors to the converter's netlist (260 of them in the preamp, whose resistor array has 62 strips), and the drawn blocks' own configurations add under 3 minutes of wall time. The 30 minutes and 200 core-minutes stay missed, and the item stays on the pending list.
 
 ### The preamp's schematic without wire loads
 Once the preamp was drawn, its schematic lost its 5 fF wire estimates, and the preamp's own row on the schematic reads 0.238 mV at ff_hot, over its 0.22 mV bound, while the extraction, with 17 fF of output wiring, reads 0.186 mV. The row holds the extraction, which is the drawn block. A schematic-only change to the preamp must be checked on the drawing.
