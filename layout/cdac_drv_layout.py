@@ -102,42 +102,55 @@ class Device:
         return self.strips[index][0] - self.centre_x
 
 
+def kit_cells(work, top, gencells, pitch):
+    """Cells that Magic's kit generators draw for gencell calls placed pitch um apart in one row, in call order."""
+    os.makedirs(work, exist_ok=True)
+    lines = ["snap internal", f"load {top} -force"]
+    for index, gencell in enumerate(gencells):
+        step = round(index * pitch / GRID)
+        lines.append(f"box values {step} 0 {step} 0")
+        lines.append(f"magic::gencell {gencell}")
+    gds = os.path.join(work, "devices.gds")
+    lines += [f"gds write {gds}", "quit -noprompt"]
+    script = os.path.join(work, "devices.tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+    print(f"generating {len(gencells)} devices in Magic", flush=True)
+    if os.path.exists(gds):
+        os.remove(gds)
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
+                            cwd=work, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(gds):
+        sys.exit(f"magic failed:\n{result.stdout}\n{result.stderr}")
+
+    # find each call's cell by its place in the row
+    library = gdstk.read_gds(gds)
+    row = next(cell for cell in library.top_level() if cell.name == top)
+    cells = [None] * len(gencells)
+    for reference in row.references:
+        cells[int(round(reference.origin[0] / pitch))] = reference.cell
+    if None in cells:
+        sys.exit(f"found {len(gencells) - cells.count(None)} of {len(gencells)} devices in {gds}")
+    return cells
+
+
 def generate_devices():
     """Have Magic's kit generators draw one device of each finger count."""
-    os.makedirs(WORK, exist_ok=True)
     kinds = [(device, fingers) for device in (PFET, NFET) for fingers in sorted({1, *FINGERS.values()})]
-    lines = ["snap internal", "load cdac_drv_devices -force"]
+    gencells = []
     for index, ((name, w, l), fingers) in enumerate(kinds):
         # Each gate contact faces the other device. The generator still alternates
         # them on a multi-finger nfet, because its L is under 0.26 um.
         contacts = "topc 0 botc 1" if "pfet" in name else "topc 1 botc 0"
-        lines.append(f"box values {index * 2000} 0 {index * 2000} 0")
-        lines.append(f"magic::gencell sky130::{name} D{index} w {w} l {l} nf {fingers} guard 0 {contacts} viagate 0")
-    gds = os.path.join(WORK, "devices.gds")
-    lines += [f"gds write {gds}", "quit -noprompt"]
-    script = os.path.join(WORK, "devices.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        gencells.append(f"sky130::{name} D{index} w {w} l {l} nf {fingers} guard 0 {contacts} viagate 0")
 
-    print(f"generating {len(kinds)} devices in Magic", flush=True)
-    if os.path.exists(gds):
-        os.remove(gds)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
-                            cwd=WORK, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(gds):
-        sys.exit(f"magic failed:\n{result.stdout}\n{result.stderr}")
-
-    # name each cell after its kind, found by its place in the row (10 um apart)
-    library = gdstk.read_gds(gds)
-    top = next(cell for cell in library.top_level() if cell.name == "cdac_drv_devices")
+    # name each cell after its kind
     devices = {}
-    for reference in top.references:
-        (name, _, _), fingers = kinds[int(round(reference.origin[0] / 10.0))]
+    for ((name, _, _), fingers), cell in zip(kinds, kit_cells(WORK, "cdac_drv_devices", gencells, 10.0)):
         kind = "pfet" if "pfet" in name else "nfet"
-        reference.cell.name = f"cdac_drv_{kind}_nf{fingers}"
-        devices[kind, fingers] = Device(reference.cell)
-    if len(devices) != len(kinds):
-        sys.exit(f"found {len(devices)} of {len(kinds)} devices in {gds}")
+        cell.name = f"cdac_drv_{kind}_nf{fingers}"
+        devices[kind, fingers] = Device(cell)
     return devices
 
 

@@ -4,15 +4,16 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cdac_drv_layout import kit_cells  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "preamp.gds")
 WORK = os.path.join(ROOT, "build", "preamp")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 # sky130 GDS layers
 NWELL, DIFF, TAP, NSDM, PSDM = (64, 20), (65, 20), (65, 44), (93, 44), (94, 20)
@@ -130,39 +131,19 @@ class Cap:
 
 def generate_devices():
     """Have Magic's kit generators draw one cell of each kind."""
-    os.makedirs(WORK, exist_ok=True)
     calls = [(name, f"{generator} {parameters} guard 0") for name, (generator, parameters) in KINDS.items()]
     calls.append(("resistors", f"sky130_fd_pr__res_high_po_0p35 l {RESISTOR_LENGTH} nx {len(SEQUENCE)} guard 1"))
     calls.append(("cap", "sky130_fd_pr__cap_mim_m3_1 w 2.0 l 2.0"))
-    lines = ["snap internal", "load preamp_devices -force"]
-    for index, (name, call) in enumerate(calls):
+    gencells = []
+    for name, call in calls:
         generator, parameters = call.split(" ", 1)
-        lines.append(f"box values {index * 20000} 0 {index * 20000} 0")
-        lines.append(f"magic::gencell sky130::{generator} {name.upper()} {parameters}")
-    gds = os.path.join(WORK, "devices.gds")
-    lines += [f"gds write {gds}", "quit -noprompt"]
-    script = os.path.join(WORK, "devices.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        gencells.append(f"sky130::{generator} {name.upper()} {parameters}")
 
-    print(f"generating {len(calls)} devices in Magic", flush=True)
-    if os.path.exists(gds):
-        os.remove(gds)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
-                            cwd=WORK, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(gds):
-        sys.exit(f"magic failed:\n{result.stdout}\n{result.stderr}")
-
-    # name each cell after its kind, found by its place in the row (100 um apart)
-    library = gdstk.read_gds(gds)
-    top = next(cell for cell in library.top_level() if cell.name == "preamp_devices")
+    # name each cell after its kind
     devices = {}
-    for reference in top.references:
-        name = calls[int(round(reference.origin[0] / 100.0))][0]
-        reference.cell.name = f"preamp_{name}"
-        devices[name] = (Resistors if name == "resistors" else Cap if name == "cap" else Mos)(reference.cell)
-    if len(devices) != len(calls):
-        sys.exit(f"found {len(devices)} of {len(calls)} devices in {gds}")
+    for (name, _), cell in zip(calls, kit_cells(WORK, "preamp_devices", gencells, 100.0)):
+        cell.name = f"preamp_{name}"
+        devices[name] = (Resistors if name == "resistors" else Cap if name == "cap" else Mos)(cell)
     return devices
 
 

@@ -4,15 +4,16 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cdac_drv_layout import kit_cells  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "sampler.gds")
 WORK = os.path.join(ROOT, "build", "sampler")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 # sky130 GDS layers
 NWELL, DIFF, TAP, NSDM, PSDM = (64, 20), (65, 20), (65, 44), (93, 44), (94, 20)
@@ -86,37 +87,16 @@ class Device:
 
 def generate_devices():
     """Have Magic's kit generators draw one device of each kind."""
-    os.makedirs(WORK, exist_ok=True)
-    lines = ["snap internal", "load sampler_devices -force"]
+    gencells = []
     for index, (name, w, l, side) in enumerate(DEVICES.values()):
         contacts = "topc 1 botc 0" if side == "top" else "topc 0 botc 1"
-        lines.append(f"box values {index * 2000} 0 {index * 2000} 0")
-        lines.append(f"magic::gencell sky130::{name} D{index} w {w} l {l} nf 1 guard 0 {contacts} viagate 0")
-    gds = os.path.join(WORK, "devices.gds")
-    lines += [f"gds write {gds}", "quit -noprompt"]
-    script = os.path.join(WORK, "devices.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        gencells.append(f"sky130::{name} D{index} w {w} l {l} nf 1 guard 0 {contacts} viagate 0")
 
-    print(f"generating {len(DEVICES)} devices in Magic", flush=True)
-    if os.path.exists(gds):
-        os.remove(gds)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
-                            cwd=WORK, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(gds):
-        sys.exit(f"magic failed:\n{result.stdout}\n{result.stderr}")
-
-    # name each cell after its kind, found by its place in the row (10 um apart)
-    library = gdstk.read_gds(gds)
-    top = next(cell for cell in library.top_level() if cell.name == "sampler_devices")
-    kinds = list(DEVICES)
+    # name each cell after its kind
     devices = {}
-    for reference in top.references:
-        kind = kinds[int(round(reference.origin[0] / 10.0))]
-        reference.cell.name = f"sampler_{kind}"
-        devices[kind] = Device(reference.cell, DEVICES[kind][3])
-    if len(devices) != len(DEVICES):
-        sys.exit(f"found {len(devices)} of {len(DEVICES)} devices in {gds}")
+    for kind, cell in zip(DEVICES, kit_cells(WORK, "sampler_devices", gencells, 10.0)):
+        cell.name = f"sampler_{kind}"
+        devices[kind] = Device(cell, DEVICES[kind][3])
     return devices
 
 
