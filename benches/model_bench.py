@@ -443,7 +443,7 @@ def main():
         quiet = folder / "model_params_quiet.txt"
         quiet.write_text(params_text(dict(parameters, ktc_noise_mv=0.0, comparator_noise_mv=0.0)))
 
-        # run the sine inside the range that no part clips
+        # run the sine inside the full scale less twice the offset row's bound
         program = compile_model(folder / "model")
         noclip = full_scale - 2 * OFFSET_BOUND_V
         amplitude = TONE_SHARE * noclip

@@ -115,7 +115,7 @@ The plan was reviewed before design work by reading concrete cases through it. E
    * - RV-7
      - Full scale is under 2.4 Vppd and the raw offset spreads about 10 LSB each way, so a -0.5 dBFS tone of the nominal full scale clips in some parts.
      - SNDR of real parts near full scale
-     - A command bench searches the comparator's offset over ten seeds and splits it between preamp and latch. On the drawn blocks the preamp and the latch give about equal parts (4.5 and 5.2 mV sigma at the input over the ten seeds), and the pair is not enlarged, because its gate charge rides on the top plates. The datasheet gives the input span that no sample clips, and the SNDR input is to be set inside it.
+     - A command bench searches the comparator's offset over ten seeds and splits it between preamp and latch. On the drawn blocks the preamp and the latch give about equal parts (4.5 and 5.2 mV sigma at the input over the ten seeds), and the pair is not enlarged, because its gate charge rides on the top plates. The datasheet gives the input span as the full scale less twice the 25 mV bound and says that a part beyond the bound clips inside it; the SNDR input is set inside the span.
      - project rows comparator_offset (ten seeds at tt on the drawn preamp and latch, -11.0 to +11.3 mV, sigma 7.3 mV, within 25 mV) and static_error_mismatch (five seeds at tt, at most 0.17 LSB), clean-clone sign-off of ae9bdb5; row sndr with the tone at 0.98 of the full scale less twice the 25 mV bound (2.212, 2.229 and 2.190 Vppd at tt, ss_cold and ff_hot), amplitude and span printed beside it
    * - RV-8
      - static.agree_lsb was the largest whole-code difference at the model's code centres, so any disagreement from 0.5 to 1.5 LSB read 1 and met the 1 LSB row. The model of that bench took its offset from the converter, not from the comparator block.

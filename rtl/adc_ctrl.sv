@@ -73,10 +73,10 @@ module adc_ctrl (
   // rsel comes from another clock domain, so it passes two flip-flops and is
   // taken only on the edge that starts a sample phase. The conversion that runs
   // keeps its length, and the first conversion after reset uses the 4-bit ramp.
-  // The two pins can be caught on different edges and pass through a value that
-  // was never selected (01 to 10 through 11 or 00), so a new select is taken only
-  // once a third flip-flop agrees with the synchronised value. Until then the
-  // mode register keeps its old mode for one more conversion.
+  // Pins changed within one clock can pass a value never selected (01 to 10
+  // through 11 or 00), so a new select is taken only once a third flip-flop
+  // agrees with the synchronised value, and the old mode holds until then. Pins
+  // changed two or more clocks apart hold that value long enough to be taken.
   logic [1:0] rsel_meta;
   logic [1:0] rsel_sync;
   logic [1:0] rsel_last;
